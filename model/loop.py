@@ -1,0 +1,477 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rasvel import measure, spice  # noqa: E402
+
+REF_PERIOD = 4e-9
+FIRST_EDGE = 2.5e-9      # first REF rise; REF starts high and falls at 0.5 ns to clear the TDC
+REF_EDGE = 20e-12        # REF rise and fall time
+RESET_RELEASE = 0.25e-9
+CLOCK_START = 50e-12     # oscillator phases run from here, once the logic has set the word
+STAGES = 15
+FINE_UNITS = 63
+LOCK_WINDOW_LSB = 2.0
+LOCK_TAIL = 32
+TIMEOUT_S = 3600
+
+
+# GAINS
+def sampled_response(kp, ki, gain, points=20000):
+    """Bandwidth (Hz) and peaking (dB) of the sampled loop, kp and ki in fine LSB per code LSB.
+
+    The word written 1.5 cycles after a sample holds for one cycle, so a cycle's phase change
+    averages the words of the two previous samples.
+    """
+    f = np.linspace(1e4, 0.5 / REF_PERIOD, points)
+    z = np.exp(2j * np.pi * f * REF_PERIOD)
+    open_loop = gain / 2 * (z ** -2 + z ** -3) * (kp + ki / (1 - 1 / z)) / (1 - 1 / z)
+    magnitude = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
+    inside = np.nonzero(magnitude > -3)[0]
+    return f[inside[-1]], magnitude.max()
+
+
+def loop_gains(kfine_hz, step_s, f_hz, bandwidth_hz=8e6, damping=1.3, iterations=60):
+    """Gain codes (kp in 2^-10, ki in 2^-14 fine LSB per code LSB) for the bandwidth and damping.
+
+    One fine LSB moves CKV by T Kf / f a cycle, G = T Kf / (f step) code LSB. For the type-II loop
+        2 zeta wn T = G kp,   (wn T)^2 = G ki.
+    With 1.5 cycles of latency the bandwidth is wider than the continuous 2.98 fn at zeta = 1.3,
+    so fn is found by bisection on the sampled loop.
+    """
+    gain = REF_PERIOD * kfine_hz / (f_hz * step_s)
+
+    def gains(fn):
+        wn_t = 2 * np.pi * fn * REF_PERIOD
+        return 2 * damping * wn_t / gain, wn_t ** 2 / gain
+
+    low, high = bandwidth_hz / 20, bandwidth_hz
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if sampled_response(*gains(middle), gain)[0] > bandwidth_hz:
+            high = middle
+        else:
+            low = middle
+    kp, ki = gains(0.5 * (low + high))
+    kp_code, ki_code = int(round(kp * 2 ** 10)), int(round(ki * 2 ** 14))
+    if not (0 < kp_code < 1024 and 0 < ki_code < 1024):
+        raise ValueError(f"gains out of range: kp {kp_code}, ki {ki_code}")
+    bandwidth, peaking = sampled_response(kp_code / 2 ** 10, ki_code / 2 ** 14, gain)
+    return {"kp": kp_code, "ki": ki_code, "loop_gain": gain, "bandwidth_hz": bandwidth, "peaking_db": peaking}
+
+
+# BLOCK PARAMETERS
+def default_dco():
+    """Band law near 6 GHz: 5% a band, fine range 6.5% of the period, band 8 at fine 32 is 6.0 GHz."""
+    params = {}
+    for band in range(32):
+        empty = 161.3333e-12 * 1.05 ** (band - 8)
+        params[f"tempty{band}"] = empty
+        params[f"tfull{band}"] = empty * 171.8333 / 161.3333
+    params.update({"frac_share": 1.0, "trise": 10e-12, "rout": 200.0, "cout": 1e-15})
+    return params
+
+
+def default_divider():
+    return {"tdelay": 60e-12, "tdelay4": 30e-12, "tsetup": 10e-12, "tretime": 20e-12,
+            "trise": 10e-12, "rout": 200.0, "cout": 1e-15}
+
+
+def default_tdc():
+    """Behavioural TDC in ps: trimmed step, built-in CKV skew, slow-ring step and stop timer."""
+    return {"step": 3.0, "skew": 20.0, "slow_step": 30.0, "stop": 1600.0, "head_start": 6}
+
+
+def fine_gain(dco, band, fine):
+    """DCO gain in Hz per fine LSB at a fine word."""
+    empty, full = dco[f"tempty{band}"], dco[f"tfull{band}"]
+    period = empty + (full - empty) * fine / FINE_UNITS
+    return (full - empty) / FINE_UNITS / period ** 2
+
+
+def preset_word(dco, f_hz):
+    """Band and fine word (integer.5 fraction, as a code) that put the DCO nearest f_hz at mid-fine."""
+    best = None
+    for band in range(32):
+        empty, full = dco[f"tempty{band}"], dco[f"tfull{band}"]
+        fine = (1 / f_hz - empty) / (full - empty) * FINE_UNITS
+        if 0 <= fine <= FINE_UNITS and (best is None or abs(fine - 31.5) < abs(best[1] - 31.5)):
+            best = (band, fine)
+    if best is None:
+        raise ValueError(f"no band reaches {f_hz / 1e9:.3f} GHz")
+    band, fine = best
+    return band, min(int(round(fine * 32)), 2047)
+
+
+# DECK PIECES
+def bus(name, width, msb_first=False):
+    nodes = [f"{name}{index}" for index in range(width)]
+    return list(reversed(nodes)) if msb_first else nodes
+
+
+def instance_params(params):
+    return " ".join(f"{key}={value:.9g}" for key, value in params.items())
+
+
+def ref_source(vdd, cycles, stop):
+    """REF as a PWL with a corner at each mid-swing crossing, so the bridge sees the edge exactly."""
+    half = REF_EDGE / 2
+    points = [(0.0, vdd), (0.5e-9 - half, vdd), (0.5e-9, vdd / 2), (0.5e-9 + half, 0.0)]
+    for cycle in range(cycles + 1):
+        rise = FIRST_EDGE + cycle * REF_PERIOD
+        fall = rise + REF_PERIOD / 2
+        points += [(rise - half, 0.0), (rise, vdd / 2), (rise + half, vdd),
+                   (fall - half, vdd), (fall, vdd / 2), (fall + half, 0.0)]
+    points = [point for point in points if point[0] < stop]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"Vref ref 0 PWL({text})"
+
+
+def start_phases(dco, divider, band, fine_code, ratio, phase_error_s):
+    """DCO and divider phases at the clock start that put the first CKV edge phase_error_s after the first REF edge."""
+    empty, full = dco[f"tempty{band}"], dco[f"tfull{band}"]
+    f = 1 / (empty + (full - empty) * (fine_code // 32) / FINE_UNITS)
+    ckv_edge = FIRST_EDGE + phase_error_s - CLOCK_START
+    late = np.floor((divider["tdelay"] + divider["tsetup"]) * f) + 1
+    dco_phase = -f * (ckv_edge - divider["tretime"]) % 1.0
+    divider_phase = 1 - (f * ckv_edge - late - divider["tretime"] * f) / ratio
+    return dco_phase, divider_phase
+
+
+def logic_image(folder, name):
+    """ngspice lowers the case of sim_args, so the image is linked into the run folder by a lower-case name."""
+    built = ROOT / "build" / f"{name}.vvp"
+    if not built.is_file():
+        raise spice.SimulationError(f"{built} is missing; run make build")
+    link = Path(folder) / f"{name.lower()}.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+    return link.name
+
+
+def logic_args(vvp, presets, extra=()):
+    args = [str(vvp)] + [f"+{key}={value}" for key, value in presets.items()] + ["+record"]
+    args += list(extra)
+    return " ".join(f'"{arg}"' for arg in args)
+
+
+def oscillator_lines(dco, divider, dco_phase, divider_phase):
+    fine = " ".join(bus("fine", FINE_UNITS))
+    return [
+        "* BEHAVIOURAL OSCILLATOR AND DIVIDERS",
+        f"Ndco vdd 0 {' '.join(bus('band', 5))} {fine} frac out freq rasvel_dco "
+        f"{instance_params(dco)} phase0={dco_phase:.9f} tstart={CLOCK_START:.3e}",
+        ".model rasvel_dco rasvel_dco",
+        f"Ndiv vdd 0 freq {' '.join(bus('mod', 4))} div_out ckd4 ckv_ideal rasvel_divider "
+        f"{instance_params(divider)} phase0={divider_phase:.12f} tstart={CLOCK_START:.3e}",
+        ".model rasvel_divider rasvel_divider",
+        "Cout out 0 1f",
+        "Cckd4 ckd4 0 1f",
+    ]
+
+
+def word_bridges(vdd):
+    """Logic outputs that drive the Verilog-A inputs."""
+    digital = bus("d_band", 5) + bus("d_fine", FINE_UNITS) + ["d_frac"] + bus("d_mod", 4)
+    analog = [name[2:] for name in digital]
+    return [
+        f"Aword [{' '.join(digital)}] [{' '.join(analog)}] word_out",
+        f".model word_out dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10p t_fall=10p",
+    ]
+
+
+def logic_outputs():
+    return (bus("d_band", 5, True) + bus("d_fine", FINE_UNITS, True) + ["d_frac"] + bus("d_mod", 4, True)
+            + bus("d_trim", STAGES, True) + bus("d_cal", 2, True) + ["d_lock"])
+
+
+def control_lines(stop, wave, max_step, uic=False):
+    return [
+        ".control",
+        f"pre_osdi {ROOT / 'build' / 'osdi' / 'dco.osdi'}",
+        f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {wave} v(ref) v(ckv)",
+        ".endc",
+        ".end",
+    ]
+
+
+# BEHAVIOURAL LOOP
+def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s, max_step=1e-12):
+    stop = FIRST_EDGE + cycles * REF_PERIOD
+    band, fine_code = presets["band"], presets["fine"]
+    dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
+    tdc_args = [f"+tdc_{key}={value}" for key, value in tdc.items()]
+    vvp = logic_image(folder, "loop_cosim")
+    lines = [
+        "* Rasvel behavioural loop",
+        f"Vdd vdd 0 {vdd:.4f}",
+        ref_source(vdd, cycles, stop),
+        f"Vrst rst 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd:.4f})",
+        "",
+        *oscillator_lines(dco, divider, dco_phase, divider_phase),
+        "Cckv ckv 0 1f",
+        "Rckv ckv_ideal ckv 1",
+        "",
+        "* LOGIC AND TDC MODEL",
+        "* Thresholds sit 1 mV under mid-swing so that REF's corner at mid-swing switches the bridge.",
+        "Ain [ref ckv ckd4 rst] [d_ref d_ckv d_ckd4 d_rst] edge_in",
+        f".model edge_in adc_bridge in_low={vdd / 2 - 1e-3:.4f} in_high={vdd / 2 - 1e-3:.4f} "
+        "rise_delay=1p fall_delay=1p",
+        f"Alogic [d_ref d_ckv d_ckd4 d_rst] [{' '.join(logic_outputs())}] logic",
+        f".model logic d_cosim simulation=\"ivlng\" delay=1p sim_args=[{logic_args(vvp, presets, tdc_args)}]",
+        *word_bridges(vdd),
+        "",
+        *control_lines(stop, "wave.txt", max_step),
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+# SETTLE RUN
+def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s, max_step=5e-12):
+    """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers."""
+    stop = FIRST_EDGE + cycles * REF_PERIOD
+    band, fine_code = presets["band"], presets["fine"]
+    dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
+    vvp = logic_image(folder, "settle_cosim")
+    raw = bus("ph", STAGES) + bus("count", 6) + ["sign", "sat"]
+    raw_inputs = bus("ph", STAGES, True) + bus("count", 6, True) + ["sign", "sat"]
+    tdc_ports = ["vdd", "0", "ref", "ckv", "cal0", "cal1"] + bus("trim", STAGES) + raw
+    held = bus("trim", STAGES) + bus("cal", 2)
+    lines = [
+        "* Rasvel settle run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'tdc.sp'}",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* REFERENCE",
+        "* Two kit inverters give REF a real edge and source impedance at the TDC.",
+        ref_source(vdd, cycles, stop).replace("Vref ref ", "Vref ref_src "),
+        "Npr1 ref_m ref_src vdd vdd pmos_rvt nfin=2 l=21n",
+        "Nnr1 ref_m ref_src 0 0 nmos_rvt nfin=2 l=21n",
+        "Npr2 ref ref_m vdd vdd pmos_rvt nfin=2 l=21n",
+        "Nnr2 ref ref_m 0 0 nmos_rvt nfin=2 l=21n",
+        "Cref_m ref_m 0 {cwire}",
+        "Cref ref 0 {cwire}",
+        f"Vrst rst 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd:.4f})",
+        "",
+        *oscillator_lines(dco, divider, dco_phase, divider_phase),
+        "Cckv_ideal ckv_ideal 0 1f",
+        "",
+        "* RETIME AND TDC",
+        "Xretime vdd 0 div_out out ckv retime",
+        "Cckv ckv 0 {cwire}",
+        "Xtdc " + " ".join(tdc_ports) + " tdc",
+        "",
+        "* LOGIC",
+        f"Ain [ref rst ckd4 {' '.join(raw_inputs)}] [d_ref d_rst d_ckd4 {' '.join('d_' + name for name in raw_inputs)}] level_in",
+        f".model level_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+        f"Alogic [d_ref d_ckd4 d_rst {' '.join('d_' + name for name in raw_inputs)}] [{' '.join(logic_outputs())}] logic",
+        f".model logic d_cosim simulation=\"ivlng\" delay=1p sim_args=[{logic_args(vvp, presets)}]",
+        *word_bridges(vdd),
+        "* Trim and calibration bits are held for the whole run, so they come from a bridge through",
+        "* 1 kOhm, about a kit buffer's drive, instead of buffer cells.",
+        f"Aheld [{' '.join('d_' + name for name in held)}] [{' '.join(name + '_d' for name in held)}] word_out",
+        *[f"R{name} {name}_d {name} {{1k*rscale}}" for name in held],
+        "",
+        "* Both rings start held with the edge about to rise at node 0.",
+        ".ic " + " ".join(f"v(ph{i})={vdd * (i % 2):.4f} v(xtdc.pf{i})={vdd * (i % 2):.4f}" for i in range(STAGES))
+        + " v(xtdc.caught)=0",
+        "",
+        *control_lines(stop, "wave.txt", max_step, uic=True),
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+# RESULTS
+def cycle_table(folder, stop, vdd, cycles):
+    """Per REF cycle: REF edge time, CKV minus REF at the TDC pins, code, error, fine word and lock."""
+    wave = spice.read_wrdata(folder / "wave.txt", stop=stop)
+
+    # Event-driven steps can repeat a time point within the printed precision.
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    time = wave["time"][keep]
+    ref_edges = measure.crossings(time, wave["v(ref)"][keep], vdd / 2)
+    ckv_edges = measure.crossings(time, wave["v(ckv)"][keep], vdd / 2)
+
+    # Nodes that start at 0 V can cross mid-swing once at start-up, long before the first REF edge.
+    ref_edges = ref_edges[ref_edges > FIRST_EDGE - REF_PERIOD / 4]
+    ckv_edges = ckv_edges[ckv_edges > FIRST_EDGE - REF_PERIOD / 4]
+    if len(ref_edges) < cycles:
+        raise spice.SimulationError(f"{len(ref_edges)} REF edges in {folder / 'wave.txt'}, {cycles} expected")
+    ref_edges = ref_edges[:cycles]
+    phase_error = measure.cycle_phases(ref_edges, ckv_edges)
+
+    record = folder / "cycles.txt"
+    if not record.is_file():
+        raise spice.SimulationError(f"{record} was not written by the logic")
+    lines = record.read_text().strip().split("\n")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise spice.SimulationError(f"{record}: unreadable line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 6:
+        raise spice.SimulationError(f"{record}: expected 6 columns")
+
+    # The code of the conversion at REF edge k is registered at the next falling edge of REF.
+    table = {name: np.full(cycles, np.nan) for name in ("code", "error_lsb", "fine", "saturated", "lock")}
+    for row in rows:
+        cycle = int(round((row[0] * 1e-12 - FIRST_EDGE - REF_PERIOD / 2) / REF_PERIOD))
+        if 0 <= cycle < cycles:
+            table["code"][cycle] = row[1]
+            table["error_lsb"][cycle] = row[2] / 32
+            table["fine"][cycle] = row[3] / 32
+            table["saturated"][cycle] = row[4]
+            table["lock"][cycle] = row[5]
+    missing = np.isnan(table["lock"]).sum()
+    if missing:
+        raise spice.SimulationError(f"{record}: {missing} reference cycles have no logic record")
+    table["cycle"] = np.arange(cycles, dtype=float)
+    table["time"] = ref_edges
+    table["phase_error_ps"] = phase_error * 1e12
+    return table
+
+
+def write_table(path, table):
+    names = ["time", "cycle", "phase_error_ps", "code", "error_lsb", "fine", "saturated", "lock"]
+    rows = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def judge(table):
+    """Locked when the flag rises and stays up to the end, and the error stays within 2 LSB over the last 32 cycles."""
+    lock = table["lock"]
+    dropped = np.nonzero(lock < 0.5)[0]
+    lock_cycle = dropped[-1] + 1 if len(dropped) else 0
+    held = lock[-1] > 0.5
+    tail = np.abs(table["error_lsb"][-LOCK_TAIL:]).max()
+    return {
+        "locked": int(held and tail <= LOCK_WINDOW_LSB),
+        "lock_cycle": int(lock_cycle) if held else -1,
+        "tail_error_lsb": float(tail),
+        "tail_phase_error_ps": float(np.abs(table["phase_error_ps"][-LOCK_TAIL:]).max()),
+        "tail_mean_phase_error_ps": float(table["phase_error_ps"][-LOCK_TAIL:].mean()),
+    }
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build():
+    """Compile the Verilog-A models and both co-simulation images when they are missing or stale."""
+    osdi = ROOT / "build" / "osdi"
+    osdi.mkdir(parents=True, exist_ok=True)
+    for name in ("dco", "divider"):
+        source, target = ROOT / "va" / f"{name}.va", osdi / f"{name}.osdi"
+        if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
+            subprocess.run(["openvaf", str(source), "-o", str(target)], check=True, capture_output=True)
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    common = [str(ROOT / "model" / name) for name in ("presets.sv", "record.sv")]
+    images = {"loop_cosim": [str(ROOT / "model" / "tdc_model.sv")], "settle_cosim": []}
+    for top, extra in images.items():
+        sources = rtl + common + extra + [str(ROOT / "model" / f"{top}.sv")]
+        target = ROOT / "build" / f"{top}.vvp"
+        newest = max(Path(source).stat().st_mtime for source in sources)
+        if not target.is_file() or target.stat().st_mtime < newest:
+            subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *sources], check=True,
+                           capture_output=True)
+
+
+def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, dco=None, divider=None,
+                    tdc=None, vdd=None):
+    dco = dco or default_dco()
+    divider = divider or default_divider()
+    tdc = tdc or default_tdc()
+    vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", 0.7))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build()
+
+    band, fine_code = preset_word(dco, f_hz)
+    kfine = fine_gain(dco, band, fine_code / 32)
+    gains = loop_gains(kfine, tdc["step"] * 1e-12, f_hz)
+    offset = int(round(tdc["skew"] / tdc["step"] * 32))
+    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": 0, "offset": offset,
+               "kp": gains["kp"], "ki": gains["ki"]}
+
+    deck, stop = behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s)
+    (folder / "cycles.txt").unlink(missing_ok=True)
+    started = child_cpu()
+    spice.run(deck, folder, "behavioural", timeout_s=TIMEOUT_S)
+    table = cycle_table(folder, stop, vdd, cycles)
+    write_table(folder / "behavioural_cycles.txt", table)
+    result = judge(table)
+    result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
+                   "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
+                   "fine_preset": fine_code / 32, "offset_lsb": offset / 32,
+                   "initial_phase_error_ps": float(table["phase_error_ps"][0])})
+    result["cpu_s"] = child_cpu() - started
+    return result, table
+
+
+def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=5e-12):
+    """Settle run at the corner of the environment.
+
+    dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc the trim the TDC
+    bench found: step_s (trimmed step), offset_code (zero-input code, LSB) and trim (units on).
+    Writes settle_cycles.txt and returns the judgement and the per-cycle table.
+    """
+    header, netlist = spice.signoff_files()
+    vdd = spice.corner()["vdd"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build()
+
+    band, fine_code = preset_word(dco, f_hz)
+    kfine = fine_gain(dco, band, fine_code / 32)
+    gains = loop_gains(kfine, tdc["step_s"], f_hz)
+    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": int(tdc["trim"]),
+               "offset": int(round(tdc["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
+
+    # START ERROR
+    # The REF driver and the retime flop move the first edges at the pins, so one cycle is run
+    # first and the start phase is corrected by what it shows.
+    started = child_cpu()
+    trial = phase_error_s
+    for name, length in (("settle_start", 1), ("settle", cycles)):
+        deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, max_step)
+        (folder / "cycles.txt").unlink(missing_ok=True)
+        spice.run(deck, folder, name, timeout_s=TIMEOUT_S)
+        table = cycle_table(folder, stop, vdd, length)
+        trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
+    write_table(folder / "settle_cycles.txt", table)
+    result = judge(table)
+    result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
+                   "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
+                   "fine_preset": fine_code / 32, "initial_phase_error_ps": float(table["phase_error_ps"][0]),
+                   "cpu_s": child_cpu() - started})
+    return result, table
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")) / "behavioural"
+    result, _ = run_behavioural(folder)
+    for name in ("locked", "lock_cycle", "tail_error_lsb", "tail_phase_error_ps", "tail_mean_phase_error_ps",
+                 "initial_phase_error_ps", "kp", "ki", "bandwidth_mhz", "peaking_db", "kfine_mhz", "cpu_s"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0 if result["locked"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

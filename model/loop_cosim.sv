@@ -1,0 +1,96 @@
+// Behavioural loop logic for d_cosim: the TDC model and rasvel_ctrl from preset codes.
+`timescale 1ps/1fs
+
+module loop_cosim (
+    input  logic        ref_clk,
+    input  logic        ckv,
+    input  logic        ckd4,
+    input  logic        rst_n,
+    output logic [4:0]  band,
+    output logic [62:32] fine_high,     // d_cosim passes at most 32 bits a port
+    output logic [31:0] fine_low,
+    output logic        frac,
+    output logic [3:0]  mod,
+    output logic [14:0] trim,
+    output logic [1:0]  cal,
+    output logic        lock
+);
+
+    logic [4:0]         band_preset;
+    logic [10:0]        fine_preset;
+    logic [3:0]         mod_preset, trim_preset;
+    logic signed [14:0] offset_preset;
+    logic [9:0]         kp, ki;
+    logic [62:0]        fine;
+    logic [14:0]        ph;
+    logic [5:0]         count;
+    logic               sign, sat;
+
+    // POWER-ON EDGE
+    // The shim sets the input ports before the flops wait on them, so a reset held low from
+    // time 0 is never seen as an edge. A 1 fs high pulse gives the asynchronous reset its edge.
+    logic start, reset_n;
+
+    initial begin
+        start = 1'b1;
+        #0.001 start = 1'b0;
+    end
+
+    assign reset_n = rst_n | start;
+
+    presets u_presets (
+        .band    (band_preset),
+        .fine    (fine_preset),
+        .modulus (mod_preset),
+        .trim    (trim_preset),
+        .offset  (offset_preset),
+        .kp      (kp),
+        .ki      (ki)
+    );
+
+    tdc_model u_tdc (
+        .ref_clk (ref_clk),
+        .ckv     (ckv),
+        .ph      (ph),
+        .count   (count),
+        .sign    (sign),
+        .sat     (sat)
+    );
+
+    rasvel_ctrl u_ctrl (
+        .clk           (~ref_clk),
+        .rst_n         (reset_n),
+        .ckd4          (ckd4),
+        .ph            (ph),
+        .count         (count),
+        .sign          (sign),
+        .sat           (sat),
+        .band_preset   (band_preset),
+        .fine_preset   (fine_preset),
+        .mod_preset    (mod_preset),
+        .trim_preset   (trim_preset),
+        .offset_preset (offset_preset),
+        .kp            (kp),
+        .ki            (ki),
+        .band          (band),
+        .fine          (fine),
+        .frac          (frac),
+        .mod           (mod),
+        .trim          (trim),
+        .cal           (cal),
+        .lock          (lock)
+    );
+
+    assign fine_high = fine[62:32];
+    assign fine_low = fine[31:0];
+
+    record u_record (
+        .ref_clk   (ref_clk),
+        .code      (u_ctrl.code),
+        .error     (u_ctrl.error),
+        .fine_word (u_ctrl.fine_word),
+        .saturated (u_ctrl.saturated),
+        .lock      (lock)
+    );
+
+endmodule

@@ -1,0 +1,523 @@
+from collections import namedtuple
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _vector(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not a list of numbers ({error})") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected one dimension, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name}: {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: holds NaN or infinite values")
+    return array
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) > 1:
+        raise MeasurementError(f"lengths differ: {lengths}")
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        index = int(np.argmax(np.diff(array) <= 0))
+        raise MeasurementError(f"{name}: not increasing at index {index + 1} ({array[index]:.6g}, {array[index + 1]:.6g})")
+
+
+def _number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name}: not a number ({value!r})") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name}: not finite")
+    return value
+
+
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise MeasurementError(f"{name}: must be positive, got {value}")
+    return value
+
+
+def _whole(name, value, least):
+    if isinstance(value, (bool, str)) or not np.isscalar(value):
+        raise MeasurementError(f"{name}: not a whole number ({value!r})")
+    if _number(name, value) != int(value) or value < least:
+        raise MeasurementError(f"{name}: must be a whole number of at least {least}, not {value!r}")
+    return int(value)
+
+
+# EDGES
+
+def crossings(t, v, level, edge="rise", minimum=1):
+    """Times at which v crosses level, interpolated linearly between samples.
+
+    A rising crossing goes from below level to at or above it, a falling one the reverse.
+    Fewer than minimum crossings is an error.
+    """
+    t = _vector("t", t, 2)
+    v = _vector("v", v, 2)
+    _same_length(t=t, v=v)
+    _increasing("t", t)
+    level = _number("level", level)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"edge must be rise, fall or both, not {edge!r}")
+
+    below = v < level
+    rising = below[:-1] & ~below[1:]
+    falling = ~below[:-1] & below[1:]
+    chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
+    index = np.nonzero(chosen)[0]
+    if index.size < minimum:
+        raise MeasurementError(f"{index.size} {edge} crossings of {level:g}, at least {minimum} needed")
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+# TDC TRANSFER
+
+# Largest distance of a mean code from its line, in LSB, that still counts as inside the range
+RANGE_TOLERANCE_LSB = 0.5
+
+LineFit = namedtuple("LineFit", "step_s offset_code residual_lsb")
+
+
+def _tdc_points(errors_s, mean_codes, step_s, offset_code):
+    errors_s = _vector("errors_s", errors_s)
+    mean_codes = _vector("mean_codes", mean_codes)
+    _same_length(errors_s=errors_s, mean_codes=mean_codes)
+    step_s = _positive("step_s", step_s)
+    offset_code = _number("offset_code", offset_code)
+    return errors_s, mean_codes - offset_code - errors_s / step_s
+
+
+def tdc_linearity(errors_s, mean_codes, step_s, offset_code):
+    """Largest |mean code - offset - error / step| over the held errors, in LSB."""
+    _, gap = _tdc_points(errors_s, mean_codes, step_s, offset_code)
+    return float(np.max(np.abs(gap)))
+
+
+def tdc_range(errors_s, mean_codes, step_s, offset_code, tolerance_lsb=RANGE_TOLERANCE_LSB):
+    """Input error magnitude up to which the mean code stays on its line, the smaller of the two signs.
+
+    On each side the held errors are taken outward from zero, and the reach is the last one
+    before the first point that is off the line by more than tolerance_lsb (zero if the first
+    point already is). Both signs need at least one held error.
+    """
+    errors_s, gap = _tdc_points(errors_s, mean_codes, step_s, offset_code)
+    tolerance_lsb = _positive("tolerance_lsb", tolerance_lsb)
+
+    reaches = []
+    for side in (errors_s >= 0, errors_s <= 0):
+        magnitude = np.abs(errors_s[side])
+        if magnitude.size == 0 or magnitude.max() == 0:
+            raise MeasurementError("tdc_range needs held errors of both signs")
+        order = np.argsort(magnitude, kind="stable")
+        reach = 0.0
+        for distance, off_line in zip(magnitude[order], np.abs(gap[side][order])):
+            if off_line > tolerance_lsb:
+                break
+            reach = distance
+        reaches.append(reach)
+    return float(min(reaches))
+
+
+def tdc_line(errors_s, mean_codes):
+    """Least-squares line mean_code = offset_code + error / step_s, with the worst residual in LSB."""
+    errors_s = _vector("errors_s", errors_s, 2)
+    mean_codes = _vector("mean_codes", mean_codes, 2)
+    _same_length(errors_s=errors_s, mean_codes=mean_codes)
+    if np.ptp(errors_s) == 0:
+        raise MeasurementError("tdc_line needs at least two different held errors")
+
+    slope, intercept = np.polyfit(errors_s, mean_codes, 1)
+    if slope <= 0:
+        raise MeasurementError(f"the code falls as the error rises (slope {slope:.4g} per second)")
+    residual = mean_codes - intercept - slope * errors_s
+    return LineFit(float(1 / slope), float(intercept), float(np.max(np.abs(residual))))
+
+
+# NOISE SHAPING
+
+# The lowest bins are left out because the mean removal and the Hann main lobe (two bins each side) bend them
+SLOPE_FIRST_BIN = 3
+SPECTRUM_MIN_CODES = 128
+
+# A noise periodogram scatters about 5.6 dB rms around its line (7.6 dB at worst over 900 seeded
+# records of 128). A periodic code, which a noiseless run gives at a held error near a simple fraction
+# of the step, has a line spectrum that scatters far more, and its fitted slope means nothing.
+SLOPE_MAX_SCATTER_DB = 10
+
+
+def spectrum_slope(codes, minimum=SPECTRUM_MIN_CODES):
+    """Low-frequency slope, in dB per decade, of the spectrum of codes with the mean removed.
+
+    The Hann-windowed periodogram is fitted from bin SLOPE_FIRST_BIN to just below half the
+    code rate, against 20 log10(2 sin(pi f / f_ref)) rather than against log frequency.
+    An n-th order shaped error then reads 20 n over the whole band, and the figure equals
+    the dB-per-decade slope where f is well below f_ref, while a fit against log frequency
+    would flatten near half the code rate. A spectrum that scatters around the fitted line by
+    more than SLOPE_MAX_SCATTER_DB rms is refused.
+
+    The fit scatters with the record length. For a random error its standard deviation is
+    about 3 dB per decade at 128 codes, 0.9 at 1024 and 0.3 at 8192, so reading within
+    1 dB per decade takes about 8192 codes. Fewer than minimum codes is an error.
+    """
+    codes = _vector("codes", codes, max(int(minimum), 2 * SLOPE_FIRST_BIN + 4))
+    error = codes - codes.mean()
+    if not np.any(error):
+        raise MeasurementError("the codes are all equal, so they have no spectrum")
+
+    window = np.hanning(codes.size + 2)[1:-1]
+    power = np.abs(np.fft.rfft(error * window)) ** 2
+    bins = np.arange(SLOPE_FIRST_BIN, (codes.size - 1) // 2 + 1)
+    power = power[bins]
+    if np.any(power <= 0):
+        raise MeasurementError("the spectrum has empty bins in the fitted band")
+
+    shaping = 20 * np.log10(2 * np.sin(np.pi * bins / codes.size))
+    level = 10 * np.log10(power)
+    slope, intercept = np.polyfit(shaping, level, 1)
+    scatter = np.std(level - intercept - slope * shaping)
+    if scatter > SLOPE_MAX_SCATTER_DB:
+        raise MeasurementError(f"the spectrum scatters {scatter:.1f} dB rms around its line, so it is made of tones "
+                               "and has no slope")
+    return float(20 * slope)
+
+
+# CLOCK EDGES
+
+def _edges(name, edges, minimum):
+    edges = _vector(name, edges, minimum)
+    _increasing(name, edges)
+    return edges
+
+
+def clock_frequency(edges, minimum=2):
+    """Mean frequency of a clock over the whole periods from its first edge to its last."""
+    edges = _edges("edges", edges, _whole("minimum", minimum, 2))
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def tie(edges, period=None):
+    """Time-interval error of each edge against an ideal grid t0 + n period.
+
+    With period None the grid is the least-squares line through the edges, so a constant
+    frequency offset is removed as well. With a period given only t0 is fitted.
+    """
+    edges = _edges("edges", edges, 3)
+    index = np.arange(edges.size)
+    if period is None:
+        slope, start = np.polyfit(index, edges, 1)
+    else:
+        slope = _positive("period", period)
+        start = np.mean(edges - slope * index)
+    return edges - start - slope * index
+
+
+def spur_dbc(edges, f_ref):
+    """Sideband at f_ref of a clock's phase, from its edge times, in dBc.
+
+    The phase 2 pi f_out TIE is taken over a whole number of reference periods from the
+    first edge. A line is fitted to it together with every harmonic of f_ref that the edge
+    rate can carry, because a line fitted alone takes part of any periodic phase with it and
+    moves the harmonics into the fundamental. The peak phase deviation beta at f_ref gives
+    a sideband of beta / 2, which holds while beta is small.
+    """
+    edges = _edges("edges", edges, 3)
+    f_ref = _positive("f_ref", f_ref)
+    periods = int(np.floor((edges[-1] - edges[0]) * f_ref * (1 + 1e-9)))
+    if periods < 1:
+        raise MeasurementError("the edges span less than one reference period")
+    window = edges[edges <= edges[0] + periods / f_ref * (1 - 1e-9)]
+    f_out = (window.size - 1) / (window[-1] - window[0])
+    if f_out < 4 * f_ref:
+        raise MeasurementError(f"{f_out:.4g} Hz of edges is too few to see a tone at {f_ref:.4g} Hz")
+
+    time = window - window[0]
+    phase = 2 * np.pi * f_out * tie(window)
+    harmonics = np.arange(1, int((f_out / f_ref - 1) // 2) + 1)
+    angle = 2 * np.pi * f_ref * np.outer(time, harmonics)
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time), time])
+    weights, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    beta = np.hypot(weights[0], weights[harmonics.size])
+    return float(20 * np.log10(max(beta / 2, 1e-300)))
+
+
+def static_phase_error(ref_edges, ckv_edges):
+    """Mean of each CKV edge minus the nearest REF edge, positive when CKV lags.
+
+    CKV edges more than half a reference period outside the REF record are left out.
+    """
+    ref_edges = _edges("ref_edges", ref_edges, 2)
+    ckv_edges = _edges("ckv_edges", ckv_edges, 1)
+    half = np.median(np.diff(ref_edges)) / 2
+    inside = (ckv_edges >= ref_edges[0] - half) & (ckv_edges <= ref_edges[-1] + half)
+    ckv_edges = ckv_edges[inside]
+    if ckv_edges.size == 0:
+        raise MeasurementError("no CKV edge lies within the REF record")
+
+    after = np.clip(np.searchsorted(ref_edges, ckv_edges), 1, ref_edges.size - 1)
+    before = after - 1
+    nearest = np.where(ckv_edges - ref_edges[before] <= ref_edges[after] - ckv_edges,
+                       ref_edges[before], ref_edges[after])
+    return float(np.mean(ckv_edges - nearest))
+
+
+def cycle_phases(ref_edges, ckv_edges):
+    """For each REF edge, the nearest CKV edge minus it, positive when CKV lags."""
+    ref_edges = _edges("ref_edges", ref_edges, 1)
+    ckv_edges = _edges("ckv_edges", ckv_edges, 1)
+    after = np.clip(np.searchsorted(ckv_edges, ref_edges), 1, max(ckv_edges.size - 1, 1))
+    before = np.clip(after - 1, 0, ckv_edges.size - 1)
+    after = np.clip(after, 0, ckv_edges.size - 1)
+    nearest = np.where(np.abs(ckv_edges[before] - ref_edges) <= np.abs(ckv_edges[after] - ref_edges),
+                       ckv_edges[before], ckv_edges[after])
+    spacing = np.median(np.diff(ref_edges if ref_edges.size > 1 else ckv_edges)) if max(ref_edges.size, ckv_edges.size) > 1 else np.inf
+    if np.any(np.abs(nearest - ref_edges) > spacing / 4):
+        raise MeasurementError("a REF edge has no CKV edge within a quarter of a period")
+    return nearest - ref_edges
+
+
+def phase_drift(phases):
+    """Steady drift over a run of per-cycle phases: the least-squares slope times the span, as a magnitude."""
+    phases = _vector("phases", phases, 3)
+    cycles = np.arange(phases.size)
+    return float(abs(np.polyfit(cycles, phases, 1)[0]) * (phases.size - 1))
+
+
+def mean_power(t, current, volts, start, stop):
+    """Mean power drawn from a supply between start and stop, with current into the circuit positive."""
+    t = _vector("t", t, 2)
+    current = _vector("current", current, 2)
+    _same_length(t=t, current=current)
+    _increasing("t", t)
+    volts = _positive("volts", volts)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    grid = np.concatenate([[start], t[(t > start) & (t < stop)], [stop]])
+    values = np.interp(grid, t, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start) * volts)
+
+
+def count_errors(dco_edges, ref_edges, ratio):
+    """Reference cycles whose count of DCO edges differs from ratio.
+
+    In lock a DCO edge sits close to every REF edge, so counting between REF edges would
+    turn picoseconds of jitter into miscounts. Every window is therefore moved by the same
+    amount, to half a DCO period after the DCO edge that usually lies nearest REF. A
+    window the DCO record does not cover counts as an error.
+    """
+    dco_edges = _edges("dco_edges", dco_edges, 2)
+    ref_edges = _edges("ref_edges", ref_edges, 2)
+    ratio = _whole("ratio", ratio, 1)
+
+    period = np.median(np.diff(dco_edges))
+    after = np.clip(np.searchsorted(dco_edges, ref_edges), 1, dco_edges.size - 1)
+    offsets = np.where(ref_edges - dco_edges[after - 1] <= dco_edges[after] - ref_edges,
+                       dco_edges[after - 1], dco_edges[after]) - ref_edges
+    bounds = ref_edges + np.median(offsets) + period / 2
+    counts = np.diff(np.searchsorted(dco_edges, bounds))
+    covered = (bounds[:-1] >= dco_edges[0]) & (bounds[1:] <= dco_edges[-1])
+    return int(np.sum((counts != ratio) | ~covered))
+
+
+# DCO BANDS
+
+def band_overlaps(fine0_hz, fine63_hz):
+    """Overlap of each band with the next slower one, as a share of the wider fine range of the two.
+
+    The bands are listed fastest first, each with its frequency at fine code 0 and at fine code 63.
+    A negative share is a gap between the two bands.
+    """
+    fast = _vector("fine0_hz", fine0_hz, 2)
+    slow = _vector("fine63_hz", fine63_hz, 2)
+    _same_length(fine0_hz=fast, fine63_hz=slow)
+    span = fast - slow
+    if np.any(span <= 0):
+        raise MeasurementError(f"band {int(np.argmax(span <= 0))}: the fine array does not lower the frequency")
+    if np.any(np.diff(fast) >= 0):
+        raise MeasurementError("the bands are not listed fastest first")
+
+    return (fast[1:] - slow[:-1]) / np.maximum(span[:-1], span[1:])
+
+
+# DIVIDER COUNTS
+
+EdgeCount = namedtuple("EdgeCount", "found expected")
+
+
+def periods_between(edges, period):
+    """Length of each interval between successive edges, in periods of the given clock."""
+    edges = _edges("edges", edges, 2)
+    return np.diff(edges) / _positive("period", period)
+
+
+def edge_count(edges, start, stop, period):
+    """Edges from start to stop inclusive, with the number that a clock of the given period makes there."""
+    edges = _edges("edges", edges, 0)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise MeasurementError(f"the window ends at {stop:.6g} s, before it starts at {start:.6g} s")
+    period = _positive("period", period)
+    found = int(np.count_nonzero((edges >= start) & (edges <= stop)))
+    return EdgeCount(found, (stop - start) / period)
+
+
+Runt = namedtuple("Runt", "departure_v level_v start_s end_s")
+
+
+def worst_runt(t, v, rises, falls, vdd, settle):
+    """Largest departure of v from its rail between its own edges.
+
+    After a rise the rail is vdd and after a fall it is 0. Samples within settle of an edge are
+    left out, and the level after the last edge is taken to the end of the record. The result
+    holds the departure, the worst level and the times of the edges around it.
+    """
+    t = _vector("t", t, 2)
+    v = _vector("v", v, 2)
+    _same_length(t=t, v=v)
+    _increasing("t", t)
+    rises = _edges("rises", rises, 0)
+    falls = _edges("falls", falls, 0)
+    vdd = _positive("vdd", vdd)
+    settle = _number("settle", settle)
+    if settle < 0:
+        raise MeasurementError(f"settle must not be negative, got {settle}")
+
+    edges = np.r_[rises, falls]
+    high = np.r_[np.ones(rises.size, bool), np.zeros(falls.size, bool)]
+    order = np.argsort(edges, kind="stable")
+    edges, high = edges[order], high[order]
+    if edges.size == 0:
+        raise MeasurementError("no edges to check between")
+    if np.any(high[1:] == high[:-1]):
+        raise MeasurementError("the rises and falls do not alternate")
+
+    worst = None
+    for start, end, is_high in zip(edges, np.r_[edges[1:], t[-1] + settle], high):
+        inside = (t > start + settle) & (t < end - settle)
+        if not inside.any():
+            continue
+        level = v[inside].min() if is_high else v[inside].max()
+        departure = vdd - level if is_high else level
+        if worst is None or departure > worst.departure_v:
+            worst = Runt(float(departure), float(level), float(start), float(min(end, t[-1])))
+    if worst is None:
+        raise MeasurementError("no sample lies between the edges")
+    return worst
+
+
+# RETIME
+
+Margins = namedtuple("Margins", "setup_s hold_s delay_s")
+
+
+def flip_point(clock_edges, data_edges, output_edges):
+    """Offset of a data step from its nearest clock edge at which the flop moves to the next edge.
+
+    Each data step is paired in order with the output edge it causes. A step is early when its
+    output follows the clock edge nearest the step, and late when it follows the edge after that.
+    The flip point is half-way between the latest early offset and the earliest late one, and
+    every early offset must lie below every late one.
+    """
+    clock = _edges("clock_edges", clock_edges, 2)
+    data = _edges("data_edges", data_edges, 2)
+    output = _edges("output_edges", output_edges, 2)
+    _same_length(data_edges=data, output_edges=output)
+
+    nearest = np.argmin(np.abs(clock[None, :] - data[:, None]), axis=1)
+    taken = np.searchsorted(clock, output) - 1
+    offset = data - clock[nearest]
+    stray = (taken != nearest) & (taken != nearest + 1)
+    if np.any(stray):
+        raise MeasurementError(f"the output at {output[stray][0]:.4g} s is on neither clock edge beside its data step")
+    early = offset[taken == nearest]
+    late = offset[taken == nearest + 1]
+    if early.size == 0 or late.size == 0 or early.max() > late.min():
+        raise MeasurementError(f"no clean flip (early {early.tolist()}, late {late.tolist()})")
+    return float((early.max() + late.min()) / 2)
+
+
+def retime_margins(clock_edges, data_edge, output_edge, flips):
+    """Setup and hold margins of one data edge at a flop, the smallest over the flip points given, and its delay.
+
+    With flip point f the data edge at d is taken by the first clock edge after d - f. The setup
+    margin is how much later d can come before the next clock edge takes it, and the hold margin
+    how much earlier before the edge in front takes it. The output must follow the capturing edge
+    within one clock period, or the flip points do not describe this flop.
+    """
+    clock = _edges("clock_edges", clock_edges, 2)
+    data_edge = _number("data_edge", data_edge)
+    output_edge = _number("output_edge", output_edge)
+    flips = _vector("flips", flips)
+
+    after = np.searchsorted(clock, data_edge - flips, side="right")
+    if np.any(after < 1) or np.any(after >= clock.size):
+        raise MeasurementError(f"the clock record does not hold the edges on both sides of {data_edge:.4g} s")
+    capture, before = clock[after], clock[after - 1]
+    wrong = ~((capture < output_edge) & (output_edge < capture + (capture - before)))
+    if np.any(wrong):
+        raise MeasurementError(f"the output at {output_edge:.4g} s is not on the clock edge at "
+                               f"{capture[wrong][0]:.4g} s that the flip point predicts")
+
+    setup = capture + flips - data_edge
+    hold = data_edge - before - flips
+    return Margins(float(setup.min()), float(hold.min()), float(output_edge - capture[0]))
+
+
+# LOOP RESPONSE
+
+LOOP_BANDWIDTH_HZ = 8e6
+LOOP_LATENCY_CYCLES = 1.5
+REFERENCE_HZ = 250e6
+CORRECTION_CYCLES = 6
+
+# A first-order loop of 8 MHz that starts 1.5 cycles after the step has removed about half of it
+# by the sixth sample (3.5 cycles of correction). Half of that is asked for, to leave room for
+# the damping of the real loop and for the corner.
+CORRECTION_SHARE = 0.5 * (1 - np.exp(-2 * np.pi * LOOP_BANDWIDTH_HZ
+                                      * (CORRECTION_CYCLES - 1 - LOOP_LATENCY_CYCLES) / REFERENCE_HZ))
+
+
+def correction_ok(phase_errors, step_index, step_s, cycles=CORRECTION_CYCLES, share=CORRECTION_SHARE):
+    """Whether the loop pulls a phase step back by at least share of it within cycles samples.
+
+    phase_errors holds one sample a reference cycle, and step_index is the first sample that
+    sees the step. The step must show there with its own sign and at least half its size,
+    or the bench did not apply it as stated, which is an error. The correction is judged at
+    sample step_index + cycles - 1, against the sample at step_index.
+    """
+    phase_errors = _vector("phase_errors", phase_errors, 2)
+    step_s = _number("step_s", step_s)
+    if step_s == 0:
+        raise MeasurementError("step_s must not be zero")
+    step_index = _whole("step_index", step_index, 1)
+    cycles = _whole("cycles", cycles, 2)
+    share = _positive("share", share)
+    last = step_index + cycles - 1
+    if last >= phase_errors.size:
+        raise MeasurementError(f"{phase_errors.size} samples, the correction is judged at sample {last}")
+
+    sign = np.sign(step_s)
+    jump = (phase_errors[step_index] - np.mean(phase_errors[:step_index])) * sign
+    if jump < abs(step_s) / 2:
+        raise MeasurementError(f"the step of {step_s:.4g} s shows as {jump * sign:.4g} s at sample {step_index}")
+
+    pulled = (phase_errors[step_index] - phase_errors[last]) * sign
+    return bool(pulled >= share * abs(step_s))

@@ -1,0 +1,125 @@
+"""ngspice runs for the benches: deck text in, checked log and data out."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FAILURE = re.compile(
+    r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"doanalyses: .*fail|no such command|unable to open input file|too (few|many) parameters for subcircuit|"
+    r"^undefined parameter|can't evaluate|gmin stepping failed|source stepping failed")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The corner's model header and the cells' netlist that signoff hands a command bench."""
+    found = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"{name} is not set to a file; run the bench through 'signoff sim' or 'signoff run'")
+        found.append(Path(path))
+    return found
+
+
+def corner():
+    """Name and parameters of the corner this bench runs at."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SimulationError("SIGNOFF_CORNER is not set")
+    params = {key[8:].lower(): float(value) for key, value in os.environ.items()
+              if key.startswith("SIGNOFF_") and key[8:].lower() in ("vdd", "temp", "rscale", "cscale", "cwire", "vtsigma")}
+    params["name"] = name
+    return params
+
+
+def work_folder(*parts):
+    base = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    folder = base.joinpath(*parts)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+
+
+def run(deck, folder, name, timeout_s=None, reversal_s=0.0):
+    """Write deck as folder/name.sp, run ngspice in batch mode there and return the log text.
+
+    ngspice can end an aborted transient with exit code 0, so the log is searched for
+    the failure messages as well. reversal_s is how far back d_cosim may be asked to go
+    when ngspice rejects a step after the logic has moved on; a longer reversal fails.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    check_log(text, log, done.returncode, reversal_s)
+    return text
+
+
+def check_log(text, where="ngspice log", returncode=0, reversal_s=0.0):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with code {returncode}; see {where}")
+    for later, earlier in REVERSAL.findall(text):
+        back = float(later) - float(earlier)
+        if back > reversal_s:
+            raise SimulationError(f"d_cosim went back {back * 1e12:.3g} ps, more than {reversal_s * 1e12:.3g} ps; see {where}")
+    text = REVERSAL.sub("", text)
+    bad = FAILURE.search(text)
+    if bad:
+        line = text[bad.start():].split("\n", 1)[0].strip()
+        raise SimulationError(f"ngspice failed ({line}); see {where}")
+
+
+def read_wrdata(path, stop=None):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    With stop given, the data must reach that time, so a transient that ended early is caught.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().strip().split("\n")
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape} columns against {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: holds a value that is not a finite number")
+    # ngspice can write one time twice at a breakpoint; the later sample is kept
+    keep = np.append(data[1:, 0] != data[:-1, 0], True)
+    data = data[keep]
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    if stop is not None:
+        end = columns[names[0]][-1]
+        if end < stop * (1 - 1e-6):
+            raise SimulationError(f"{path}: the run ended at {end:.4g} s, before {stop:.4g} s")
+    return columns
+
+
+def measures(text):
+    """name = value lines of a log, as floats. A measure that failed is absent."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\b", text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            pass
+    return found

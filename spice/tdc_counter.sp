@@ -1,0 +1,106 @@
+.subckt tdc_counter vdd vss ck clr count0 count1 count2 count3 count4 count5 ckq
+
+* CLOCK SCHMITT TRIGGER
+* A stopped ring can hold its node halfway, which would leave both latches of a toggle open at once.
+Nps1 sp ck vdd vdd pmos_rvt nfin=1 l=21n
+Nps2 sk ck sp vdd pmos_rvt nfin=1 l=21n
+Nps3 sp sk vss vdd pmos_rvt nfin=1 l=21n
+Nns1 sn ck vss vss nmos_rvt nfin=1 l=21n
+Nns2 sk ck sn vss nmos_rvt nfin=1 l=21n
+Nns3 sn sk vdd vss nmos_rvt nfin=1 l=21n
+
+* STATIC TOGGLES
+* Master and slave keep their state with weak feedback, since dynamic nodes leak away within a hold.
+* The buffered bit feeds back as data; each next bit is clocked by the complement of the one before.
+* bit 0
+Npk0 ckq sk vdd vdd pmos_rvt nfin=2 l=21n  $ also the ring phase the logic reads, so count and phase agree
+Nnk0 ckq sk vss vss nmos_rvt nfin=2 l=21n
+Nnm0 m0 sk count0 vss nmos_rvt nfin=2 l=21n
+Npm0 m0 ckq count0 vdd pmos_rvt nfin=2 l=21n
+Npi0 mb0 m0 vdd vdd pmos_rvt nfin=1 l=21n
+Nni0 mb0 m0 vss vss nmos_rvt nfin=1 l=21n
+Npw0 m0 mb0 vdd vdd pmos_rvt nfin=1 l=84n
+Nnw0 m0 mb0 vss vss nmos_rvt nfin=1 l=84n
+Nsl0 s0 ckq mb0 vss nmos_rvt nfin=2 l=21n
+Npsl0 s0 sk mb0 vdd pmos_rvt nfin=2 l=21n
+Npo0 sb0 s0 vdd vdd pmos_rvt nfin=1 l=21n
+Nno0 sb0 s0 vss vss nmos_rvt nfin=1 l=21n
+Npv0 s0 sb0 vdd vdd pmos_rvt nfin=1 l=84n
+Nnv0 s0 sb0 vss vss nmos_rvt nfin=1 l=84n
+
+* bit 1
+Npk1 ckb1 sb0 vdd vdd pmos_rvt nfin=1 l=21n
+Nnk1 ckb1 sb0 vss vss nmos_rvt nfin=1 l=21n
+Nnm1 m1 ckb1 count1 vss nmos_rvt nfin=2 l=21n
+Npm1 m1 sb0 count1 vdd pmos_rvt nfin=2 l=21n
+Npi1 mb1 m1 vdd vdd pmos_rvt nfin=1 l=21n
+Nni1 mb1 m1 vss vss nmos_rvt nfin=1 l=21n
+Npw1 m1 mb1 vdd vdd pmos_rvt nfin=1 l=84n
+Nnw1 m1 mb1 vss vss nmos_rvt nfin=1 l=84n
+Nsl1 s1 sb0 mb1 vss nmos_rvt nfin=2 l=21n
+Npsl1 s1 ckb1 mb1 vdd pmos_rvt nfin=2 l=21n
+Npo1 sb1 s1 vdd vdd pmos_rvt nfin=1 l=21n
+Nno1 sb1 s1 vss vss nmos_rvt nfin=1 l=21n
+Npv1 s1 sb1 vdd vdd pmos_rvt nfin=1 l=84n
+Nnv1 s1 sb1 vss vss nmos_rvt nfin=1 l=84n
+
+* bit 2
+Npk2 ckb2 sb1 vdd vdd pmos_rvt nfin=1 l=21n
+Nnk2 ckb2 sb1 vss vss nmos_rvt nfin=1 l=21n
+Nnm2 m2 ckb2 count2 vss nmos_rvt nfin=2 l=21n
+Npm2 m2 sb1 count2 vdd pmos_rvt nfin=2 l=21n
+Npi2 mb2 m2 vdd vdd pmos_rvt nfin=1 l=21n
+Nni2 mb2 m2 vss vss nmos_rvt nfin=1 l=21n
+Npw2 m2 mb2 vdd vdd pmos_rvt nfin=1 l=84n
+Nnw2 m2 mb2 vss vss nmos_rvt nfin=1 l=84n
+Nsl2 s2 sb1 mb2 vss nmos_rvt nfin=2 l=21n
+Npsl2 s2 ckb2 mb2 vdd pmos_rvt nfin=2 l=21n
+Npo2 sb2 s2 vdd vdd pmos_rvt nfin=1 l=21n
+Nno2 sb2 s2 vss vss nmos_rvt nfin=1 l=21n
+Npv2 s2 sb2 vdd vdd pmos_rvt nfin=1 l=84n
+Nnv2 s2 sb2 vss vss nmos_rvt nfin=1 l=84n
+
+* CLEAR
+* Used only with the ring clock held low, when the slave is closed and the master follows s.
+Nc0 s0 clr vss vss nmos_rvt nfin=2 l=21n
+Nc1 s1 clr vss vss nmos_rvt nfin=2 l=21n
+Nc2 s2 clr vss vss nmos_rvt nfin=2 l=21n
+
+* OUTPUTS
+* Eight periods cover the longest conversion, so the upper bits are tied low.
+Npo0x count0 sb0 vdd vdd pmos_rvt nfin=1 l=21n
+Nno0x count0 sb0 vss vss nmos_rvt nfin=1 l=21n
+Npo1x count1 sb1 vdd vdd pmos_rvt nfin=1 l=21n
+Nno1x count1 sb1 vss vss nmos_rvt nfin=1 l=21n
+Npo2x count2 sb2 vdd vdd pmos_rvt nfin=1 l=21n
+Nno2x count2 sb2 vss vss nmos_rvt nfin=1 l=21n
+Ntie3 count3 vdd vss vss nmos_rvt nfin=1 l=21n
+Ntie4 count4 vdd vss vss nmos_rvt nfin=1 l=21n
+Ntie5 count5 vdd vss vss nmos_rvt nfin=1 l=21n
+
+* WIRE LOADS
+Csp sp vss {cwire}
+Csk sk vss {cwire}
+Csn sn vss {cwire}
+Cckq ckq vss {cwire}
+Cckb1 ckb1 vss {cwire}
+Cckb2 ckb2 vss {cwire}
+Cm0 m0 vss {cwire}
+Cmb0 mb0 vss {cwire}
+Cs0 s0 vss {cwire}
+Csb0 sb0 vss {cwire}
+Cm1 m1 vss {cwire}
+Cmb1 mb1 vss {cwire}
+Cs1 s1 vss {cwire}
+Csb1 sb1 vss {cwire}
+Cm2 m2 vss {cwire}
+Cmb2 mb2 vss {cwire}
+Cs2 s2 vss {cwire}
+Csb2 sb2 vss {cwire}
+Ccount0 count0 vss {cwire}
+Ccount1 count1 vss {cwire}
+Ccount2 count2 vss {cwire}
+Ccount3 count3 vss {cwire}
+Ccount4 count4 vss {cwire}
+Ccount5 count5 vss {cwire}
+.ends tdc_counter
