@@ -291,6 +291,7 @@ def main():
     print(f"overlap_pct = {100 * min(shares):.2f}")
     print(f"dco_devices = {count_devices(netlist)}")
     print(f"dco_power_mw = {at_target['power_w'] * 1e3:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 import json
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -454,9 +453,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time: {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.0f} s")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     return 0
 
 

@@ -28,8 +28,8 @@ STAGES = 15
 # CYCLES RUN TIMING
 PREROLL = 6.5e-9         # DCO start-up with REF held low, to find CKV's phase
 SETTLED = 2.5e-9         # the ring runs fast for about 1.5 ns after start-up
-REF_EDGES = 14           # the first primes the TDC after start-up
-FIRST_MEASURED = 1       # index of the first REF edge that counts as cycle 1
+REF_EDGES = 17
+FIRST_MEASURED = 4       # the logic's reset synchronizer, the decode's first code and its warm-up take four edges
 MAX_STEP = 2e-12
 REVERSAL = 2e-12         # d_cosim step-back allowed; the logic acts 2 ns from any REF edge
 MEASURED = 12
@@ -314,6 +314,7 @@ def main():
     for name in ("cycles_count_errors", "cycles_correction_ok", "cycles_spur_dbc", "cycles_phase_error_ps",
                  "cycles_phase_drift_ps", "loop_power_mw"):
         print(f"{name} = {cycles[name]:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "loop.json").write_text(json.dumps({"settle": settle, "cycles": cycles, "codes": codes, "trim": trim,
                                                   "gains": gains}, indent=1, default=float))
     return 0

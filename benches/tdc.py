@@ -343,7 +343,7 @@ def main():
         name, error, cycles = job
         if error is None:
             return offset_code(folder, word)
-        return held_codes(folder, name, error, cycles + 2, word)
+        return held_codes(folder, name, error, cycles + 1, word)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip([job[0] for job in jobs], pool.map(run, jobs)))

@@ -199,6 +199,7 @@ def control_lines(stop, wave, max_step, uic=False):
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
         "set num_threads=1",
         "option method=trap",
+        "save v(ref) v(ckv)",
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -123,3 +123,11 @@ def measures(text):
         except ValueError:
             pass
     return found
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it waited for."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime

@@ -48,8 +48,8 @@ Nps sign n1 vdd vdd pmos_rvt nfin=1 l=21n
 Nns sign n1 vss vss nmos_rvt nfin=1 l=21n
 
 * SLOW RING ENABLE, FIRST EDGE
-Npe1 e1 ar vdd vdd pmos_rvt nfin=3 l=21n
-Npe2 e1 ac vdd vdd pmos_rvt nfin=3 l=21n
+Npe1 e1 ar vdd vdd pmos_rvt nfin=2 l=21n
+Npe2 e1 ac vdd vdd pmos_rvt nfin=2 l=21n
 Npe3 en_s stops e1 vdd pmos_rvt nfin=4 l=21n
 Nne1 en_s ar e2 vss nmos_rvt nfin=1 l=21n
 Nne2 e2 ac vss vss nmos_rvt nfin=1 l=21n
@@ -87,7 +87,7 @@ Nps3 stops catchb vdd vdd pmos_rvt nfin=1 l=21n
 Nps4 stops tmrxb vdd vdd pmos_rvt nfin=1 l=21n
 Nns3 stops catchb s2 vss nmos_rvt nfin=2 l=21n
 Nns4 s2 tmrxb vss vss nmos_rvt nfin=2 l=21n
-Nsd vss stops vss vss nmos_rvt nfin=5 l=21n  $ delay load for the slow stop
+Nsd vss stops vss vss nmos_rvt nfin=12 l=21n  $ delay load for the slow stop
 
 * STOP TIMER
 * Long-channel inverters track the ring over corners better than an RC would.

@@ -2,68 +2,66 @@
 
 * GATED STAGES
 * Each stage has its own enable pair, so a stopped ring keeps every node, a partial edge included.
-* The enables sit next to the output, so the inner nodes follow the input while stopped and a
-* restarted stage drives at full strength at once.
-Np0 u0 ph14 vdd vdd pmos_rvt nfin=3 l=21n
-Npe0 ph0 enb u0 vdd pmos_rvt nfin=3 l=21n
-Nne0 ph0 en d0 vss nmos_rvt nfin=3 l=21n
-Nn0 d0 ph14 vss vss nmos_rvt nfin=3 l=21n
-Np1 u1 ph0 vdd vdd pmos_rvt nfin=3 l=21n
-Npe1 ph1 enb u1 vdd pmos_rvt nfin=3 l=21n
-Nne1 ph1 en d1 vss nmos_rvt nfin=3 l=21n
-Nn1 d1 ph0 vss vss nmos_rvt nfin=3 l=21n
-Np2 u2 ph1 vdd vdd pmos_rvt nfin=3 l=21n
-Npe2 ph2 enb u2 vdd pmos_rvt nfin=3 l=21n
-Nne2 ph2 en d2 vss nmos_rvt nfin=3 l=21n
-Nn2 d2 ph1 vss vss nmos_rvt nfin=3 l=21n
-Np3 u3 ph2 vdd vdd pmos_rvt nfin=3 l=21n
-Npe3 ph3 enb u3 vdd pmos_rvt nfin=3 l=21n
-Nne3 ph3 en d3 vss nmos_rvt nfin=3 l=21n
-Nn3 d3 ph2 vss vss nmos_rvt nfin=3 l=21n
-Np4 u4 ph3 vdd vdd pmos_rvt nfin=3 l=21n
-Npe4 ph4 enb u4 vdd pmos_rvt nfin=3 l=21n
-Nne4 ph4 en d4 vss nmos_rvt nfin=3 l=21n
-Nn4 d4 ph3 vss vss nmos_rvt nfin=3 l=21n
-Np5 u5 ph4 vdd vdd pmos_rvt nfin=3 l=21n
-Npe5 ph5 enb u5 vdd pmos_rvt nfin=3 l=21n
-Nne5 ph5 en d5 vss nmos_rvt nfin=3 l=21n
-Nn5 d5 ph4 vss vss nmos_rvt nfin=3 l=21n
-Np6 u6 ph5 vdd vdd pmos_rvt nfin=3 l=21n
-Npe6 ph6 enb u6 vdd pmos_rvt nfin=3 l=21n
-Nne6 ph6 en d6 vss nmos_rvt nfin=3 l=21n
-Nn6 d6 ph5 vss vss nmos_rvt nfin=3 l=21n
-Np7 u7 ph6 vdd vdd pmos_rvt nfin=3 l=21n
-Npe7 ph7 enb u7 vdd pmos_rvt nfin=3 l=21n
-Nne7 ph7 en d7 vss nmos_rvt nfin=3 l=21n
-Nn7 d7 ph6 vss vss nmos_rvt nfin=3 l=21n
-Np8 u8 ph7 vdd vdd pmos_rvt nfin=3 l=21n
-Npe8 ph8 enb u8 vdd pmos_rvt nfin=3 l=21n
-Nne8 ph8 en d8 vss nmos_rvt nfin=3 l=21n
-Nn8 d8 ph7 vss vss nmos_rvt nfin=3 l=21n
-Np9 u9 ph8 vdd vdd pmos_rvt nfin=3 l=21n
-Npe9 ph9 enb u9 vdd pmos_rvt nfin=3 l=21n
-Nne9 ph9 en d9 vss nmos_rvt nfin=3 l=21n
-Nn9 d9 ph8 vss vss nmos_rvt nfin=3 l=21n
-Np10 u10 ph9 vdd vdd pmos_rvt nfin=3 l=21n
-Npe10 ph10 enb u10 vdd pmos_rvt nfin=3 l=21n
-Nne10 ph10 en d10 vss nmos_rvt nfin=3 l=21n
-Nn10 d10 ph9 vss vss nmos_rvt nfin=3 l=21n
-Np11 u11 ph10 vdd vdd pmos_rvt nfin=3 l=21n
-Npe11 ph11 enb u11 vdd pmos_rvt nfin=3 l=21n
-Nne11 ph11 en d11 vss nmos_rvt nfin=3 l=21n
-Nn11 d11 ph10 vss vss nmos_rvt nfin=3 l=21n
-Np12 u12 ph11 vdd vdd pmos_rvt nfin=3 l=21n
-Npe12 ph12 enb u12 vdd pmos_rvt nfin=3 l=21n
-Nne12 ph12 en d12 vss nmos_rvt nfin=3 l=21n
-Nn12 d12 ph11 vss vss nmos_rvt nfin=3 l=21n
-Np13 u13 ph12 vdd vdd pmos_rvt nfin=3 l=21n
-Npe13 ph13 enb u13 vdd pmos_rvt nfin=3 l=21n
-Nne13 ph13 en d13 vss nmos_rvt nfin=3 l=21n
-Nn13 d13 ph12 vss vss nmos_rvt nfin=3 l=21n
-Np14 u14 ph13 vdd vdd pmos_rvt nfin=3 l=21n
-Npe14 ph14 enb u14 vdd pmos_rvt nfin=3 l=21n
-Nne14 ph14 en d14 vss nmos_rvt nfin=3 l=21n
-Nn14 d14 ph13 vss vss nmos_rvt nfin=3 l=21n
+Npe0 u0 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np0 ph0 ph14 u0 vdd pmos_rvt nfin=3 l=21n
+Nn0 ph0 ph14 d0 vss nmos_rvt nfin=3 l=21n
+Nne0 d0 en vss vss nmos_rvt nfin=3 l=21n
+Npe1 u1 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np1 ph1 ph0 u1 vdd pmos_rvt nfin=3 l=21n
+Nn1 ph1 ph0 d1 vss nmos_rvt nfin=3 l=21n
+Nne1 d1 en vss vss nmos_rvt nfin=3 l=21n
+Npe2 u2 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np2 ph2 ph1 u2 vdd pmos_rvt nfin=3 l=21n
+Nn2 ph2 ph1 d2 vss nmos_rvt nfin=3 l=21n
+Nne2 d2 en vss vss nmos_rvt nfin=3 l=21n
+Npe3 u3 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np3 ph3 ph2 u3 vdd pmos_rvt nfin=3 l=21n
+Nn3 ph3 ph2 d3 vss nmos_rvt nfin=3 l=21n
+Nne3 d3 en vss vss nmos_rvt nfin=3 l=21n
+Npe4 u4 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np4 ph4 ph3 u4 vdd pmos_rvt nfin=3 l=21n
+Nn4 ph4 ph3 d4 vss nmos_rvt nfin=3 l=21n
+Nne4 d4 en vss vss nmos_rvt nfin=3 l=21n
+Npe5 u5 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np5 ph5 ph4 u5 vdd pmos_rvt nfin=3 l=21n
+Nn5 ph5 ph4 d5 vss nmos_rvt nfin=3 l=21n
+Nne5 d5 en vss vss nmos_rvt nfin=3 l=21n
+Npe6 u6 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np6 ph6 ph5 u6 vdd pmos_rvt nfin=3 l=21n
+Nn6 ph6 ph5 d6 vss nmos_rvt nfin=3 l=21n
+Nne6 d6 en vss vss nmos_rvt nfin=3 l=21n
+Npe7 u7 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np7 ph7 ph6 u7 vdd pmos_rvt nfin=3 l=21n
+Nn7 ph7 ph6 d7 vss nmos_rvt nfin=3 l=21n
+Nne7 d7 en vss vss nmos_rvt nfin=3 l=21n
+Npe8 u8 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np8 ph8 ph7 u8 vdd pmos_rvt nfin=3 l=21n
+Nn8 ph8 ph7 d8 vss nmos_rvt nfin=3 l=21n
+Nne8 d8 en vss vss nmos_rvt nfin=3 l=21n
+Npe9 u9 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np9 ph9 ph8 u9 vdd pmos_rvt nfin=3 l=21n
+Nn9 ph9 ph8 d9 vss nmos_rvt nfin=3 l=21n
+Nne9 d9 en vss vss nmos_rvt nfin=3 l=21n
+Npe10 u10 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np10 ph10 ph9 u10 vdd pmos_rvt nfin=3 l=21n
+Nn10 ph10 ph9 d10 vss nmos_rvt nfin=3 l=21n
+Nne10 d10 en vss vss nmos_rvt nfin=3 l=21n
+Npe11 u11 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np11 ph11 ph10 u11 vdd pmos_rvt nfin=3 l=21n
+Nn11 ph11 ph10 d11 vss nmos_rvt nfin=3 l=21n
+Nne11 d11 en vss vss nmos_rvt nfin=3 l=21n
+Npe12 u12 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np12 ph12 ph11 u12 vdd pmos_rvt nfin=3 l=21n
+Nn12 ph12 ph11 d12 vss nmos_rvt nfin=3 l=21n
+Nne12 d12 en vss vss nmos_rvt nfin=3 l=21n
+Npe13 u13 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np13 ph13 ph12 u13 vdd pmos_rvt nfin=3 l=21n
+Nn13 ph13 ph12 d13 vss nmos_rvt nfin=3 l=21n
+Nne13 d13 en vss vss nmos_rvt nfin=3 l=21n
+Npe14 u14 enb vdd vdd pmos_rvt nfin=3 l=21n
+Np14 ph14 ph13 u14 vdd pmos_rvt nfin=3 l=21n
+Nn14 ph14 ph13 d14 vss nmos_rvt nfin=3 l=21n
+Nne14 d14 en vss vss nmos_rvt nfin=3 l=21n
 
 * TRIM LOADS
 * A unit loads its node only while its trim bit is high, when the channel can invert under a low node.

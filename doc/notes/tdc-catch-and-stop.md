@@ -10,4 +10,4 @@ A sampler that saw the fast edge first pulled the shared caught line up against 
 
 ## Stop skew between the rings
 
-After a catch the fast ring must stop a little before the slow one, so that both advance the same number of steps (about 13 ps at tt). With equal stop paths the fast ring stopped 9 ps after the slow one, and the conversions behaved as if the slow ring had a negative head start of about 20 ps. The fast ring's enable now has a stronger pull-down and the slow one's stop carries a small gate load; the waveform run at tt shows the fast ring stopping about 20 ps first.
+After a catch the fast ring must stop a little before the slow one, so that both advance the same number of steps (about 13 ps at tt). With equal stop paths the fast ring stopped 9 ps after the slow one, and the conversions behaved as if the slow ring had a negative head start of about 20 ps. The fast ring's enable now has a stronger pull-down and the slow one's stop carries a gate load. The slow ring now stops about 30 ps after the fast one, more than the step match needs, for the reason given in the note on the TDC head start.
