@@ -30,7 +30,7 @@ PREROLL = 6.5e-9         # DCO start-up with REF held low, to find CKV's phase
 SETTLED = 2.5e-9         # the ring runs fast for about 1.5 ns after start-up
 REF_EDGES = 17
 FIRST_MEASURED = 4       # the logic's reset synchronizer, the decode's first code and its warm-up take four edges
-MAX_STEP = 2e-12
+MAX_STEPS = (2e-12, 4e-12, 1.5e-12)  # a run that stops with "timestep too small" is repeated at the next limit
 REVERSAL = 2e-12         # d_cosim step-back allowed; the logic acts 2 ns from any REF edge
 MEASURED = 12
 STEP_AFTER = 6           # the phase step follows the sixth measured cycle
@@ -48,7 +48,7 @@ def bus(name, width, msb_first=False):
 
 
 # CYCLES DECK
-def cycles_deck(presets, ref_edges, stop, vvp, folder, preroll=False):
+def cycles_deck(presets, ref_edges, stop, vvp, folder, preroll=False, max_step=2e-12):
     """The whole loop on transistors: DCO, clkbuf, dividers, retime, output buffer and TDC, with the logic in d_cosim.
 
     The pre-roll leaves out the TDC and the logic and holds the preset codes, so it runs three times faster.
@@ -142,7 +142,7 @@ def cycles_deck(presets, ref_edges, stop, vvp, folder, preroll=False):
         "",
         ".ic " + " ".join(ic),
         ".options method=trap",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
+        f".tran 1p {stop:.6e} 0 {max_step:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -215,6 +215,8 @@ def vvp_file(folder, name):
 
 def ckv_edge(folder, presets):
     """Run the pre-roll alone and return the last CKV edge after the DCO has settled, to place REF on."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     vvp = vvp_file(folder, "settle_cosim")
     spice.run(cycles_deck(presets, [], PREROLL, vvp, folder, preroll=True), folder, "preroll")
     data = spice.read_wrdata(Path(folder) / "waves.txt", stop=PREROLL)
@@ -226,22 +228,32 @@ def ckv_edge(folder, presets):
     return settled[-1]
 
 
-def cycles_run(folder, presets, start_phase):
+def cycles_run(folder, presets, first_ckv, start_phase):
     """Twelve reference cycles of the whole transistor loop started in lock, a phase step after the sixth."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     # REF placed so CKV trails it by the phase the settling run ended on
-    first = ckv_edge(folder, presets) - start_phase
+    first = first_ckv - start_phase
     edges = [first + k * T_REF + PHASE_STEP * (k >= FIRST_MEASURED + STEP_AFTER) for k in range(REF_EDGES)]
     stop = edges[-1] + 0.5e-9
     vvp = vvp_file(folder, "settle_cosim")
-    spice.run(cycles_deck(presets, edges, stop, vvp, folder), folder, "cycles", reversal_s=REVERSAL)
+    for attempt, max_step in enumerate(MAX_STEPS):
+        try:
+            spice.run(cycles_deck(presets, edges, stop, vvp, folder, max_step=max_step), folder, "cycles",
+                      reversal_s=REVERSAL)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
+                raise
     data = spice.read_wrdata(folder / "waves.txt", stop=stop)
-    return judge_cycles(data)
+    found = judge_cycles(data)
+    found["max_step_ps"] = max_step * 1e12
+    return found
 
 
 def judge_cycles(data):
+    """The cycles run's figures. One that can't be measured is left out with its reason, so the others still count."""
     time, vdd = data["time"], spice.corner()["vdd"]
     ck = measure.crossings(time, data["v(ck)"], vdd / 2, minimum=RATIO * MEASURED)
     ref = measure.crossings(time, data["v(ref)"], vdd / 2, minimum=FIRST_MEASURED + MEASURED + 1)
@@ -251,16 +263,23 @@ def judge_cycles(data):
     # phase of CKV against REF at the TDC's pins, one value a cycle
     phases = measure.cycle_phases(ref[:MEASURED], ckv)
     before = phases[:STEP_AFTER]
-    found = {
-        "cycles_count_errors": measure.count_errors(ck, ref, RATIO),
-        "cycles_phase_error_ps": abs(np.mean(before)) * 1e12,
-        "cycles_phase_drift_ps": measure.phase_drift(before) * 1e12,
-        "cycles_correction_ok": int(measure.correction_ok(phases, STEP_AFTER, -PHASE_STEP)),
-        "cycles_spur_dbc": measure.spur_dbc(ck[(ck >= ref[0]) & (ck < ref[STEP_AFTER])], F_REF),
-    }
     current = -(data["i(vdd)"] + data["i(vdco)"])
-    found["loop_power_mw"] = measure.mean_power(time, current, vdd, ref[0], ref[STEP_AFTER]) * 1e3
+    figures = {
+        "cycles_count_errors": lambda: measure.count_errors(ck, ref, RATIO),
+        "cycles_phase_error_ps": lambda: abs(np.mean(before)) * 1e12,
+        "cycles_phase_drift_ps": lambda: measure.phase_drift(before) * 1e12,
+        "cycles_correction_ok": lambda: int(measure.correction_ok(phases, STEP_AFTER, -PHASE_STEP)),
+        "cycles_spur_dbc": lambda: measure.spur_dbc(ck[(ck >= ref[0]) & (ck < ref[STEP_AFTER])], F_REF),
+        "loop_power_mw": lambda: measure.mean_power(time, current, vdd, ref[0], ref[STEP_AFTER]) * 1e3,
+    }
+    found, missing = {}, {}
+    for name, figure in figures.items():
+        try:
+            found[name] = figure()
+        except measure.MeasurementError as error:
+            missing[name] = str(error)
     found["phases_ps"] = (phases * 1e12).round(3).tolist()
+    found["not_measured"] = missing
     return found
 
 
@@ -297,23 +316,28 @@ def main():
     # SETTLE AND TRANSISTOR CODES
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(model_loop.run_settle, folder / "settle", dco=dco_params(fit),
-                               divider=divider_params(div_figures),
-                               tdc={"step": trim["step_s"] * 1e12, "offset": trim["offset_code"], "trim": trim["trim"]})
-        codes = pool.submit(dco.find_codes, F_TARGET, folder / "codes", table=table).result()
+                               divider=divider_params(div_figures), tdc=trim)
+
+        # the transistor DCO's own codes for 6.0 GHz, and the pre-roll that finds CKV's phase
+        codes = dco.find_codes(F_TARGET, folder / "codes", table=table, workers=1)
+        kfine = F_TARGET ** 2 * fit["period_per_lsb_mid_s"]
+        gains = model_loop.loop_gains(kfine, trim["step_s"], F_TARGET)
+        presets = {"band": codes["band"], "fine": codes["fine"], "fraction": codes["fraction_32"], "trim": trim["trim"],
+                   "offset_code32": int(round(trim["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
+        first_ckv = ckv_edge(folder / "cycles", presets)
         settle, settle_table = settling.result()
     print(f"settle_locked = {settle['locked']}")
     print(f"settle_lock_cycle = {settle['lock_cycle']}")
+    print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
 
     # CYCLES RUN
-    kfine = F_TARGET ** 2 * fit["period_per_lsb_mid_s"]
-    gains = model_loop.loop_gains(kfine, trim["step_s"], F_TARGET)
-    presets = {"band": codes["band"], "fine": codes["fine"], "fraction": codes["fraction_32"],
-               "trim": trim["trim"], "offset_code32": int(round(trim["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
-    cycles = cycles_run(folder / "cycles", presets, settle["tail_mean_phase_error_ps"] * 1e-12)
+    cycles = cycles_run(folder / "cycles", presets, first_ckv, settle["tail_mean_phase_error_ps"] * 1e-12)
     print(f"loop_devices = {loop_devices(folder / 'cycles', presets)}")
-    for name in ("cycles_count_errors", "cycles_correction_ok", "cycles_spur_dbc", "cycles_phase_error_ps",
-                 "cycles_phase_drift_ps", "loop_power_mw"):
-        print(f"{name} = {cycles[name]:.6g}")
+    for name, value in cycles.items():
+        if name.startswith(("cycles_", "loop_")):
+            print(f"{name} = {value:.6g}")
+    for name, reason in cycles["not_measured"].items():
+        print(f"{name} not measured: {reason}", file=sys.stderr)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "loop.json").write_text(json.dumps({"settle": settle, "cycles": cycles, "codes": codes, "trim": trim,
                                                   "gains": gains}, indent=1, default=float))

@@ -175,7 +175,8 @@ def run_with_retry(make_deck, folder, name):
         try:
             return spice.run(make_deck(step), folder, name)
         except spice.SimulationError as error:
-            if "too small" not in str(error) and "Timestep" not in str(error):
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
             last = error
     raise last
@@ -359,18 +360,24 @@ def main():
     inside = [row for row in rows if abs(row["error_ps"]) <= 100.0 + 1e-6]
     unflagged = [row for row in rows if not row["name"].startswith("held_sat")]
     errors_in = [row["error_ps"] * 1e-12 for row in inside]
-    error_lsb = measure.tdc_linearity(errors_in, [row["mean_code"] for row in inside], step, offset)
-    range_s = measure.tdc_range([row["error_ps"] * 1e-12 for row in unflagged],
-                                [row["mean_code"] for row in unflagged], step, offset, RANGE_TOLERANCE_LSB)
-    conversion = max(row["conversion_ns"] for row in inside) + START_LATENCY * 1e9
-    shaping = measure.spectrum_slope(np.array(spectrum[0], dtype=float))
+    figures = {
+        "error_lsb": lambda: measure.tdc_linearity(errors_in, [row["mean_code"] for row in inside], step, offset),
+        "shaping_db_per_decade": lambda: measure.spectrum_slope(np.array(spectrum[0], dtype=float)),
+        "range_ps": lambda: 1e12 * measure.tdc_range([row["error_ps"] * 1e-12 for row in unflagged],
+                                                     [row["mean_code"] for row in unflagged], step, offset,
+                                                     RANGE_TOLERANCE_LSB),
+        "conversion_ns": lambda: max(row["conversion_ns"] for row in inside) + START_LATENCY * 1e9,
+        "step_ps": lambda: step * 1e12,
+    }
     flagged_inside = sum(row["flagged"] for row in inside)
 
-    print(f"error_lsb = {error_lsb:.4f}")
-    print(f"shaping_db_per_decade = {shaping:.3f}")
-    print(f"range_ps = {range_s * 1e12:.2f}")
-    print(f"conversion_ns = {conversion:.4f}")
-    print(f"step_ps = {step * 1e12:.4f}")
+    # A figure that can't be measured is left out with its reason, so its row fails and the others still count
+    for name, figure in figures.items():
+        try:
+            print(f"{name} = {figure():.4f}")
+        except measure.MeasurementError as error:
+            print(f"{name} not measured: {error}", file=sys.stderr)
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "tdc.json").write_text(json.dumps({
         "trim": word, "step_ps": step * 1e12, "offset_code": offset,
         "trim_table_ps": {key: value * 1e12 for key, value in table.items()},

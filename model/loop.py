@@ -1,5 +1,5 @@
 import os
-import resource
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -204,6 +204,7 @@ def control_lines(stop, wave, max_step, uic=False):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {wave} v(ref) v(ckv)",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -369,9 +370,19 @@ def judge(table):
     }
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def analysis_time(log):
+    """CPU seconds of the transient, as ngspice reports it."""
+    found = re.search(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", log)
+    if not found:
+        raise spice.SimulationError("ngspice reported no analysis time")
+    return float(found.group(1))
+
+
+def compile_into(target, command):
+    """Build into a new file and rename it over the target, so a run that has the old one open keeps it."""
+    partial = target.with_name(target.name + ".part")
+    subprocess.run(command + [str(partial)], check=True, capture_output=True)
+    os.replace(partial, target)
 
 
 def build():
@@ -381,7 +392,7 @@ def build():
     for name in ("dco", "divider"):
         source, target = ROOT / "va" / f"{name}.va", osdi / f"{name}.osdi"
         if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
-            subprocess.run(["openvaf", str(source), "-o", str(target)], check=True, capture_output=True)
+            compile_into(target, ["openvaf", str(source), "-o"])
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     common = [str(ROOT / "model" / name) for name in ("presets.sv", "record.sv")]
     images = {"loop_cosim": [str(ROOT / "model" / "tdc_model.sv")], "settle_cosim": []}
@@ -390,8 +401,7 @@ def build():
         target = ROOT / "build" / f"{top}.vvp"
         newest = max(Path(source).stat().st_mtime for source in sources)
         if not target.is_file() or target.stat().st_mtime < newest:
-            subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *sources], check=True,
-                           capture_output=True)
+            compile_into(target, ["iverilog", "-g2012", "-s", top, *sources, "-o"])
 
 
 def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, dco=None, divider=None,
@@ -413,8 +423,7 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
 
     deck, stop = behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s)
     (folder / "cycles.txt").unlink(missing_ok=True)
-    started = child_cpu()
-    spice.run(deck, folder, "behavioural", timeout_s=TIMEOUT_S)
+    log = spice.run(deck, folder, "behavioural", timeout_s=TIMEOUT_S)
     table = cycle_table(folder, stop, vdd, cycles)
     write_table(folder / "behavioural_cycles.txt", table)
     result = judge(table)
@@ -422,7 +431,7 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "offset_lsb": offset / 32,
                    "initial_phase_error_ps": float(table["phase_error_ps"][0])})
-    result["cpu_s"] = child_cpu() - started
+    result["cpu_s"] = analysis_time(log)
     return result, table
 
 
@@ -448,12 +457,12 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     # START ERROR
     # The REF driver and the retime flop move the first edges at the pins, so one cycle is run
     # first and the start phase is corrected by what it shows.
-    started = child_cpu()
+    cpu = 0.0
     trial = phase_error_s
     for name, length in (("settle_start", 1), ("settle", cycles)):
         deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, max_step)
         (folder / "cycles.txt").unlink(missing_ok=True)
-        spice.run(deck, folder, name, timeout_s=TIMEOUT_S)
+        cpu += analysis_time(spice.run(deck, folder, name, timeout_s=TIMEOUT_S))
         table = cycle_table(folder, stop, vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
     write_table(folder / "settle_cycles.txt", table)
@@ -461,7 +470,7 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "initial_phase_error_ps": float(table["phase_error_ps"][0]),
-                   "cpu_s": child_cpu() - started})
+                   "cpu_s": cpu})
     return result, table
 
 

@@ -50,6 +50,8 @@ REF starts high, falls at 0.5 ns to clear the TDC and rises every 4 ns from 2.5 
 
 The behavioural deck limits the step to 1 ps, because CKV reaches the TDC model through a bridge. The settle deck starts from held ring states with `uic` and limits the step to 5 ps. It first runs one cycle, measures the error at the TDC pins and corrects the start phase, since the REF driver and the retime flop move the first edges.
 
+At tt the settle run of 96 cycles takes about 28 CPU minutes (1692 s), most of it in evaluating the 484 transistors of the TDC (469), the retime flop (11) and the REF driver (4).
+
 Both runs write `<run>_cycles.txt` in wrdata form with one row a reference cycle: time, cycle, phase_error_ps (CKV minus REF at the TDC pins), code, error_lsb, fine, saturated, lock.
 
 | Run | Locked | Lock flag from cycle | Largest error, last 32 | Mean phase error, last 32 | CPU |
