@@ -7,7 +7,9 @@ OSDI := $(patsubst va/%.va,build/osdi/%.osdi,$(wildcard va/*.va))
 RTL := $(wildcard rtl/*.sv)
 COSIM := model/presets.sv model/record.sv
 
-.PHONY: all setup build test signoff check lock clean
+CORNER ?= tt
+
+.PHONY: all setup build test signoff check lock tdc clean
 
 all: build
 
@@ -48,6 +50,10 @@ check: test signoff
 lock: build
 	$(ACTIVATE) signoff sim signoff/rasvel.toml loop --corner tt --out build/lock
 	$(ACTIVATE) $(PYTHON) benches/plot_lock.py build/lock doc/img/lock_tt.png
+
+# TDC HELD ERRORS, OUTSIDE CI
+tdc: build
+	$(ACTIVATE) signoff sim sweeps/tdc.toml tdc --corner $(CORNER) --out build/tdc-$(CORNER)
 
 clean:
 	rm -rf build

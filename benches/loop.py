@@ -325,13 +325,20 @@ def main():
         presets = {"band": codes["band"], "fine": codes["fine"], "fraction": codes["fraction_32"], "trim": trim["trim"],
                    "offset_code32": int(round(trim["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
         first_ckv = ckv_edge(folder / "cycles", presets)
-        settle, settle_table = settling.result()
-    print(f"settle_locked = {settle['locked']}")
-    print(f"settle_lock_cycle = {settle['lock_cycle']}")
-    print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
+
+        # A failed settling run leaves its rows unmeasured, and the cycles run then starts aligned
+        try:
+            settle, _ = settling.result()
+            start_phase = settle["tail_mean_phase_error_ps"] * 1e-12
+            print(f"settle_locked = {settle['locked']}")
+            print(f"settle_lock_cycle = {settle['lock_cycle']}")
+            print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
+        except spice.SimulationError as error:
+            settle, start_phase = {"failed": str(error)}, 0.0
+            print(f"settling run failed, cycles run started aligned: {error}", file=sys.stderr)
 
     # CYCLES RUN
-    cycles = cycles_run(folder / "cycles", presets, first_ckv, settle["tail_mean_phase_error_ps"] * 1e-12)
+    cycles = cycles_run(folder / "cycles", presets, first_ckv, start_phase)
     print(f"loop_devices = {loop_devices(folder / 'cycles', presets)}")
     for name, value in cycles.items():
         if name.startswith(("cycles_", "loop_")):

@@ -21,6 +21,7 @@ FINE_UNITS = 63
 LOCK_WINDOW_LSB = 2.0
 LOCK_TAIL = 32
 TIMEOUT_S = 3600
+SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
 
 
 # GAINS
@@ -435,7 +436,7 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
     return result, table
 
 
-def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=5e-12):
+def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=None):
     """Settle run at the corner of the environment.
 
     dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc the trim the TDC
@@ -460,9 +461,16 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     cpu = 0.0
     trial = phase_error_s
     for name, length in (("settle_start", 1), ("settle", cycles)):
-        deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, max_step)
-        (folder / "cycles.txt").unlink(missing_ok=True)
-        cpu += analysis_time(spice.run(deck, folder, name, timeout_s=TIMEOUT_S))
+        # A run that stops with "timestep too small" is repeated at the next, smaller limit.
+        for attempt, limit in enumerate(SETTLE_STEPS if max_step is None else (max_step,)):
+            deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit)
+            (folder / "cycles.txt").unlink(missing_ok=True)
+            try:
+                cpu += analysis_time(spice.run(deck, folder, name, timeout_s=TIMEOUT_S))
+                break
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(SETTLE_STEPS) - 1:
+                    raise
         table = cycle_table(folder, stop, vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
     write_table(folder / "settle_cycles.txt", table)

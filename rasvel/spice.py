@@ -71,7 +71,9 @@ def run(deck, folder, name, timeout_s=None, reversal_s=0.0):
 
 def check_log(text, where="ngspice log", returncode=0, reversal_s=0.0):
     if returncode != 0:
-        raise SimulationError(f"ngspice exited with code {returncode}; see {where}")
+        bad = FAILURE.search(text)
+        cause = f" ({text[bad.start():].split(chr(10), 1)[0].strip()})" if bad else ""
+        raise SimulationError(f"ngspice exited with code {returncode}{cause}; see {where}")
     for later, earlier in REVERSAL.findall(text):
         back = float(later) - float(earlier)
         if back > reversal_s:

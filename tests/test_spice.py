@@ -122,3 +122,11 @@ def test_repeated_time_keeps_the_later_sample(tmp_path):
     data = spice.read_wrdata(path, stop=2e-12)
     assert list(data["time"]) == [0, 1e-12, 2e-12]
     assert list(data["v(a)"]) == [0, 0.3, 0.4]
+
+
+def test_exit_code_names_its_cause():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 6.125e-10\ntran simulation(s) aborted\n"
+    with pytest.raises(SimulationError, match="(?i)timestep too small"):
+        spice.check_log(log, returncode=1)
+    with pytest.raises(SimulationError, match="code 1"):
+        spice.check_log("", returncode=1)
