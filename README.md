@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure comes from the schematic with ideal passives spread by corner, in the sign-off run of this code on a clean clone (`signoff run signoff/rasvel.toml`). The loop rows at ff come from `signoff sim signoff/rasvel.toml loop --corner ff`, run again after the settling run learned to repeat a run that stops with "timestep too small" (doc/notes/loop-settle-timestep-ff.md). The tdc figures come from the tdc bench at tt outside CI (see below). Rows not met are on the pending list with their reasons.
+Every figure comes from the schematic with ideal passives spread by corner, in this session's sign-off run on a clean clone (`signoff run signoff/rasvel.toml`). The settling-run retry and the move of the tdc bench out of CI came after that run and change no figure at tt or ss. The loop rows at ff come from `signoff sim signoff/rasvel.toml loop --corner ff`, run again after the settling run learned to repeat a run that stops with "timestep too small" (doc/notes/loop-settle-timestep-ff.md). The tdc figures come from the tdc bench at tt outside CI (see below). Rows not met are on the pending list with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench and run | Status |
 |---|---|---|---|---|---|---|
@@ -24,11 +24,11 @@ Every figure comes from the schematic with ideal passives spread by corner, in t
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 (search top 36) | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.95 | 39.58 | 42.94 | divider | met |
 | lock_tt, lock | locked | 0 | 0 | 1 (flag from cycle 93) | loop, settle | missed at tt and ss |
-| count_tt, count (count errors) | 0 | 0 | 0 | FF_COUNT | loop, cycles | COUNT_STATUS |
-| correction_tt, correction | right sign | 1 | 1 | FF_CORR | loop, cycles | CORR_STATUS |
-| spur (dBc) | at most -32 | -56.3 | -53.3 | FF_SPUR | loop, cycles | SPUR_STATUS |
-| phase_error (ps), at ss | at most 8 | 9.17 | 10.47 | FF_PHASE | loop, cycles | missed at ss |
-| phase_drift (ps), own row at ss | at most 4 | 0.55 | 10.64 | FF_DRIFT | loop, cycles | missed at ss |
+| count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
+| correction_tt, correction | right sign | 1 | 1 | 1 | loop, cycles | met |
+| spur (dBc) | at most -32 | -56.3 | -53.3 | -49.7 | loop, cycles | met |
+| phase_error (ps), at ss | at most 8 | 9.17 | 10.47 | 9.91 | loop, cycles | missed at ss |
+| phase_drift (ps), own row at ss | at most 4 | 0.55 | 10.64 | 0.69 | loop, cycles | missed at ss |
 | tdc_linearity (LSB) | at most 0.1 | 12.4 | not run | not run | tdc, tt, partial | missed |
 | tdc_range (ps) | at least 100 | 0 | not run | not run | tdc, tt, partial | missed |
 | tdc_shaping (dB/decade) | 17 to 23 | not measured | not run | not run | tdc, tt, partial | missed |
@@ -41,7 +41,7 @@ Other figures of the same runs:
 |---|---|---|---|---|
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.872 | 0.534 | 1.493 | dco |
 | dividers and retime power at 6.0 GHz (mW) | 0.0235 | 0.0203 | 0.0283 | divider |
-| loop power, no corrector (mW) | 1.00 | 0.63 | FF_POWER | loop, cycles |
+| loop power, no corrector (mW) | 1.00 | 0.63 | 1.68 | loop, cycles |
 | settling run: CKV - REF over its last 32 cycles (ps) | -1.4 | 3.1 | -0.9 | loop, settle |
 | devices: DCO and clkbuf / dividers and retime / TDC / whole loop | 95 / 180 / 469 / 804 | | | dco, divider, tdc, loop |
 
@@ -52,6 +52,8 @@ The tdc bench takes about 106 CPU-minutes a corner, four times its budget, so it
 CPU time at tt of the sign-off run: dco 254 s, divider 190 s, loop 3385 s (block benches, settling run of 96 cycles and cycles run). The clean-clone run of this session took about 65 minutes to its loop results at tt and ss; it had the tdc bench in it until that was stopped by hand after 35 minutes, so it is no measure of CI's wall time, which .ci/run prints on its last line.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
+
+![Settling run at tt](doc/img/lock_tt.png)
 
 
 ## Design
