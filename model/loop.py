@@ -462,14 +462,15 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     trial = phase_error_s
     for name, length in (("settle_start", 1), ("settle", cycles)):
         # A run that stops with "timestep too small" is repeated at the next, smaller limit.
-        for attempt, limit in enumerate(SETTLE_STEPS if max_step is None else (max_step,)):
+        limits = SETTLE_STEPS if max_step is None else (max_step,)
+        for attempt, limit in enumerate(limits):
             deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit)
             (folder / "cycles.txt").unlink(missing_ok=True)
             try:
                 cpu += analysis_time(spice.run(deck, folder, name, timeout_s=TIMEOUT_S))
                 break
             except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(SETTLE_STEPS) - 1:
+                if "timestep too small" not in str(error).lower() or attempt == len(limits) - 1:
                     raise
         table = cycle_table(folder, stop, vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12

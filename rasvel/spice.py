@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -129,7 +130,6 @@ def measures(text):
 
 def cpu_seconds():
     """CPU time of this process and of every ngspice run it waited for."""
-    import resource
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
