@@ -1,6 +1,7 @@
 from collections import namedtuple
 
 import numpy as np
+from scipy import special
 
 
 class MeasurementError(ValueError):
@@ -153,50 +154,149 @@ def tdc_line(errors_s, mean_codes):
 
 # NOISE SHAPING
 
-# The lowest bins are left out because the mean removal and the Hann main lobe (two bins each side) bend them
-SLOPE_FIRST_BIN = 3
-SPECTRUM_MIN_CODES = 128
+SPECTRUM_MIN_CODES = 256
+SPECTRUM_MIN_RECORD = 64
+SLOPE_TAPERS = 5
+SLOPE_FIRST_BIN = 3                  # in bins of the shortest record, past the tapers' main lobe around the mean
+SLOPE_HIGHEST_ORDER = 3              # the bias model is not taken beyond third-order shaping
+SLOPE_ITERATIONS = 20
+SLOPE_TOLERANCE = 1e-4               # in shaping orders
 
-# A noise periodogram scatters about 5.6 dB rms around its line (7.6 dB at worst over 900 seeded
-# records of 128). A periodic code, which a noiseless run gives at a held error near a simple fraction
-# of the step, has a line spectrum that scatters far more, and its fitted slope means nothing.
-SLOPE_MAX_SCATTER_DB = 10
+# Seeded noise records scattered around their fitted line by up to 2.0 times the rms of one bin, and periodic
+# codes that read 15 to 25 dB per decade by 3.3 times or more (slope note)
+SLOPE_SCATTER_LIMIT = 2.75
 
 
-def spectrum_slope(codes, minimum=SPECTRUM_MIN_CODES):
-    """Low-frequency slope, in dB per decade, of the spectrum of codes with the mean removed.
+def _records(codes):
+    if isinstance(codes, np.ndarray):
+        if codes.ndim == 1:
+            items = [codes]
+        elif codes.ndim == 2:
+            items = list(codes)
+        else:
+            raise MeasurementError(f"codes: expected one record or a list of records, got shape {codes.shape}")
+    elif isinstance(codes, (list, tuple)):
+        nested = [isinstance(item, (list, tuple, np.ndarray)) for item in codes]
+        if any(nested) and not all(nested):
+            raise MeasurementError("codes: mixes numbers and records")
+        items = list(codes) if codes and all(nested) else [codes]
+    else:
+        raise MeasurementError(f"codes: expected one record or a list of records, not {type(codes).__name__}")
 
-    The Hann-windowed periodogram is fitted from bin SLOPE_FIRST_BIN to just below half the
-    code rate, against 20 log10(2 sin(pi f / f_ref)) rather than against log frequency.
-    An n-th order shaped error then reads 20 n over the whole band, and the figure equals
-    the dB-per-decade slope where f is well below f_ref, while a fit against log frequency
-    would flatten near half the code rate. A spectrum that scatters around the fitted line by
-    more than SLOPE_MAX_SCATTER_DB rms is refused.
+    records = []
+    for index, item in enumerate(items):
+        record = _vector(f"record {index}", item, SPECTRUM_MIN_RECORD)
+        if np.ptp(record) == 0:
+            raise MeasurementError(f"record {index}: every code is the same, so it has no spectrum")
+        records.append(record)
+    total = sum(record.size for record in records)
+    if total < SPECTRUM_MIN_CODES:
+        raise MeasurementError(f"codes: {total} in all, at least {SPECTRUM_MIN_CODES} needed")
+    return records
 
-    The fit scatters with the record length. For a random error its standard deviation is
-    about 3 dB per decade at 128 codes, 0.9 at 1024 and 0.3 at 8192, so reading within
-    1 dB per decade takes about 8192 codes. Fewer than minimum codes is an error.
+
+class _Tapering:
+    """Sine tapers for records of one length, with their spectra on a grid of a given size."""
+
+    def __init__(self, length, grid):
+        index = np.arange(1, length + 1)
+        order = np.arange(1, SLOPE_TAPERS + 1)
+        self.length = length
+        self.tapers = np.sqrt(2 / (length + 1)) * np.sin(np.pi * np.outer(order, index) / (length + 1))
+        self.size = grid * int(np.ceil(2 * length / grid))
+        self.step = self.size // grid
+        self.response = np.fft.fft(self.tapers, self.size, axis=1)
+        self.lag_weight = np.fft.ifft(np.abs(self.response) ** 2, axis=1).real.mean(axis=0)
+
+    def power(self, record, grid):
+        tapered = self.tapers * (record - record.mean())
+        return np.mean(np.abs(np.fft.rfft(tapered, grid, axis=1)) ** 2, axis=0)
+
+    def expected(self, order, bins):
+        """Mean of power() for unit noise shaped by |2 sin(pi f)|^(2 order), at the given bins of the grid."""
+        lags = np.arange(1 - self.length, self.length)
+        covariance = (-1.0) ** np.abs(lags) * special.binom(2 * order, order + np.abs(lags))
+        wrapped = np.zeros(self.size)
+        wrapped[lags % self.size] = covariance
+        tapered = np.fft.fft(self.lag_weight * wrapped).real
+
+        # mean removal
+        sums = np.r_[0.0, np.cumsum(covariance)]
+        row = sums[self.length:] - sums[: self.length]
+        cross = np.fft.fft(self.tapers * row, self.size, axis=1)
+        removed = (np.abs(self.response) ** 2 * row.sum() / self.length ** 2
+                   - 2 / self.length * np.real(np.conj(self.response) * cross)).mean(axis=0)
+        return (tapered + removed)[bins * self.step]
+
+
+SlopeFit = namedtuple("SlopeFit", "slope_db scatter_db bin_rms_db")
+
+
+def spectrum_fit(codes):
+    """Shaping slope of one record of codes or of several, with the scatter of the fit, before any refusal.
+
+    slope_db is the slope in dB per decade, scatter_db the rms of the spectrum around its fitted line, and
+    bin_rms_db the rms that noise alone gives in one bin of the averaged spectrum. spectrum_slope describes
+    the method.
     """
-    codes = _vector("codes", codes, max(int(minimum), 2 * SLOPE_FIRST_BIN + 4))
-    error = codes - codes.mean()
-    if not np.any(error):
-        raise MeasurementError("the codes are all equal, so they have no spectrum")
+    records = _records(codes)
+    sizes = [record.size for record in records]
+    total = sum(sizes)
+    grid = max(sizes)
+    tapering = {size: _Tapering(size, grid) for size in set(sizes)}
 
-    window = np.hanning(codes.size + 2)[1:-1]
-    power = np.abs(np.fft.rfft(error * window)) ** 2
-    bins = np.arange(SLOPE_FIRST_BIN, (codes.size - 1) // 2 + 1)
+    power = sum(record.size * tapering[record.size].power(record, grid) for record in records) / total
+    bins = np.arange(int(np.ceil(SLOPE_FIRST_BIN * grid / min(sizes))), (grid - 1) // 2 + 1)
     power = power[bins]
     if np.any(power <= 0):
         raise MeasurementError("the spectrum has empty bins in the fitted band")
 
-    shaping = 20 * np.log10(2 * np.sin(np.pi * bins / codes.size))
+    shaping = 20 * np.log10(2 * np.sin(np.pi * bins / grid))
     level = 10 * np.log10(power)
-    slope, intercept = np.polyfit(shaping, level, 1)
-    scatter = np.std(level - intercept - slope * shaping)
-    if scatter > SLOPE_MAX_SCATTER_DB:
-        raise MeasurementError(f"the spectrum scatters {scatter:.1f} dB rms around its line, so it is made of tones "
-                               "and has no slope")
-    return float(20 * slope)
+    slope = np.polyfit(shaping, level, 1)[0]
+    for _ in range(SLOPE_ITERATIONS):
+        order = float(np.clip(slope, 0, SLOPE_HIGHEST_ORDER))
+        expected = sum(sizes.count(size) * size * tapering[size].expected(order, bins) for size in tapering) / total
+        if np.any(expected <= 0):
+            raise MeasurementError(f"the tapered spectrum of order {order:.3g} has empty bins")
+        corrected = level - 10 * np.log10(expected) + order * shaping
+        previous = slope
+        slope, intercept = np.polyfit(shaping, corrected, 1)
+        if abs(slope - previous) < SLOPE_TOLERANCE:
+            break
+    else:
+        raise MeasurementError(f"the slope fit did not settle in {SLOPE_ITERATIONS} passes")
+
+    scatter = np.std(corrected - intercept - slope * shaping)
+    effective = total ** 2 / sum(size ** 2 for size in sizes)
+    bin_rms = 10 / np.log(10) * np.sqrt(special.polygamma(1, SLOPE_TAPERS * effective))
+    return SlopeFit(float(20 * slope), float(scatter), float(bin_rms))
+
+
+def spectrum_slope(codes):
+    """Low-frequency slope, in dB per decade, of the spectrum of one record of codes or of several averaged.
+
+    codes is one record or a list of records (separate runs, each of at least SPECTRUM_MIN_RECORD codes and
+    SPECTRUM_MIN_CODES in all), and each record has its own mean removed. Each record gets a sine multitaper
+    spectrum of SLOPE_TAPERS tapers, zero-padded to the longest record, and the spectra are averaged weighted by
+    length. The average is fitted from SLOPE_FIRST_BIN bins of the shortest record up to just below half the
+    code rate, against 20 log10(2 sin(pi f / f_ref)), so that an n-th order shaped error reads 20 n over the
+    whole band and the figure equals the dB-per-decade slope where f is well below f_ref.
+
+    The tapers and the mean removal lift the lowest bins of a steep spectrum. The fit takes this out by
+    subtracting the spectrum that shaped noise of the fitted order would show through the same tapers, and
+    fits again until the order settles. A spectrum that scatters around its line by more than
+    SLOPE_SCATTER_LIMIT times the rms that noise gives in one bin is made of tones and is refused.
+
+    For a first-order shaped error the figure scatters by about 1.4 dB per decade over 256 codes, 0.9 over
+    512 and 0.6 over 1024 in one record, and by about 2.0 over four records of 64 (see the slope note).
+    """
+    fit = spectrum_fit(codes)
+    limit = SLOPE_SCATTER_LIMIT * fit.bin_rms_db
+    if fit.scatter_db > limit:
+        raise MeasurementError(f"the spectrum scatters {fit.scatter_db:.1f} dB rms around its line, more than the "
+                               f"{limit:.1f} dB that noise reaches, so it is made of tones and has no slope")
+    return fit.slope_db
 
 
 # CLOCK EDGES
@@ -334,6 +434,133 @@ def count_errors(dco_edges, ref_edges, ratio):
     counts = np.diff(np.searchsorted(dco_edges, bounds))
     covered = (bounds[:-1] >= dco_edges[0]) & (bounds[1:] <= dco_edges[-1])
     return int(np.sum((counts != ratio) | ~covered))
+
+
+# TDC RINGS
+
+TDC_STAGES = 15
+
+
+def _stages(stages):
+    stages = _whole("stages", stages, 3)
+    if stages % 2 == 0:
+        raise MeasurementError(f"stages: a ring needs an odd number of stages, not {stages}")
+    return stages
+
+
+def rising_order(stages=TDC_STAGES):
+    """Nodes of a ring of odd stages in the order their rising edges go round: 0, 2, ..., stages - 1, 1, 3, ..., stages - 2."""
+    stages = _stages(stages)
+    return np.r_[np.arange(0, stages, 2), np.arange(1, stages, 2)]
+
+
+def ring_period(edges):
+    """Mean period of a free-running ring from the rising edges of one node, over the whole cycles from first to last."""
+    return 1 / clock_frequency(edges, minimum=3)
+
+
+def _local_delays(name, rises, stages, start):
+    if isinstance(rises, dict):
+        stray = [key for key in rises if not (isinstance(key, (int, np.integer)) and 0 <= key < stages)]
+        if stray:
+            raise MeasurementError(f"{name}: {stray[0]!r} is not a node of a ring of {stages}")
+        missing = [node for node in range(stages) if node not in rises]
+        if missing:
+            raise MeasurementError(f"{name}: node {missing[0]} is missing")
+    elif isinstance(rises, (list, tuple, np.ndarray)):
+        if len(rises) != stages:
+            raise MeasurementError(f"{name}: {len(rises)} nodes for a ring of {stages}")
+    else:
+        raise MeasurementError(f"{name}: expected edges by node, not {type(rises).__name__}")
+
+    order = rising_order(stages)
+    position_of = np.empty(stages, dtype=int)
+    position_of[order] = np.arange(stages)
+    times, positions = [], []
+    for node in range(stages):
+        edges = _edges(f"{name} node {node}", rises[node], 0)
+        if start is not None:
+            edges = edges[edges >= start]
+        if edges.size < 2:
+            raise MeasurementError(f"{name} node {node}: {edges.size} rising edges to use, at least 2 needed")
+        times.append(edges)
+        positions.append(np.full(edges.size, position_of[node]))
+
+    times = np.concatenate(times)
+    positions = np.concatenate(positions)
+    sort = np.argsort(times, kind="stable")
+    times, positions = times[sort], positions[sort]
+    wrong = (np.diff(times) <= 0) | ((np.diff(positions) - 1) % stages != 0)
+    if np.any(wrong):
+        index = int(np.argmax(wrong))
+        raise MeasurementError(f"{name}: node {order[positions[index + 1]]} rises at {times[index + 1]:.6g} s after node "
+                               f"{order[positions[index]]} at {times[index]:.6g} s, out of the ring's order")
+
+    delays = np.diff(times)
+    return np.array([delays[positions[:-1] == position].mean() for position in range(stages)])
+
+
+def local_steps(slow_rise, fast_rise, stages=TDC_STAGES, start=None):
+    """Vernier step at each position of the rings, slow position delay minus fast, in seconds.
+
+    slow_rise and fast_rise hold, for each node 0 to stages - 1 (a dict or a list), the rising-edge times of
+    that node in a free-running run of the ring. Position k runs from the rising edge of node rising_order()[k]
+    to the next rising edge, at the node after it in that order, and its delay is averaged over every cycle
+    the edges cover. Edges before start (seconds) are left out, so the start-up of the ring can be skipped.
+    Every node needs two rising edges, and together they must follow the ring's order.
+    """
+    stages = _stages(stages)
+    if start is not None:
+        start = _number("start", start)
+    return (_local_delays("slow_rise", slow_rise, stages, start)
+            - _local_delays("fast_rise", fast_rise, stages, start))
+
+
+def held_position(levels_v, vdd, stages=TDC_STAGES):
+    """Position of a stopped ring's edge, in steps (rising edges) after node 0 rose, from 0 up to stages.
+
+    levels_v holds the node voltages in node order. Read at vdd / 2, the edge is at the one node whose level
+    still equals that of its input, the node before it, as the TDC decode finds it. The whole steps follow
+    from that node and its direction, and the node's own move away from its rail, 0 to vdd / 2, adds 0 to
+    half a step, the inverter delay it still needs to reach vdd / 2. This is linear in voltage and so an
+    estimate, good to a fraction of a step. The start pattern (node i at i mod 2) reads stages - 1/2.
+    """
+    stages = _stages(stages)
+    vdd = _positive("vdd", vdd)
+    levels = _vector("levels_v", levels_v, stages)
+    if levels.size != stages:
+        raise MeasurementError(f"levels_v: {levels.size} nodes for a ring of {stages}")
+    outside = (levels < -0.1 * vdd) | (levels > 1.1 * vdd)
+    if np.any(outside):
+        node = int(np.argmax(outside))
+        raise MeasurementError(f"levels_v: node {node} is at {levels[node]:.4g} V, outside the rails of {vdd:.4g} V")
+
+    high = levels >= vdd / 2
+    edges = np.nonzero(high == np.roll(high, 1))[0]
+    if edges.size != 1:
+        raise MeasurementError(f"levels_v: {edges.size} nodes equal their input (nodes {edges.tolist()}), "
+                               "so the ring does not hold exactly one edge")
+    node = int(edges[0])
+    rising = not high[node]
+    moved = levels[node] / vdd if rising else 1 - levels[node] / vdd
+    delays = node if rising == (node % 2 == 0) else node + stages
+    position = ((delays - 1) / 2 + np.clip(moved, 0, 0.5)) % stages
+    return float(position if position < stages else 0.0)
+
+
+def held_lead(slow_v, fast_v, vdd, period_slow, step, stages=TDC_STAGES):
+    """Lead of the slow ring's held edge over the fast ring's, in LSB.
+
+    The difference of the held positions is taken modulo the ring into -stages/2 up to stages/2, so a fast
+    ring ahead reads negative, and is converted with the slow ring's position delay, period_slow / stages,
+    and the vernier step (both in seconds).
+    """
+    stages = _stages(stages)
+    period_slow = _positive("period_slow", period_slow)
+    step = _positive("step", step)
+    difference = held_position(slow_v, vdd, stages) - held_position(fast_v, vdd, stages)
+    difference = (difference + stages / 2) % stages - stages / 2
+    return float(difference * period_slow / stages / step)
 
 
 # DCO BANDS

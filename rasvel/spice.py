@@ -11,7 +11,9 @@ import numpy as np
 FAILURE = re.compile(
     r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"doanalyses: .*fail|no such command|unable to open input file|too (few|many) parameters for subcircuit|"
-    r"^undefined parameter|can't evaluate|gmin stepping failed|source stepping failed")
+    r"^undefined parameter|can't evaluate|gmin stepping failed|source stepping failed|"
+    r"(ic|nodeset) on non-existent node")
+TIMESTEP = re.compile(r"(?i)timestep too small")
 
 
 class SimulationError(RuntimeError):
@@ -70,20 +72,46 @@ def run(deck, folder, name, timeout_s=None, reversal_s=0.0):
     return text
 
 
+def _failure_line(text):
+    # A step too small is named whenever the log has one, since run_ladder retries on it
+    bad = TIMESTEP.search(text) or FAILURE.search(text)
+    if not bad:
+        return None
+    start = text.rfind("\n", 0, bad.start()) + 1
+    return text[start:].lstrip().split("\n", 1)[0].strip()
+
+
 def check_log(text, where="ngspice log", returncode=0, reversal_s=0.0):
     if returncode != 0:
-        bad = FAILURE.search(text)
-        cause = f" ({text[bad.start():].split(chr(10), 1)[0].strip()})" if bad else ""
+        line = _failure_line(text)
+        cause = f" ({line})" if line is not None else ""
         raise SimulationError(f"ngspice exited with code {returncode}{cause}; see {where}")
     for later, earlier in REVERSAL.findall(text):
         back = float(later) - float(earlier)
         if back > reversal_s:
             raise SimulationError(f"d_cosim went back {back * 1e12:.3g} ps, more than {reversal_s * 1e12:.3g} ps; see {where}")
-    text = REVERSAL.sub("", text)
-    bad = FAILURE.search(text)
-    if bad:
-        line = text[bad.start():].split("\n", 1)[0].strip()
+    line = _failure_line(REVERSAL.sub("", text))
+    if line is not None:
         raise SimulationError(f"ngspice failed ({line}); see {where}")
+
+
+def run_ladder(make_deck, folder, name, limits, **run_kwargs):
+    """Run the deck that make_deck(limit) returns for each step limit in turn, until one run finishes.
+
+    Only a run that stopped with "timestep too small" goes on to the next limit. Any other error is
+    raised at once, and after the last limit its error is raised. Returns the log text and the limit used.
+    """
+    limits = list(limits)
+    if not limits:
+        raise SimulationError(f"{name}: no step limits to run with")
+    for limit in limits:
+        try:
+            return run(make_deck(limit), folder, name, **run_kwargs), limit
+        except SimulationError as error:
+            if not TIMESTEP.search(str(error)):
+                raise
+            last = error
+    raise last
 
 
 def read_wrdata(path, stop=None):

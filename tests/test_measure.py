@@ -197,6 +197,47 @@ def shaped(order, length, seed):
     return error
 
 
+def dithered(records, length, seed, keep=1.0):
+    """Code minus input of first-order shaped quantizers with a +-2 LSB uniform dither on the input, a row each.
+
+    keep is the share of the residue carried to the next conversion, 1 for an ideal quantizer.
+    """
+    rng = np.random.default_rng(seed)
+    inputs = 0.37 + rng.uniform(-2, 2, (records, length))
+    residue = rng.uniform(0, 1, records)
+    codes = np.empty_like(inputs)
+    for index in range(length):
+        codes[:, index] = np.floor(inputs[:, index] + keep * residue)
+        residue = inputs[:, index] + keep * residue - codes[:, index]
+    return codes - inputs
+
+
+def periodic(held, length, start=0):
+    return np.diff(np.floor(np.arange(start, start + length + 1) * held + 0.1)) - held
+
+
+def slopes(records):
+    return np.array([measure.spectrum_slope(record) for record in records])
+
+
+def test_dithered_quantizer_reads_inside_the_row_over_256_codes():
+    read = slopes(dithered(400, 256, seed=2026))
+    assert np.mean((read >= 17) & (read <= 23)) >= 0.95
+    assert np.mean(read) == pytest.approx(20, abs=0.4)
+
+
+def test_white_error_reads_outside_the_row_over_256_codes():
+    read = slopes(np.random.default_rng(2027).uniform(-0.5, 0.5, (200, 256)))
+    assert np.all((read < 17) | (read > 23))
+    assert np.mean(read) == pytest.approx(0, abs=0.4)
+
+
+def test_second_order_reads_near_40_over_256_codes():
+    read = slopes([shaped(2, 256, seed) for seed in range(300, 350)])
+    assert np.mean(read) == pytest.approx(40, abs=1)
+    assert np.all(np.abs(read - 40) < 7)
+
+
 @pytest.mark.parametrize("order", [0, 1, 2])
 @pytest.mark.parametrize("seed", [11, 12, 13])
 def test_slope_of_shaped_noise(order, seed):
@@ -204,22 +245,73 @@ def test_slope_of_shaped_noise(order, seed):
     assert measure.spectrum_slope(codes) == pytest.approx(20 * order, abs=1)
 
 
+def test_slope_of_a_random_walk_is_negative():
+    walk = np.cumsum(shaped(0, 1024, 5))
+    assert measure.spectrum_slope(walk) == pytest.approx(-20, abs=2)
+
+
+def test_quantizer_keeping_most_of_its_residue_fails_the_row_over_1024_codes():
+    read = slopes(dithered(20, 1024, seed=2028, keep=0.8))
+    assert np.all(read < 17)
+    assert np.all(read > 12)
+
+
+def test_four_records_of_64_codes():
+    sets = dithered(400, 64, seed=2029).reshape(100, 4, 64)
+    read = np.array([measure.spectrum_slope(list(records)) for records in sets])
+    assert np.mean(read) == pytest.approx(20, abs=0.6)
+    assert np.mean((read >= 17) & (read <= 23)) >= 0.75
+
+
+def test_each_record_loses_its_own_mean():
+    records = list(dithered(4, 64, seed=2030))
+    figure = measure.spectrum_slope(records)
+    moved = [record + offset for record, offset in zip(records, [3.0, -7.0, 0.5, 40.0])]
+    assert measure.spectrum_slope(moved) == pytest.approx(figure, abs=1e-9)
+    assert measure.spectrum_slope(np.array(moved)) == pytest.approx(figure, abs=1e-9)
+    assert measure.spectrum_slope(tuple(moved[::-1])) == pytest.approx(figure, abs=1e-9)
+    assert measure.spectrum_slope(np.concatenate(moved)) < 0
+
+
+def test_records_of_different_lengths():
+    read = [measure.spectrum_slope([row[:128], row[128:192], row[192:292]]) for row in dithered(40, 292, seed=2031)]
+    assert np.mean(read) == pytest.approx(20, abs=1)
+
+
 def test_slope_length():
-    codes = shaped(1, 128, 3)
+    codes = dithered(1, 256, seed=3)[0]
     assert np.isfinite(measure.spectrum_slope(codes))
-    with pytest.raises(MeasurementError):
-        measure.spectrum_slope(codes[:127])
-    assert measure.SPECTRUM_MIN_CODES == 128
+    assert measure.SPECTRUM_MIN_CODES == 256
+    with pytest.raises(MeasurementError, match="at least 256"):
+        measure.spectrum_slope(codes[:255])
+    with pytest.raises(MeasurementError, match="at least 256"):
+        measure.spectrum_slope([codes[:64], codes[64:128], codes[128:192]])
+    with pytest.raises(MeasurementError, match="at least 64"):
+        measure.spectrum_slope([codes[:200], codes[200:]])
 
 
 @pytest.mark.parametrize("held", [0.25, 1 / 3, 0.5, 0.125])
 def test_slope_refuses_a_periodic_code(held):
-    codes = np.diff(np.floor(np.arange(129) * held + 0.1))
-    with pytest.raises(MeasurementError):
-        measure.spectrum_slope(codes)
+    with pytest.raises(MeasurementError, match="tones"):
+        measure.spectrum_slope(periodic(held, 256))
+    with pytest.raises(MeasurementError, match="tones"):
+        measure.spectrum_slope([periodic(held, 64, start) for start in (0, 70, 140, 210)])
 
 
-@pytest.mark.parametrize("codes", [np.full(256, 3.0), np.r_[shaped(1, 255, 1), np.nan], np.zeros((16, 16))])
+@pytest.mark.parametrize("codes", [
+    np.full(256, 3.0),
+    [shaped(1, 128, 1), np.full(128, 2.0)],
+    np.r_[shaped(1, 255, 1), np.nan],
+    [shaped(1, 128, 1), np.r_[shaped(1, 127, 2), np.inf]],
+    np.zeros((16, 16)),
+    np.zeros((2, 2, 128)),
+    [shaped(1, 128, 1), 0.5, shaped(1, 128, 2)],
+    [list(shaped(1, 128, 1)), [[0.1, 0.2]] * 128],
+    ["x"] * 256,
+    "0 1 0 1",
+    None,
+    [],
+])
 def test_slope_refuses_bad_input(codes):
     with pytest.raises(MeasurementError):
         measure.spectrum_slope(codes)
@@ -729,3 +821,200 @@ def test_mean_power_window_outside_the_record_fails():
         measure.mean_power(t, np.ones(10), 0.7, 0, 1e-9)
     with pytest.raises(MeasurementError):
         measure.mean_power(t, np.ones(11), 0.7, 0.6e-9, 0.4e-9)
+
+
+# TDC RINGS
+
+STAGES = 15
+SLOW_DELAYS = 20 * PS + np.array([0.0, 1.5, -0.5, 2.0, 0.0, -1.0, 3.0, 0.5, 0.0, -2.0, 1.0, 0.0, 0.5, -1.5, 4.0]) * PS
+FAST_DELAYS = SLOW_DELAYS - 3 * PS - np.array([0.0, 0.2, 0.0, -0.3, 0.1, 0.0, 0.6, 0.0, 0.0, -0.2, 0.0, 0.4, 0.0, 0.0,
+                                                -0.5]) * PS
+
+
+def ring_rises(delays, cycles=4, start=0.1e-9, first_cycle=None):
+    """Rising edges by node of a free-running ring, position k taking delays[k] from node order[k] to the next."""
+    order = measure.rising_order(len(delays))
+    steps = np.tile(delays, cycles)
+    if first_cycle is not None:
+        steps[: len(delays)] = first_cycle
+    times = start + np.r_[0.0, np.cumsum(steps)]
+    rises = {int(node): [] for node in order}
+    for index, time in enumerate(times):
+        rises[int(order[index % len(delays)])].append(time)
+    return {node: np.array(edges) for node, edges in rises.items()}
+
+
+def test_rising_order():
+    assert measure.rising_order(5).tolist() == [0, 2, 4, 1, 3]
+    assert measure.rising_order().tolist() == [0, 2, 4, 6, 8, 10, 12, 14, 1, 3, 5, 7, 9, 11, 13]
+    with pytest.raises(MeasurementError):
+        measure.rising_order(14)
+
+
+def test_ring_period_over_whole_cycles():
+    period = SLOW_DELAYS.sum()
+    edges = ring_rises(SLOW_DELAYS, cycles=3)[0]
+    assert measure.ring_period(edges) == pytest.approx(period, rel=1e-12)
+    assert measure.ring_period([0.0, 100 * PS, 212 * PS, 300 * PS]) == pytest.approx(100 * PS)
+    assert measure.ring_period(np.arange(3) * 33 * PS) == pytest.approx(33 * PS)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 100 * PS], [0.0, 200 * PS, 100 * PS], [0.0, np.nan, 200 * PS], [], "x"])
+def test_ring_period_refuses_bad_input(edges):
+    with pytest.raises(MeasurementError):
+        measure.ring_period(edges)
+
+
+def test_local_steps_of_uneven_rings():
+    steps = measure.local_steps(ring_rises(SLOW_DELAYS), ring_rises(FAST_DELAYS, cycles=5))
+    assert steps == pytest.approx(SLOW_DELAYS - FAST_DELAYS, abs=1e-6 * PS)
+    assert np.mean(steps) * STAGES == pytest.approx(SLOW_DELAYS.sum() - FAST_DELAYS.sum())
+
+
+def test_local_steps_take_lists_by_node():
+    slow = ring_rises(SLOW_DELAYS)
+    fast = ring_rises(FAST_DELAYS)
+    steps = measure.local_steps([slow[node] for node in range(STAGES)], tuple(fast[node] for node in range(STAGES)))
+    assert steps == pytest.approx(SLOW_DELAYS - FAST_DELAYS, abs=1e-6 * PS)
+
+
+def test_local_steps_of_a_small_ring():
+    slow = np.array([10.0, 14.0, 9.0]) * PS
+    fast = np.array([8.0, 9.0, 8.5]) * PS
+    steps = measure.local_steps(ring_rises(slow), ring_rises(fast), stages=3)
+    assert steps == pytest.approx([2 * PS, 5 * PS, 0.5 * PS], abs=1e-6 * PS)
+
+
+def test_local_steps_leave_out_the_start():
+    slow = ring_rises(SLOW_DELAYS, first_cycle=2 * SLOW_DELAYS)
+    fast = ring_rises(FAST_DELAYS, cycles=8)
+    settled = slow[0][1]
+    steps = measure.local_steps(slow, fast, start=settled)
+    assert steps == pytest.approx(SLOW_DELAYS - FAST_DELAYS, abs=1e-6 * PS)
+    assert measure.local_steps(slow, fast)[0] > steps[0] + 4 * PS
+
+
+def test_local_steps_refuse_a_swapped_node_order():
+    slow = ring_rises(SLOW_DELAYS)
+    slow[2], slow[4] = slow[4], slow[2]
+    with pytest.raises(MeasurementError, match="order"):
+        measure.local_steps(slow, ring_rises(FAST_DELAYS))
+    with pytest.raises(MeasurementError, match="order"):
+        measure.local_steps(ring_rises(SLOW_DELAYS), [ring_rises(FAST_DELAYS)[node] for node in range(STAGES)][::-1])
+
+
+def without(rises, node):
+    return {key: value for key, value in rises.items() if key != node}
+
+
+@pytest.mark.parametrize("slow, stages", [
+    (without(ring_rises(SLOW_DELAYS), 7), STAGES),
+    ({**ring_rises(SLOW_DELAYS), 15: np.array([1e-9, 2e-9])}, STAGES),
+    ({**ring_rises(SLOW_DELAYS), "0": np.array([1e-9, 2e-9])}, STAGES),
+    ([ring_rises(SLOW_DELAYS)[node] for node in range(14)], STAGES),
+    ({node: edges[:1] for node, edges in ring_rises(SLOW_DELAYS).items()}, STAGES),
+    ({**ring_rises(SLOW_DELAYS), 3: np.array([np.nan, 1e-9])}, STAGES),
+    ({**ring_rises(SLOW_DELAYS), 3: ring_rises(SLOW_DELAYS)[3][::-1]}, STAGES),
+    ({**ring_rises(SLOW_DELAYS), 5: 1e-9}, STAGES),
+    (ring_rises(SLOW_DELAYS), 14),
+    (np.zeros(15), STAGES),
+    ("edges", STAGES),
+])
+def test_local_steps_refuse_bad_input(slow, stages):
+    with pytest.raises(MeasurementError):
+        measure.local_steps(slow, ring_rises(FAST_DELAYS), stages=stages)
+
+
+def test_local_steps_refuse_too_few_edges_after_the_start():
+    slow = ring_rises(SLOW_DELAYS, cycles=2)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        measure.local_steps(slow, ring_rises(FAST_DELAYS), start=slow[0][1])
+
+
+def stopped_ring(position, stages=STAGES, vdd=VDD):
+    """Node voltages of a ring stopped position steps after node 0 rose.
+
+    Each node ramps linearly over the inverter delay on either side of its vdd/2 crossing, so the node
+    before the edge is past half-way and the edge node short of it.
+    """
+    delays = 2 * position
+    volts = []
+    for node in range(stages):
+        rise = node if node % 2 == 0 else node + stages
+        since = (delays - rise) % (2 * stages)
+        if since < 1:
+            share = (since + 1) / 2
+        elif since < stages - 1:
+            share = 1.0
+        elif since < stages + 1:
+            share = 1 - (since - stages + 1) / 2
+        elif since < 2 * stages - 1:
+            share = 0.0
+        else:
+            share = (since - 2 * stages + 1) / 2
+        volts.append(share * vdd)
+    return np.array(volts)
+
+
+@pytest.mark.parametrize("position", [0.0, 0.05, 0.3, 1.0, 1.49, 3.7, 7.25, 7.5, 7.8, 11.0, 13.9, 14.5, 14.99])
+def test_held_position_of_a_half_switched_ring(position):
+    volts = stopped_ring(position)
+    assert measure.held_position(volts, VDD) == pytest.approx(position, abs=1e-9)
+    assert measure.held_position(stopped_ring(position, vdd=0.77), 0.77) == pytest.approx(position, abs=1e-9)
+
+
+def test_held_position_moves_half_a_step_an_inverter():
+    levels = np.arange(STAGES) % 2
+    for delay in range(2 * STAGES):
+        expected = (STAGES - 0.5 + delay / 2) % STAGES
+        assert measure.held_position(levels * VDD, VDD) == pytest.approx(expected)
+        levels[delay % STAGES] ^= 1
+
+
+def test_held_position_of_a_small_ring():
+    assert measure.held_position(stopped_ring(1.2, stages=5), VDD, stages=5) == pytest.approx(1.2)
+    assert measure.held_position([0, VDD, 0, VDD, 0], VDD, stages=5) == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("volts, vdd", [
+    (np.where(np.arange(STAGES) == 5, VDD - stopped_ring(3.2)[5], stopped_ring(3.2)), VDD),
+    (np.where(np.arange(STAGES) == 9, VDD - stopped_ring(14.5)[9], stopped_ring(14.5)), VDD),
+    (stopped_ring(3.2)[:14], VDD),
+    (np.r_[stopped_ring(3.2)[:14], np.nan], VDD),
+    (stopped_ring(3.2, vdd=1.0), VDD),
+    (stopped_ring(3.2), 0.0),
+    (stopped_ring(3.2) - 0.2, VDD),
+])
+def test_held_position_refuses_bad_input(volts, vdd):
+    with pytest.raises(MeasurementError):
+        measure.held_position(volts, vdd)
+
+
+PERIOD_SLOW = 300 * PS
+LSB = 3 * PS
+
+
+@pytest.mark.parametrize("slow, fast, lead_positions", [(5.3, 4.9, 0.4), (4.9, 5.3, -0.4), (0.2, 14.6, 0.6),
+                                                        (14.6, 0.2, -0.6), (8.0, 8.0, 0.0), (12.1, 5.0, -7.9 + 15)])
+def test_held_lead_in_lsb(slow, fast, lead_positions):
+    lead = measure.held_lead(stopped_ring(slow), stopped_ring(fast), VDD, PERIOD_SLOW, LSB)
+    assert lead == pytest.approx(lead_positions * PERIOD_SLOW / STAGES / LSB, abs=1e-6)
+
+
+def test_held_lead_scales_with_period_and_step():
+    lead = measure.held_lead(stopped_ring(5.3), stopped_ring(4.9), VDD, PERIOD_SLOW, LSB)
+    assert measure.held_lead(stopped_ring(5.3), stopped_ring(4.9), VDD, 2 * PERIOD_SLOW, LSB) == pytest.approx(2 * lead)
+    assert measure.held_lead(stopped_ring(5.3), stopped_ring(4.9), VDD, PERIOD_SLOW, 2 * LSB) == pytest.approx(lead / 2)
+
+
+@pytest.mark.parametrize("slow, period, step", [
+    (np.where(np.arange(STAGES) == 9, VDD - stopped_ring(5.3)[9], stopped_ring(5.3)), PERIOD_SLOW, LSB),
+    (stopped_ring(5.3), 0.0, LSB),
+    (stopped_ring(5.3), PERIOD_SLOW, -LSB),
+    (stopped_ring(5.3), np.nan, LSB),
+])
+def test_held_lead_refuses_bad_input(slow, period, step):
+    with pytest.raises(MeasurementError):
+        measure.held_lead(slow, stopped_ring(4.9), VDD, period, step)
+    with pytest.raises(MeasurementError):
+        measure.held_lead(stopped_ring(4.9), slow, VDD, period, step)

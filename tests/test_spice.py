@@ -35,6 +35,27 @@ def test_each_abort_message_fails_alone(marker):
         spice.check_log("\n".join(kept + [line]))
 
 
+# ic_missing_node.log is the log of ngspice-45 running ic_missing_node.sp, whose .ic and .nodeset name a node the
+# cell does not have. ngspice ignores both lines and exits with code 0.
+
+def test_initial_condition_on_a_missing_node_fails():
+    with pytest.raises(SimulationError, match="IC on non-existent node - xtdc.ph1"):
+        spice.check_log(case("ic_missing_node.log"), "ic_missing_node.log", 0)
+
+
+@pytest.mark.parametrize("kept, missing", [("IC on", "Nodeset on"), ("Nodeset on", "IC on")])
+def test_each_missing_node_warning_fails_alone(kept, missing):
+    lines = [line for line in case("ic_missing_node.log").splitlines() if missing not in line]
+    with pytest.raises(SimulationError, match=kept):
+        spice.check_log("\n".join(lines))
+    spice.check_log("\n".join(line for line in lines if kept not in line))
+
+
+def test_run_with_an_initial_condition_on_a_missing_node(tmp_path):
+    with pytest.raises(SimulationError, match="non-existent node"):
+        spice.run(case("ic_missing_node.sp"), tmp_path, "ic_missing_node")
+
+
 def test_nonzero_exit_fails():
     with pytest.raises(SimulationError):
         spice.check_log(case("rc_step.log"), "rc_step.log", 1)
@@ -130,3 +151,81 @@ def test_exit_code_names_its_cause():
         spice.check_log(log, returncode=1)
     with pytest.raises(SimulationError, match="code 1"):
         spice.check_log("", returncode=1)
+
+
+# STEP LIMIT LADDER
+
+def rc_deck(limit):
+    return case("rc_step.sp").replace(".tran 1p 100p", f".tran 1p 100p 0 {limit:g}")
+
+
+def test_ladder_uses_the_first_limit_that_runs(tmp_path):
+    made = []
+
+    def make_deck(limit):
+        made.append(limit)
+        return rc_deck(limit)
+
+    log, limit = spice.run_ladder(make_deck, tmp_path, "rc_step", [2e-12, 1e-12])
+    assert (limit, made) == (2e-12, [2e-12])
+    assert ".tran 1p 100p 0 2e-12" in (tmp_path / "rc_step.sp").read_text()
+    assert spice.measures(log)["tdelay"] == pytest.approx(7.0e-12, rel=0.05)
+
+
+def failing_run(messages):
+    """A stand-in for run that raises the next message, or returns a log once they are used up."""
+    calls = []
+
+    def run(deck, folder, name, **kwargs):
+        calls.append((deck, kwargs))
+        if len(calls) <= len(messages):
+            raise SimulationError(messages[len(calls) - 1])
+        return "log"
+
+    return run, calls
+
+
+def test_ladder_steps_down_on_a_step_too_small(monkeypatch, tmp_path):
+    run, calls = failing_run(["ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3e-11)"])
+    monkeypatch.setattr(spice, "run", run)
+    assert spice.run_ladder(rc_deck, tmp_path, "rc", [4e-12, 2e-12, 1e-12], reversal_s=1e-12) == ("log", 2e-12)
+    assert [deck for deck, _ in calls] == [rc_deck(4e-12), rc_deck(2e-12)]
+    assert all(kwargs == {"reversal_s": 1e-12} for _, kwargs in calls)
+
+
+def test_ladder_raises_any_other_failure_at_once(monkeypatch, tmp_path):
+    run, calls = failing_run(["ngspice failed (Error: unknown subckt: xtdc); see rc.log"])
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        spice.run_ladder(rc_deck, tmp_path, "rc", [4e-12, 2e-12])
+    assert len(calls) == 1
+
+
+def test_ladder_raises_the_last_error_after_the_last_limit(monkeypatch, tmp_path):
+    run, calls = failing_run([f"ngspice failed (Timestep too small at limit {index})" for index in range(3)])
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(SimulationError, match="limit 1"):
+        spice.run_ladder(rc_deck, tmp_path, "rc", [2e-12, 1e-12])
+    assert len(calls) == 2
+    with pytest.raises(SimulationError):
+        spice.run_ladder(rc_deck, tmp_path, "rc", [])
+
+
+def test_ladder_of_a_real_step_too_small(tmp_path):
+    made = []
+
+    def make_deck(limit):
+        made.append(limit)
+        return case("aborted_tran.sp")
+
+    with pytest.raises(SimulationError, match="(?i)timestep too small"):
+        spice.run_ladder(make_deck, tmp_path, "aborted_tran", [2e-12, 1e-12])
+    assert made == [2e-12, 1e-12]
+
+
+def test_step_too_small_is_named_before_other_failures():
+    log = "Error: measure  tdelay  out of interval\ndoAnalyses: TRAN:  Timestep too small; time = 6.1e-10\n"
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.check_log(log)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.check_log(log, returncode=1)
