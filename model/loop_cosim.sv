@@ -2,28 +2,29 @@
 `timescale 1ps/1fs
 
 module loop_cosim (
-    input  logic        ref_clk,
-    input  logic        ckv,
-    input  logic        ckd4,
-    input  logic        rst_n,
-    output logic [4:0]  band,
+    input  logic         ref_clk,
+    input  logic         ckv,
+    input  logic         ckd4,
+    input  logic         rst_n,
+    output logic [4:0]   band,
     output logic [62:32] fine_high,     // d_cosim passes at most 32 bits a port
-    output logic [31:0] fine_low,
-    output logic        frac,
-    output logic [3:0]  mod,
-    output logic [14:0] trim,
-    output logic [1:0]  cal,
-    output logic        lock
+    output logic [31:0]  fine_low,
+    output logic         frac,
+    output logic [3:0]   mod,
+    output logic [4:0]   trim,
+    output logic [2:0]   cal,
+    output logic         realign,
+    output logic         lock
 );
 
-    logic [4:0]         band_preset;
+    logic [4:0]         band_preset, trim_preset;
     logic [10:0]        fine_preset;
-    logic [3:0]         mod_preset, trim_preset;
+    logic [3:0]         mod_preset, lead_preset;
     logic signed [14:0] offset_preset;
     logic [9:0]         kp, ki;
     logic [62:0]        fine;
-    logic [14:0]        ph;
-    logic [5:0]         count;
+    logic [14:0]        ph_s, ph_f;
+    logic [2:0]         count;
     logic               sign, sat;
 
     // POWER-ON EDGE
@@ -43,6 +44,7 @@ module loop_cosim (
         .fine    (fine_preset),
         .modulus (mod_preset),
         .trim    (trim_preset),
+        .lead    (lead_preset),
         .offset  (offset_preset),
         .kp      (kp),
         .ki      (ki)
@@ -51,7 +53,9 @@ module loop_cosim (
     tdc_model u_tdc (
         .ref_clk (ref_clk),
         .ckv     (ckv),
-        .ph      (ph),
+        .realign (realign),
+        .ph_s    (ph_s),
+        .ph_f    (ph_f),
         .count   (count),
         .sign    (sign),
         .sat     (sat)
@@ -61,7 +65,8 @@ module loop_cosim (
         .clk           (~ref_clk),
         .rst_n         (reset_n),
         .ckd4          (ckd4),
-        .ph            (ph),
+        .ph_s          (ph_s),
+        .ph_f          (ph_f),
         .count         (count),
         .sign          (sign),
         .sat           (sat),
@@ -69,6 +74,7 @@ module loop_cosim (
         .fine_preset   (fine_preset),
         .mod_preset    (mod_preset),
         .trim_preset   (trim_preset),
+        .lead_preset   (lead_preset),
         .offset_preset (offset_preset),
         .kp            (kp),
         .ki            (ki),
@@ -78,6 +84,7 @@ module loop_cosim (
         .mod           (mod),
         .trim          (trim),
         .cal           (cal),
+        .realign       (realign),
         .lock          (lock)
     );
 
@@ -90,6 +97,7 @@ module loop_cosim (
         .error     (u_ctrl.error),
         .fine_word (u_ctrl.fine_word),
         .saturated (u_ctrl.saturated),
+        .valid     (u_ctrl.valid),
         .lock      (lock)
     );
 

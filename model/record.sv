@@ -7,6 +7,7 @@ module record (
     input logic signed [16:0] error,
     input logic [10:0]        fine_word,
     input logic               saturated,
+    input logic               valid,
     input logic               lock
 );
 
@@ -17,7 +18,7 @@ module record (
         file = 0;
         if ($test$plusargs("record")) begin
             file = $fopen("cycles.txt", "w");
-            $fdisplay(file, "time_ps code error_32 fine_32 saturated lock");
+            $fdisplay(file, "time_ps code error_32 fine_32 saturated valid lock");
         end
     end
 
@@ -25,7 +26,7 @@ module record (
     always @(negedge ref_clk)
         if (file != 0) begin
             #1;
-            $fdisplay(file, "%0.3f %0d %0d %0d %0d %0d", $realtime, code, error, fine_word, saturated, lock);
+            $fdisplay(file, "%0.3f %0d %0d %0d %0d %0d %0d", $realtime, code, error, fine_word, saturated, valid, lock);
             $fflush(file);
         end
 

@@ -2,26 +2,28 @@
 `timescale 1ps/1fs
 
 module settle_cosim (
-    input  logic        ref_clk,
-    input  logic        ckd4,
-    input  logic        rst_n,
-    input  logic [14:0] ph,
-    input  logic [5:0]  count,
-    input  logic        sign,
-    input  logic        sat,
-    output logic [4:0]  band,
+    input  logic         ref_clk,
+    input  logic         ckd4,
+    input  logic         rst_n,
+    input  logic [14:0]  ph_s,
+    input  logic [14:0]  ph_f,
+    input  logic [2:0]   count,
+    input  logic         sign,
+    input  logic         sat,
+    output logic [4:0]   band,
     output logic [62:32] fine_high,     // d_cosim passes at most 32 bits a port
-    output logic [31:0] fine_low,
-    output logic        frac,
-    output logic [3:0]  mod,
-    output logic [14:0] trim,
-    output logic [1:0]  cal,
-    output logic        lock
+    output logic [31:0]  fine_low,
+    output logic         frac,
+    output logic [3:0]   mod,
+    output logic [4:0]   trim,
+    output logic [2:0]   cal,
+    output logic         realign,
+    output logic         lock
 );
 
-    logic [4:0]         band_preset;
+    logic [4:0]         band_preset, trim_preset;
     logic [10:0]        fine_preset;
-    logic [3:0]         mod_preset, trim_preset;
+    logic [3:0]         mod_preset, lead_preset;
     logic signed [14:0] offset_preset;
     logic [9:0]         kp, ki;
     logic [62:0]        fine;
@@ -43,6 +45,7 @@ module settle_cosim (
         .fine    (fine_preset),
         .modulus (mod_preset),
         .trim    (trim_preset),
+        .lead    (lead_preset),
         .offset  (offset_preset),
         .kp      (kp),
         .ki      (ki)
@@ -52,7 +55,8 @@ module settle_cosim (
         .clk           (~ref_clk),
         .rst_n         (reset_n),
         .ckd4          (ckd4),
-        .ph            (ph),
+        .ph_s          (ph_s),
+        .ph_f          (ph_f),
         .count         (count),
         .sign          (sign),
         .sat           (sat),
@@ -60,6 +64,7 @@ module settle_cosim (
         .fine_preset   (fine_preset),
         .mod_preset    (mod_preset),
         .trim_preset   (trim_preset),
+        .lead_preset   (lead_preset),
         .offset_preset (offset_preset),
         .kp            (kp),
         .ki            (ki),
@@ -69,6 +74,7 @@ module settle_cosim (
         .mod           (mod),
         .trim          (trim),
         .cal           (cal),
+        .realign       (realign),
         .lock          (lock)
     );
 
@@ -81,6 +87,7 @@ module settle_cosim (
         .error     (u_ctrl.error),
         .fine_word (u_ctrl.fine_word),
         .saturated (u_ctrl.saturated),
+        .valid     (u_ctrl.valid),
         .lock      (lock)
     );
 

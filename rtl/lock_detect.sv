@@ -6,6 +6,7 @@ module lock_detect (
     input  logic               rst_n,
     input  logic               run,
     input  logic signed [16:0] error,         // 1/32 LSB
+    input  logic               valid,
     input  logic               saturated,
     input  logic               fine_rail,
     output logic               lock
@@ -37,9 +38,12 @@ module lock_detect (
             rail_run <= fine_rail ? (rail_run == 4'(RAIL_CYCLES - 1) ? rail_run : rail_run + 4'd1) : '0;
 
             // LOCK
+            // A dropped code neither counts towards lock nor restarts the count.
             if (lost) begin
                 steady <= '0;
                 lock <= 1'b0;
+            end else if (!valid) begin
+                steady <= steady;
             end else if (!near) begin
                 steady <= '0;
             end else if (steady == 6'(LOCK_CYCLES - 1)) begin

@@ -4,8 +4,9 @@
 module loop_filter (
     input  logic               clk,            // inverted reference
     input  logic               rst_n,
-    input  logic               run,            // codes are valid
+    input  logic               run,            // presets loaded, the loop may act
     input  logic signed [9:0]  code,           // registered by tdc_decode on the same clock
+    input  logic               valid,          // code may be used
     input  logic signed [14:0] offset,         // target code, 1/32 LSB
     input  logic [9:0]         kp,             // fine LSB per code LSB, 2^-10
     input  logic [9:0]         ki,             // fine LSB per code LSB per cycle, 2^-14
@@ -43,8 +44,8 @@ module loop_filter (
     assign word_next = clamp(integral_next - proportional);
 
     // WORD REGISTER
-    // Until the codes are valid the presets drive the DCO directly and the integrator follows them,
-    // so the first word the loop writes starts from the preset.
+    // Until the loop runs the presets drive the DCO directly and the integrator follows them,
+    // so the first word the loop writes starts from the preset. A dropped code holds the state.
     logic [4:0]  band_held;
     logic [10:0] fine_held;
     logic        running;
@@ -55,15 +56,15 @@ module loop_filter (
             band_held <= '0;
             fine_held <= '0;
             running <= 1'b0;
-        end else if (run) begin
-            integral <= integral_next;
-            fine_held <= 11'(word_next >>> (FRACTION - 5));
-            running <= 1'b1;
-        end else begin
+        end else if (!run) begin
             integral <= $signed({21'd0, fine_preset}) <<< (FRACTION - 5);
             band_held <= band_preset;
             fine_held <= fine_preset;
             running <= 1'b0;
+        end else if (valid) begin
+            integral <= integral_next;
+            fine_held <= 11'(word_next >>> (FRACTION - 5));
+            running <= 1'b1;
         end
     end
 

@@ -7,8 +7,9 @@ module rasvel_ctrl (
     input  logic               ckd4,           // DCO divided by 4
 
     // TDC RAW OUTPUTS
-    input  logic [14:0]        ph,
-    input  logic [5:0]         count,
+    input  logic [14:0]        ph_s,           // slow ring, ph_s[0] is q0
+    input  logic [14:0]        ph_f,           // fast ring, for the trim search
+    input  logic [2:0]         count,
     input  logic               sign,
     input  logic               sat,
 
@@ -16,7 +17,8 @@ module rasvel_ctrl (
     input  logic [4:0]         band_preset,
     input  logic [10:0]        fine_preset,    // integer.5 fraction
     input  logic [3:0]         mod_preset,     // divider modulus M, ratio 2M
-    input  logic [3:0]         trim_preset,    // TDC trim units on
+    input  logic [4:0]         trim_preset,    // TDC fast-ring trim word
+    input  logic [3:0]         lead_preset,    // TDC held lead, steps
     input  logic signed [14:0] offset_preset,  // target code, 1/32 LSB
     input  logic [9:0]         kp,             // 2^-10 fine LSB per code LSB
     input  logic [9:0]         ki,             // 2^-14 fine LSB per code LSB per cycle
@@ -26,8 +28,9 @@ module rasvel_ctrl (
     output logic [62:0]        fine,           // thermometer
     output logic               frac,
     output logic [3:0]         mod,
-    output logic [14:0]        trim,           // thermometer
-    output logic [1:0]         cal,
+    output logic [4:0]         trim,
+    output logic [2:0]         cal,
+    output logic               realign,
     output logic               lock
 );
 
@@ -45,33 +48,36 @@ module rasvel_ctrl (
     assign rst_sync_n = reset_sync[1];
 
     // TDC DECODE
+    // Realign changes just after REF falls and the TDC takes it with its reset pulse, a timer
+    // stage later, so a saturated code realigns the rings before the very next conversion.
     logic signed [9:0] code;
-    logic              saturated;
+    logic              saturated, valid;
 
     tdc_decode u_decode (
         .clk       (clk),
         .rst_n     (rst_sync_n),
-        .ph        (ph),
+        .ph_s      (ph_s),
         .count     (count),
         .sign      (sign),
         .sat       (sat),
+        .lead      (lead_preset),
         .code      (code),
-        .saturated (saturated)
+        .saturated (saturated),
+        .valid     (valid),
+        .realign   (realign)
     );
 
     // START
-    // The first code after reset is forced to zero by the decode, so the loop waits one more cycle.
-    logic [1:0] warm;
-    logic       run;
+    // The presets are loaded on the first edge after reset. The loop acts from the next one,
+    // on the codes the decode flags valid.
+    logic run;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n)
-            warm <= '0;
+            run <= 1'b0;
         else
-            warm <= {warm[0], 1'b1};
+            run <= 1'b1;
     end
-
-    assign run = warm[1];
 
     // LOOP FILTER
     logic signed [16:0] error;
@@ -82,6 +88,7 @@ module rasvel_ctrl (
         .rst_n       (rst_sync_n),
         .run         (run),
         .code        (code),
+        .valid       (valid),
         .offset      (offset_preset),
         .kp          (kp),
         .ki          (ki),
@@ -120,17 +127,15 @@ module rasvel_ctrl (
         .rst_n     (rst_sync_n),
         .run       (run),
         .error     (error),
+        .valid     (valid),
         .saturated (saturated),
         .fine_rail (fine_rail),
         .lock      (lock)
     );
 
     // HELD CONTROLS
-    always_comb
-        for (int i = 0; i < 15; i++)
-            trim[i] = (trim_preset > 4'(i));
-
     assign mod = mod_preset;
-    assign cal = 2'b00;
+    assign trim = trim_preset;
+    assign cal = 3'b000;
 
 endmodule

@@ -28,7 +28,11 @@ The defaults put band 8 at fine 32 on 6.0 GHz with 6.0 MHz per fine LSB. The loo
 
 ## TDC model
 
-A conversion starts on the first REF or CKV edge after REF falls, and CKV is seen inside the TDC `tdc_skew` late. The slow ring then advances by the whole steps of the interval over the step plus the residue held from the last conversion, and the rest is held as the next residue, which gives the first-order shaping. A conversion is flagged when the fast ring catches up on its first edge, or when the stop timer from REF ends it, and a flagged conversion clears the residue. The outputs change when the conversion ends: ring levels and lap count (modulo 8) from the slow ring's position in the format that `tdc_decode` reads, the sign and the flag.
+A conversion starts on the first REF or CKV edge after the TDC's reset pulse, which the model places 300 ps after REF falls, and CKV is seen inside the TDC `tdc_skew` late. The slow ring advances by the whole steps of the interval over the step plus the lead it held. A catch leaves it `tdc_lead` steps ahead of the fast ring plus the fraction of a step that was left over. That residue gives the first-order shaping, and the decode subtracts its lead preset.
+
+A conversion is flagged (sat) when the fast ring catches on its first edge, when the leading ring ran more than half a ring period before the lagging edge, or when the stop timer from REF ends it. A stop by the timer leaves the rings with the lead the fast ring had not won back, so the next code is wrong unless the logic realigns them. When realign is high at the reset pulse, both rings go back to the start pattern with no lead, and the lap count is kept.
+
+The outputs change when the conversion ends: both rings' levels and the lap count (modulo 8) in the format that `tdc_decode` reads, the sign and the flag.
 
 | Plusarg | Default | Meaning |
 |---|---|---|
@@ -36,28 +40,28 @@ A conversion starts on the first REF or CKV edge after REF falls, and CKV is see
 | tdc_skew | 20 ps | extra CKV delay inside the TDC |
 | tdc_slow_step | 30 ps | slow ring step (two inverter delays) |
 | tdc_stop | 1600 ps | REF to the stop timer |
-| tdc_head_start | 6 | slow-ring steps given after arbitration, counted as lead |
+| tdc_lead | 4 | steps the slow ring leads the fast one after a catch |
 
 ## Presets and gains
 
-The co-simulation tops read their presets from plusargs: `band`, `fine` (in 1/32 LSB), `mod`, `trim`, `offset` (target code in 1/32 LSB), `kp` (2^-10 fine LSB per code LSB) and `ki` (2^-14). With `+record` they write `cycles.txt`, one line after each falling edge of REF.
+The co-simulation tops read their presets from plusargs: `band`, `fine` (in 1/32 LSB), `mod`, `trim` (word 0 to 31), `lead` (steps the decode subtracts), `offset` (target code in 1/32 LSB), `kp` (2^-10 fine LSB per code LSB) and `ki` (2^-14). With `+record` they write `cycles.txt`, one line after each falling edge of REF.
 
 One fine LSB moves CKV by T Kf / f per reference cycle, which is G = T Kf / (f step) code LSB. For the type-II loop 2 ζ ωn T = G kp and (ωn T)² = G ki. The word is written 1.5 cycles after the sample, which widens the closed-loop response, so `loop_gains` keeps ζ = 1.3 and finds ωn by bisection on the sampled loop until its bandwidth is 8 MHz. At 6.0 GHz, 6 MHz per LSB and a 3.0 ps step this gives kp = 97 and ki = 29, with 8.0 MHz and 0.96 dB of peaking.
 
 ## Runs
 
-REF starts high, falls at 0.5 ns to clear the TDC and rises every 4 ns from 2.5 ns. Reset is released at 0.25 ns and the oscillators start at 50 ps. The decoder's first code is forced to zero, so the loop acts from the third REF edge. A run is locked when the lock flag rises and stays up to the last cycle and the code error stays within 2 LSB over the last 32 cycles.
+REF starts high, falls at 0.5 ns to clear the TDC and rises every 4 ns from 2.5 ns. Reset is released at 0.25 ns and the oscillators start at 50 ps. The logic holds realign high through reset, so the first code after it is dropped and the loop acts on the code of the third REF edge. A run is locked when the lock flag rises and stays up to the last cycle and the code error stays within 2 LSB over the last 32 cycles, with no dropped code among them.
 
-The behavioural deck limits the step to 1 ps, because CKV reaches the TDC model through a bridge. The settle deck starts from held ring states with `uic` and limits the step to 5 ps. It first runs one cycle, measures the error at the TDC pins and corrects the start phase, since the REF driver and the retime flop move the first edges.
+The behavioural deck limits the step to 1 ps, because CKV reaches the TDC model through a bridge. The settle deck starts from the rings' start pattern with `uic` and limits the step to 5 ps, and a run that stops with "timestep too small" is repeated at 4, 3 and 2 ps. It first runs one cycle, measures the error at the TDC pins and corrects the start phase, since the REF driver and the retime flop move the first edges. Realign reaches the TDC through a kit buffer, because it changes during the run.
 
-At tt the settle run of 96 cycles takes about 28 CPU minutes (1692 s), most of it in evaluating the 484 transistors of the TDC (469), the retime flop (11) and the REF driver (4).
+With the first TDC, the settle run of 96 cycles at tt took about 28 CPU minutes (1692 s), most of it in evaluating the 484 transistors of the TDC (469), the retime flop (11) and the REF driver (4).
 
-Both runs write `<run>_cycles.txt` in wrdata form with one row a reference cycle: time, cycle, phase_error_ps (CKV minus REF at the TDC pins), code, error_lsb, fine, saturated, lock.
+Both runs write `<run>_cycles.txt` in wrdata form with one row a reference cycle: time, cycle, phase_error_ps (CKV minus REF at the TDC pins), code, error_lsb, fine, saturated, valid, lock.
 
 | Run | Locked | Lock flag from cycle | Largest error, last 32 | Mean phase error, last 32 | CPU |
 |---|---|---|---|---|---|
-| default parameters, fine preset 32 | 1 | 71 | 1.66 LSB | -1.6 ps | 88 s |
-| band 8 periods 0.04% longer, fine preset 31.59 | 1 | 45 | 0.66 LSB | -1.7 ps | 115 s |
+| default parameters, fine preset 32 | 1 | 43 | 1.66 LSB | -2.0 ps | 78 s |
+| band 8 periods 0.04% longer, fine preset 31.59 | 1 | 45 | 0.66 LSB | -1.7 ps | 80 s |
 
 Both are behavioural runs at 6.0 GHz (N = 24) from a 30.4 ps start error, with the default TDC model, at vdd = 0.7 V. With the default parameters, vdd = 0.665 V and 0.735 V give the same codes, because the supply only sets the swing of the model's outputs.
 
