@@ -5,10 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from rasvel import spice  # noqa: E402
-from rasvel.measure import MeasurementError, band_overlaps, clock_frequency, crossings  # noqa: E402
+from rasvel.measure import MeasurementError, band_overlaps, clock_frequency, crossings, mean_power  # noqa: E402
+from rasvel.netlist import device_count, subcircuits  # noqa: E402
 
 BANDS = 32
 FINE_MAX = 63
@@ -19,6 +21,14 @@ FIND_PERIODS = 24
 FIND_SETTLE = 1.5e-9
 RETRIES = 2
 TARGET_HZ = 6.0e9
+LOAD_CELLS = ("div2", "retime", "outbuf")
+
+# The kick starts the ring with its output low. The operating point fails with the TSPC flops'
+# dynamic nodes left free, so the clock chain and the next stages start at their levels for that.
+START = {"xdco.p0": 0, "xdco.p1": 1, "ring": 0, "xbuf.mid": 1, "ck": 0, "xoutbuf.mid": 1, "clk_out": 0,
+         "ckd2": 0, "ckd2b": 1, "ckd4": 0, "ckv": 0, "xdiv2.q": 0, "xdiv4.q": 0}
+for flop in ("xdiv2", "xdiv4", "xretime"):
+    START.update({f"{flop}.a": 1, f"{flop}.b": 1, f"{flop}.s1": 1, f"{flop}.s3": 0, f"{flop}.qb": 1})
 
 # Longer steps often end in "timestep too small" at a band gate. A run that fails so is
 # repeated at half the step.
@@ -26,6 +36,12 @@ MAX_STEP = 4e-12
 
 
 # DECK
+
+def load_includes(netlist):
+    """Next stages of clkbuf that the bench's netlist lacks, read from spice/."""
+    present = subcircuits(Path(netlist).read_text())
+    return [f'.include "{ROOT / "spice" / f"{cell}.sp"}"' for cell in LOAD_CELLS if cell not in present]
+
 
 def code_bits(band, fine, frac):
     bits = [(f"band{i}", band >> i & 1) for i in range(5)]
@@ -41,6 +57,7 @@ def deck(band, fine, frac, stop, step, title):
         f"dco {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        *load_includes(netlist),
         "",
         "* SUPPLIES",
         "Vdco vdd_dco 0 {vdd}",
@@ -60,19 +77,23 @@ def deck(band, fine, frac, stop, step, title):
         "Cw_ring ring 0 {cwire}",
         "Cw_ck ck 0 {cwire}",
         "",
-        "* LOADS",
-        "* Two div2 clock inputs, drawn as inverters of the same input size.",
-    ]
-    for index in range(2):
-        lines += [
-            f"Nlp{index} load{index} ck vdd vdd pmos_rvt nfin=4",
-            f"Nln{index} load{index} ck 0 0 nmos_rvt nfin=4",
-            f"Cw_load{index} load{index} 0 {{cwire}}",
-        ]
-    lines += [
+        "* NEXT STAGES, AS IN THE LOOP",
+        "Xdiv2 vdd 0 ck ckd2 div2",
+        "Xdiv4 vdd 0 ckd2 ckd4 div2",
+        "* divn's clock input is its first clock inverter.",
+        "Npdivn ckd2b ckd2 vdd vdd pmos_rvt nfin=2 l=21n",
+        "Nndivn ckd2b ckd2 0 0 nmos_rvt nfin=2 l=21n",
+        "Xretime vdd 0 lo ck ckv retime",
+        "Xoutbuf vdd 0 ck clk_out outbuf",
+        "* The corrector is not built yet: its input is a capacitor, as in the loop.",
+        "Cdcc clk_out 0 {5f*cscale}",
+        "Cw_ckd2 ckd2 0 {cwire}",
+        "Cw_ckd4 ckd4 0 {cwire}",
+        "Cw_ckd2b ckd2b 0 {cwire}",
+        "Cw_ckv ckv 0 {cwire}",
+        "Cw_clk_out clk_out 0 {cwire}",
         "",
-        "* Kick the ring off its balanced point.",
-        ".ic v(xdco.p0)=0 v(xdco.p1)={vdd}",
+        ".ic " + " ".join(f"v({node})={'{vdd}' if level else 0}" for node, level in START.items()),
         ".options method=trap",
         f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         ".control",
@@ -94,18 +115,8 @@ def simulate(folder, band, fine, frac=0, period_guess=250e-12, periods=SWEEP_PER
     title = f"b{band:02d}_f{fine:02d}_r{frac}"
     start = max(settle, 2 * period_guess)
     stop = float(f"{start + (periods + 1.5) * period_guess:.4g}")
-    step = min(period_guess / steps, MAX_STEP)
-
-    for attempt in range(RETRIES + 1):
-        step = float(f"{step:.3g}")
-        try:
-            spice.run(deck(band, fine, frac, stop, step, title), folder, title)
-            break
-        except spice.SimulationError:
-            log = (Path(folder) / f"{title}.log").read_text(errors="replace")
-            if "timestep too small" not in log.lower() or attempt == RETRIES:
-                raise
-            step /= 2
+    limits = [float(f"{min(period_guess / steps, MAX_STEP) / 2 ** attempt:.3g}") for attempt in range(RETRIES + 1)]
+    spice.run_ladder(lambda step: deck(band, fine, frac, stop, step, title), folder, title, limits)
 
     data = spice.read_wrdata(Path(folder) / f"{title}.dat", stop=stop)
     time, voltage, current = data["time"], data["v(ring)"], data["i(vdco)"]
@@ -119,9 +130,7 @@ def simulate(folder, band, fine, frac=0, period_guess=250e-12, periods=SWEEP_PER
         raise spice.SimulationError(f"{title}: no frequency after {start * 1e9:.2f} ns ({error})") from None
     count = len(edges) - 1
 
-    window = (time >= edges[0]) & (time <= edges[-1])
-    charge = -np.trapezoid(current[window], time[window])
-    power = vdd * charge / (edges[-1] - edges[0])
+    power = mean_power(time, -current, vdd, edges[0], edges[-1])
     return {"band": band, "fine": fine, "frac": frac, "f_hz": frequency, "periods": count, "power_w": power}
 
 
@@ -250,23 +259,6 @@ def find_codes(f_target, folder, tolerance=0.3e6, table=None, workers=WORKERS, r
             "measured_hz": {below["fine"]: below["f_hz"], above["fine"]: above["f_hz"]}}
 
 
-# DEVICE COUNT
-
-def count_devices(netlist, cells=("dco", "clkbuf")):
-    count, inside = 0, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() in cells
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][0] in "Nn":
-            count += 1
-    return count
-
-
 # BENCH
 
 def main():
@@ -289,7 +281,8 @@ def main():
     print(f"fmin_ghz = {table[-1]['f_fine63_hz'] / 1e9:.4f}")
     print(f"fmax_ghz = {table[0]['f_fine0_hz'] / 1e9:.4f}")
     print(f"overlap_pct = {100 * min(shares):.2f}")
-    print(f"dco_devices = {count_devices(netlist)}")
+    text = Path(netlist).read_text()
+    print(f"dco_devices = {device_count(text, 'dco') + device_count(text, 'clkbuf')}")
     print(f"dco_power_mw = {at_target['power_w'] * 1e3:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 

@@ -1,5 +1,4 @@
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,8 +8,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rasvel import spice  # noqa: E402
-from rasvel.measure import (MeasurementError, crossings, edge_count, flip_point, periods_between,  # noqa: E402
-                            retime_margins, worst_runt)
+from rasvel.measure import (MeasurementError, crossings, edge_count, flip_point, mean_power,  # noqa: E402
+                            periods_between, retime_margins, worst_runt)
+from rasvel.netlist import device_count  # noqa: E402
 
 REF_HZ = 250e6
 RATIOS = range(14, 29, 2)
@@ -314,39 +314,6 @@ def glitches(data, vdd, rises_expected, falls_expected):
         raise BenchError(f"CKV runt of {runt.level_v:.3f} V between {runt.start_s:.4g} and {runt.end_s:.4g} s")
 
 
-def supply_power(data, start, stop, vdd):
-    t = data["time"]
-    inside = (t >= start) & (t <= stop)
-    current = np.trapezoid(-data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    return current * vdd
-
-
-# DEVICES
-
-def devices(netlist, cell):
-    """Transistors in a cell, subcircuit instances expanded."""
-    bodies = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist):
-        bodies[match[1].lower()] = match[2]
-
-    def count(name):
-        total = 0
-        for line in bodies[name].split("\n"):
-            words = line.split()
-            if not words:
-                continue
-            if words[0][0] in "Nn":
-                total += 1
-            elif words[0][0] in "Xx":
-                target = [word for word in words[1:] if "=" not in word][-1].lower()
-                total += count(target)
-        return total
-
-    if cell not in bodies:
-        raise BenchError(f"cell {cell} is not in the netlist")
-    return count(cell)
-
-
 # FIGURES
 
 def count_test(folder, frequency, moduli, vdd, tag):
@@ -409,7 +376,7 @@ def retime_figures(folder, vdd):
         row["delay_ps"] = found["rise"]["delay_ps"]
         if ratio == POWER_RATIO:
             edges = rises(data, "divout", vdd, 2)
-            row["power_mw"] = 1e3 * supply_power(data, edges[0], edges[1], vdd)
+            row["power_mw"] = 1e3 * mean_power(data["time"], -data["i(vdd)"], vdd, edges[0], edges[1])
         rows.append(row)
     return flips, rows
 
@@ -421,7 +388,7 @@ def measure(folder):
     _, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]
     text = Path(netlist).read_text()
-    count = 2 * devices(text, "div2") + devices(text, "divn") + devices(text, "retime")
+    count = 2 * device_count(text, "div2") + device_count(text, "divn") + device_count(text, "retime")
 
     # The retime runs go on beside the frequency search, two ngspice runs at a time.
     search_log = []

@@ -1,8 +1,7 @@
 import json
-import os
-import re
+import multiprocessing
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,136 +17,124 @@ import dco  # noqa: E402
 import divider  # noqa: E402
 import tdc  # noqa: E402
 from model import loop as model_loop  # noqa: E402
+from model.loop import BUFFER, bus  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 24
 F_TARGET = RATIO * F_REF
 STAGES = 15
+FINE_UNITS = 63
+CORE = ROOT / "spice" / "rasvel_core.sp"
 
 # CYCLES RUN TIMING
-PREROLL = 6.5e-9         # DCO start-up with REF held low, to find CKV's phase
+PREROLL = 7e-9           # pre-roll length, with REF low after its first fall
 SETTLED = 2.5e-9         # the ring runs fast for about 1.5 ns after start-up
 REF_EDGES = 17
-FIRST_MEASURED = 4       # the logic's reset synchronizer, the decode's first code and its warm-up take four edges
+PRIMING = 3              # REF edges that the logic's reset synchronizer and the decode's dropped code take
+FIRST_MEASURED = 4       # the loop writes its first word 2 ns after this edge
 MAX_STEPS = (2e-12, 4e-12, 1.5e-12)  # a run that stops with "timestep too small" is repeated at the next limit
 REVERSAL = 2e-12         # d_cosim step-back allowed; the logic acts 2 ns from any REF edge
 MEASURED = 12
 STEP_AFTER = 6           # the phase step follows the sixth measured cycle
 PHASE_STEP = 20e-12      # REF moved late, so CKV reads early
-EDGE = 15e-12            # source edge, 10 to 90 percent
+EDGE = 15e-12            # source edge, 0 to 100 percent
+TDC_CLEAR = 0.1e-9       # REF's first fall, before the logic leaves reset at 0.5 ns
 WINDOW_BITS = 6          # fine bits each side of the preset that can move in twelve cycles
-START = {"xdco.p0": 1, "xdco.p1": 0, "dco_out": 0, "xclkbuf.mid": 1, "ck": 0, "xdiv2.qb": 1, "ckd2": 0,
-         "xdiv4.qb": 1, "ckd4": 0, "xdivn.ckb": 1, "xdivn.cki": 0, "xdivn.q0b": 0, "xdivn.q1b": 0, "xdivn.q2b": 1,
-         "xdivn.q3b": 1, "xdivn.tcqb": 1, "xdivn.load": 0, "xdivn.loadb": 1, "div_out": 0, "xretime.qb": 1, "ckv": 0}
 
+# The rings and the TSPC flops have no DC solution, so the run starts with uic from held ring
+# states and from levels that give no flop a false clock edge.
+START = {"xcore.xdco.p0": 1, "xcore.xdco.p1": 0, "xcore.dco_out": 0, "xcore.xclkbuf.mid": 1, "xcore.ck": 0,
+         "xcore.xdiv2.qb": 1, "xcore.ckd2": 0, "xcore.xdiv4.qb": 1, "ckd4": 0, "xcore.xdivn.ckb": 1,
+         "xcore.xdivn.cki": 0, "xcore.xdivn.q0b": 0, "xcore.xdivn.q1b": 0, "xcore.xdivn.q2b": 1,
+         "xcore.xdivn.q3b": 1, "xcore.xdivn.tcqb": 1, "xcore.xdivn.load": 0, "xcore.xdivn.loadb": 1,
+         "xcore.div_out": 0, "xcore.xretime.qb": 1, "xcore.ckv": 0}
 
-def bus(name, width, msb_first=False):
-    nodes = [f"{name}{index}" for index in range(width)]
-    return nodes[::-1] if msb_first else nodes
+SLOW_RING = ["q0"] + [f"phs{index}" for index in range(1, STAGES)]
+TDC_OUTPUTS = SLOW_RING + bus("phf", STAGES) + bus("count", 3) + ["sign", "sat"]
 
 
 # CYCLES DECK
-def cycles_deck(presets, ref_edges, stop, vvp, folder, preroll=False, max_step=2e-12):
-    """The whole loop on transistors: DCO, clkbuf, dividers, retime, output buffer and TDC, with the logic in d_cosim.
-
-    The pre-roll leaves out the TDC and the logic and holds the preset codes, so it runs three times faster.
-    """
+def cycles_deck(presets, ref_edges, stop, vvp, folder, max_step, waves):
+    """The whole loop on transistors, rasvel_core with the logic in d_cosim. The start runs stop it early."""
     header, netlist = spice.signoff_files()
-    band, fine = presets["band"], presets["fine"]
-    fine_word = fine * 32 + presets["fraction"]
-    vdd = spice.corner()["vdd"]
+    fine = presets["fine"]
 
     # d_cosim takes each Verilog vector most significant bit first
-    inputs = ["ref_src", "ckd4", "rst_n"] + bus("ph", STAGES, True) + bus("count", 6, True) + ["sign", "sat"]
-    outputs = (bus("band", 5, True) + bus("fine", 63, True) + ["frac"] + bus("mod", 4, True) + bus("trim", 15, True)
-               + bus("cal", 2, True) + ["lock"])
-    levels = {**{f"band{i}": band >> i & 1 for i in range(5)}, **{f"fine{i}": int(i < fine) for i in range(63)},
-              "frac": 0, **{f"mod{i}": RATIO // 2 >> i & 1 for i in range(4)}}
-    moving = moving_bits(fine)
-    args = [f"+band={band}", f"+fine={fine_word}", f"+mod={RATIO // 2}", f"+trim={presets['trim']}",
-            f"+offset={presets['offset_code32']}", f"+kp={presets['kp']}", f"+ki={presets['ki']}", "+record"]
+    inputs = (["ref_src", "ckd4", "rst_n"] + SLOW_RING[::-1] + bus("phf", STAGES, True) + bus("count", 3, True)
+              + ["sign", "sat"])
+    outputs = (bus("band", 5, True) + bus("fine", FINE_UNITS, True) + ["frac"] + bus("mod", 4, True)
+               + bus("trim", 5, True) + bus("cal", 3, True) + ["realign", "lock"])
+    args = [f"+band={presets['band']}", f"+fine={fine * 32 + presets['fraction']}", f"+mod={RATIO // 2}",
+            f"+trim={presets['trim']}", f"+lead={presets['lead']}", f"+offset={presets['offset_code32']}",
+            f"+kp={presets['kp']}", f"+ki={presets['ki']}", "+record"]
+    core = (["vdd", "vdd_dco", "0", "ref"] + bus("band", 5) + bus("fine", FINE_UNITS) + ["frac"] + bus("mod", 4)
+            + bus("cal", 3) + bus("trim", 5) + ["realign"] + TDC_OUTPUTS + ["ckd4", "clk_out"])
+    vdd = spice.corner()["vdd"]
     lines = [
         "* rasvel cycles run",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'tdc.sp'}",
-        f".include {kit_cell('BUFx2_ASAP7_75t_R', folder)}",
+        f".include {CORE}",
+        f".include {model_loop.kit_cell(BUFFER, folder)}",
         "",
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
         "Vdco vdd_dco 0 {vdd}",
         "",
-        "* OSCILLATOR, DIVIDERS, RETIME AND OUTPUT",
-        "Xdco vdd_dco 0 " + " ".join(bus("band", 5) + bus("fine", 63)) + " frac dco_out dco",
-        "Xclkbuf vdd_dco 0 dco_out ck clkbuf",
-        "Xdiv2 vdd 0 ck ckd2 div2",
-        "Xdiv4 vdd 0 ckd2 ckd4 div2",
-        "Xdivn vdd 0 ckd2 " + " ".join(bus("mod", 4)) + " div_out divn",
-        "Xretime vdd 0 div_out ck ckv retime",
-        "Xoutbuf vdd 0 ck clk_out outbuf",
+        "* REFERENCE",
+        "* A real edge through 200 ohm, about the drive of a kit inverter.",
+        f"Vref ref_src 0 PWL({pwl(ref_edges, stop)})",
+        "Rref ref_src ref {200*rscale}",
+        "Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})",
+        "",
+        "* ANALOG CORE",
+        "Xcore " + " ".join(core) + " rasvel_core",
         "* The corrector is not built yet: its input is a capacitor.",
         "Cdcc clk_out 0 {5f*cscale}",
-        "",
     ]
-    if preroll:
-        lines += ["* PRESET CODES"] + [f"V_{name} l_{name} 0 {{vdd*{level}}}" for name, level in levels.items()]
-        lines += ["Vref ref 0 0", ""]
-    else:
-        lines += [
-            "* REFERENCE",
-            "* A real edge through 200 ohm, about the drive of a kit inverter.",
-            f"Vref ref_src 0 PWL({pwl(ref_edges, stop)})",
-            "Rref ref_src ref {200*rscale}",
-            "Cref ref 0 {cwire}",
-            "Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})",
-            "",
-            "* TDC",
-            "Xtdc vdd 0 ref ckv " + " ".join(bus("cal", 2) + bus("trim", 15) + bus("ph", STAGES) + bus("count", 6))
-            + " sign sat tdc",
-            "",
-            "* LOGIC",
-            "aadc [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] bridge_in",
-            ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
-            "actl [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
-            + "] ctl",
-            f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}" ' + " ".join(f'"{arg}"' for arg in args)
-            + "] delay=1e-12",
-            "adac [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(f"l_{name}" for name in outputs)
-            + "] bridge_out",
-            ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
-            "",
-        ]
+    lines += [f"Cw_{name} {name} 0 {{cwire}}" for name in ["ref", "ckd4", "clk_out"] + TDC_OUTPUTS]
     lines += [
+        "",
+        "* LOGIC",
+        "aadc [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] bridge_in",
+        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
+        "actl [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
+        + "] ctl",
+        f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}" ' + " ".join(f'"{arg}"' for arg in args)
+        + "] delay=1e-12",
+        "adac [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(f"l_{name}" for name in outputs)
+        + "] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
+        "",
         "* Bits that can change during the run go through kit buffers. Bits held for the whole run",
         "* come from the bridge through 1 kohm, about a kit buffer's drive. A bridge driving a gate",
         "* directly stalls the transient at its first edge, so 100 ohm stands between them.",
     ]
+    moving = moving_bits(fine)
     for name in outputs:
-        if name == "lock" or preroll and name not in levels:
+        if name == "lock":
             continue
         if name in moving:
             lines.append(f"Rin_{name} l_{name} b_{name} {{100*rscale}}")
-            lines.append(f"Xbuf_{name} b_{name} vdd 0 {name} BUFx2_ASAP7_75t_R")
+            lines.append(f"Cw_b_{name} b_{name} 0 {{cwire}}")
+            lines.append(f"Xbuf_{name} b_{name} vdd 0 {name} {BUFFER}")
         else:
             lines.append(f"R_{name} l_{name} {name} {{1k*rscale}}")
         lines.append(f"Cw_{name} {name} 0 {{cwire}}")
 
-    # The TDC rings and the TSPC flops have no DC solution, so the run starts with uic from held
-    # ring states and from levels that give no flop a false clock edge
-    ic = [f"v({node})={vdd * level:g}" for node, level in START.items()]
-    if not preroll:
-        ic += tdc.ring_ic("xtdc", vdd)
+    ic = [f"v({node})={vdd * level:g}" for node, level in START.items()] + tdc.ring_ic("xcore.xtdc", vdd)
     lines += [
         "",
         ".ic " + " ".join(ic),
-        ".options method=trap",
+        tdc.SOLVER,
         f".tran 1p {stop:.6e} 0 {max_step:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata waves.txt v(ck) v(ref) v(ckv) i(vdd) i(vdco)",
+        f"wrdata {waves} v(xcore.ck) v(ref) v(xcore.ckv) i(vdd) i(vdco)",
         ".endc",
         ".end",
         "",
@@ -156,26 +143,25 @@ def cycles_deck(presets, ref_edges, stop, vvp, folder, preroll=False, max_step=2
 
 
 def moving_bits(fine):
-    return {"frac"} | {f"fine{index}" for index in range(63) if abs(index - fine) <= WINDOW_BITS}
+    return {"frac", "realign"} | {f"fine{index}" for index in range(FINE_UNITS) if abs(index - fine) <= WINDOW_BITS}
 
 
 def loop_devices(folder, presets):
-    """Transistors of the cycles run's loop: every block once (div2 twice) and the kit buffers."""
+    """Transistors of the cycles run: rasvel_core and the kit buffers."""
     _, netlist = spice.signoff_files()
-    buffer = kit_cell("BUFx2_ASAP7_75t_R", folder)
-    text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp", buffer))
-    blocks = ["dco", "clkbuf", "div2", "div2", "divn", "retime", "outbuf", "tdc"]
-    count = sum(device_count(text, block) for block in blocks)
-    return count + len(moving_bits(presets["fine"])) * device_count(text, "BUFx2_ASAP7_75t_R")
+    buffer = model_loop.kit_cell(BUFFER, folder)
+    text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp", CORE, buffer))
+    return device_count(text, "rasvel_core") + len(moving_bits(presets["fine"])) * device_count(text, BUFFER)
 
 
 def pwl(edges, stop):
-    """REF low until its first edge, then high for half a period at each edge.
+    """REF from its source: high from the start, then high for half a period from each edge.
 
+    The fall at 0.1 ns resets the TDC and realigns its rings while the logic is still in reset.
     Each edge has a corner at mid-swing, so the logic's bridge switches on a time point of its own.
     """
     fall = T_REF / 2
-    points = [(0.0, 0)]
+    points = [(0.0, 1), (TDC_CLEAR - EDGE / 2, 1), (TDC_CLEAR, 0.5), (TDC_CLEAR + EDGE / 2, 0)]
     for edge in edges:
         points += [(edge - EDGE / 2, 0), (edge, 0.5), (edge + EDGE / 2, 1),
                    (edge + fall - EDGE / 2, 1), (edge + fall, 0.5), (edge + fall + EDGE / 2, 0)]
@@ -183,69 +169,88 @@ def pwl(edges, stop):
     return " ".join(f"{time:.6e} {{vdd*{level}}}" for time, level in points)
 
 
-def kit_cell(name, folder):
-    """A run-time copy of a kit cell from the kit's CDL, with device names that the OSDI models take.
-
-    The kit's extracted .sp view carries sub-femtofarad and milliohm parasitics that stall the
-    transient beside the ring, and the loop's own blocks are schematics too.
-    """
-    text = Path(os.environ["PDK_ROOT"], "asap7", "netlist", "asap7sc7p5t_28_R.cdl").read_text()
-    start = text.find(f".SUBCKT {name} ")
-    if start < 0:
-        raise spice.SimulationError(f"{name} is not in the kit's CDL")
-    body = text[start:text.index(".ENDS", start) + 5]
-    body = "\n".join(re.sub(r"^M", "N", line) for line in body.split("\n"))
-    body = re.sub(r" w=\S+", "", body)
-    path = Path(folder) / f"{name}.cdl.sp"
-    path.write_text(body + "\n")
-    return path
-
-
-def vvp_file(folder, name):
-    """ngspice lowers the case of sim_args, so the compiled logic is linked into the run folder by a lower-case name."""
-    built = ROOT / "build" / f"{name}.vvp"
-    if not built.is_file():
-        raise spice.SimulationError(f"{built} is missing; run make build")
+def logic_image(folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
-    link = Path(folder) / f"{name.lower()}.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(built)
-    return link.name
+    return model_loop.logic_image(folder, "settle_cosim")
 
 
-def ckv_edge(folder, presets):
-    """Run the pre-roll alone and return the last CKV edge after the DCO has settled, to place REF on."""
+# PRE-ROLL
+def start_run(folder, presets, name, ref_edges=()):
+    """The start of the cycles run, up to PREROLL or to a period after the last REF edge given.
+
+    Returns the DCO period over the last divider cycle before PREROLL, and the last CKV edge.
+    The logic's modulator starts only about three REF edges after the first, and until then the
+    DCO runs on the preset band and integer fine code, so these runs match the cycles run.
+    """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = vvp_file(folder, "settle_cosim")
-    spice.run(cycles_deck(presets, [], PREROLL, vvp, folder, preroll=True), folder, "preroll")
-    data = spice.read_wrdata(Path(folder) / "waves.txt", stop=PREROLL)
-    (Path(folder) / "waves.txt").rename(Path(folder) / "preroll.txt")
-    ckv = measure.crossings(data["time"], data["v(ckv)"], spice.corner()["vdd"] / 2)
-    settled = ckv[ckv > SETTLED]
-    if settled.size == 0:
-        raise spice.SimulationError(f"no CKV edge between {SETTLED * 1e9:g} and {PREROLL * 1e9:g} ns in the pre-roll")
-    return settled[-1]
+    stop = ref_edges[-1] + T_REF + 0.3e-9 if ref_edges else PREROLL
+    vvp = logic_image(folder)
+    spice.run_ladder(lambda limit: cycles_deck(presets, ref_edges, stop, vvp, folder, limit, f"{name}.txt"),
+                     folder, name, MAX_STEPS, reversal_s=REVERSAL)
+    data = spice.read_wrdata(folder / f"{name}.txt", stop=stop)
+    vdd = spice.corner()["vdd"]
+    ck = measure.crossings(data["time"], data["v(xcore.ck)"], vdd / 2)
+    ckv = measure.crossings(data["time"], data["v(xcore.ckv)"], vdd / 2)
+    ck, ckv = ck[(ck > SETTLED) & (ck < PREROLL)], ckv[ckv > SETTLED]
+    if ck.size <= RATIO or ckv.size == 0:
+        raise spice.SimulationError(f"{name}: {ck.size} DCO and {ckv.size} CKV edges after {SETTLED * 1e9:g} ns, "
+                                    f"at least {RATIO + 1} and 1 needed")
+
+    # Whole divider cycles only, since each one's loads follow the same pattern
+    window = (float(ck[-RATIO - 1]), float(ck[-1]))
+    return {"period_s": (window[1] - window[0]) / RATIO, "window_s": window, "ckv_edges_s": ckv.tolist(),
+            "ckv_edge_s": float(ckv[-1]), "fine": presets["fine"]}
 
 
-def cycles_run(folder, presets, first_ckv, start_phase):
-    """Twelve reference cycles of the whole transistor loop started in lock, a phase step after the sixth."""
+def dco_creep(folder, presets, windows):
+    """Mean period in each window of one long run of the dco bench's deck at the preset code.
+
+    The ring slows for tens of nanoseconds after its start while the off legs' floating nodes
+    settle, so the pre-roll alone would set the codes for a faster DCO than the cycles see.
+    """
+    stop = float(f"{max(end for _, end in windows) + 0.1e-9:.4g}")
+    limits = [float(f"{1 / F_TARGET / 100 / 2 ** attempt:.3g}") for attempt in range(3)]
+    spice.run_ladder(lambda step: dco.deck(presets["band"], presets["fine"], 0, stop, step, "creep"), folder,
+                     "creep", limits)
+    data = spice.read_wrdata(Path(folder) / "creep.dat", stop=stop)
+    edges = measure.crossings(data["time"], data["v(ring)"], spice.corner()["vdd"] / 2)
+    return [1 / measure.clock_frequency(edges[(edges >= start) & (edges <= end)], minimum=RATIO // 2)
+            for start, end in windows]
+
+
+def fine_law(codes, fit):
+    """Period per fine LSB at the code found for 6.0 GHz, and per modulator bit, from the dco bench's runs."""
+    low, high = sorted(codes["measured_hz"])
+    per_lsb = (1 / codes["measured_hz"][high] - 1 / codes["measured_hz"][low]) / (high - low)
+    return per_lsb, per_lsb * fit["period_per_frac_s"] / fit["period_per_lsb_mid_s"]
+
+
+def nearest_word(words, period):
+    """The (fine, fraction) word whose period(fine, fraction) is nearest 1/F_TARGET."""
+    words = list(words)
+    if not words:
+        raise spice.SimulationError(f"no fine code reaches {F_TARGET / 1e9:.1f} GHz")
+    return min(words, key=lambda word: abs(period(*word) - 1 / F_TARGET))
+
+
+def error_ppm(period):
+    return (1 / period / F_TARGET - 1) * 1e6
+
+
+# CYCLES RUN
+def cycles_run(folder, presets, priming, first_ckv):
+    """Twelve reference cycles of the whole transistor loop started in lock, a phase step after the sixth.
+
+    The priming edges come first. The logic locks the code to the zero-input code, so from then on
+    REF is placed on CKV at the TDC's pins.
+    """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # REF placed so CKV trails it by the phase the settling run ended on
-    first = first_ckv - start_phase
-    edges = [first + k * T_REF + PHASE_STEP * (k >= FIRST_MEASURED + STEP_AFTER) for k in range(REF_EDGES)]
+    edges = list(priming) + [first_ckv + (k - len(priming)) * T_REF + PHASE_STEP * (k >= FIRST_MEASURED + STEP_AFTER)
+                             for k in range(len(priming), REF_EDGES)]
     stop = edges[-1] + 0.5e-9
-    vvp = vvp_file(folder, "settle_cosim")
-    for attempt, max_step in enumerate(MAX_STEPS):
-        try:
-            spice.run(cycles_deck(presets, edges, stop, vvp, folder, max_step=max_step), folder, "cycles",
-                      reversal_s=REVERSAL)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
-                raise
+    vvp = logic_image(folder)
+    _, max_step = spice.run_ladder(lambda limit: cycles_deck(presets, edges, stop, vvp, folder, limit, "waves.txt"),
+                                   folder, "cycles", MAX_STEPS, reversal_s=REVERSAL)
     data = spice.read_wrdata(folder / "waves.txt", stop=stop)
     found = judge_cycles(data)
     found["max_step_ps"] = max_step * 1e12
@@ -255,10 +260,14 @@ def cycles_run(folder, presets, first_ckv, start_phase):
 def judge_cycles(data):
     """The cycles run's figures. One that can't be measured is left out with its reason, so the others still count."""
     time, vdd = data["time"], spice.corner()["vdd"]
-    ck = measure.crossings(time, data["v(ck)"], vdd / 2, minimum=RATIO * MEASURED)
-    ref = measure.crossings(time, data["v(ref)"], vdd / 2, minimum=FIRST_MEASURED + MEASURED + 1)
-    ckv = measure.crossings(time, data["v(ckv)"], vdd / 2, minimum=FIRST_MEASURED + MEASURED)
-    ref = ref[FIRST_MEASURED:FIRST_MEASURED + MEASURED + 1]
+    ck = measure.crossings(time, data["v(xcore.ck)"], vdd / 2, minimum=RATIO * MEASURED)
+    ckv = measure.crossings(time, data["v(xcore.ckv)"], vdd / 2, minimum=FIRST_MEASURED + MEASURED)
+
+    # REF starts high, and its node rises from 0 V at the start of the run
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
+    ref = ref[ref > TDC_CLEAR][FIRST_MEASURED:FIRST_MEASURED + MEASURED + 1]
+    if ref.size < MEASURED + 1:
+        raise spice.SimulationError(f"{ref.size} REF edges from the first measured one, {MEASURED + 1} expected")
 
     # phase of CKV against REF at the TDC's pins, one value a cycle
     phases = measure.cycle_phases(ref[:MEASURED], ckv)
@@ -289,7 +298,7 @@ def dco_params(fit):
     for row in fit["bands"]:
         band = row["band"]
         params[f"tempty{band}"] = row["period_fine0_s"]
-        params[f"tfull{band}"] = row["period_fine0_s"] + 63 * row["period_per_lsb_s"]
+        params[f"tfull{band}"] = row["period_fine0_s"] + FINE_UNITS * row["period_per_lsb_s"]
     params["frac_share"] = fit["period_per_frac_s"] / fit["period_per_lsb_mid_s"]
     return params
 
@@ -301,53 +310,123 @@ def divider_params(figures):
     return params
 
 
+# PARTS
+def timed(function, *args, **kwargs):
+    """Run one part and return its result with the CPU seconds of this process and its ngspice runs.
+
+    Parts that run side by side each take a process of their own, so their times stay apart.
+    """
+    start = spice.cpu_seconds()
+    result = function(*args, **kwargs)
+    return result, spice.cpu_seconds() - start
+
+
+def settle_part(folder, fit, div_figures, trim):
+    """The settling run. One that fails leaves its rows unmeasured and the cycles run goes on."""
+    try:
+        settle, _ = model_loop.run_settle(folder, dco=dco_params(fit), divider=divider_params(div_figures), tdc=trim)
+        return settle
+    except spice.SimulationError as error:
+        return {"failed": str(error)}
+
+
+def cycles_part(folder, table, fit, trim, cpu):
+    """The transistor DCO's own codes for 6.0 GHz, corrected by the pre-roll, then the cycles run."""
+    codes, cpu["codes"] = timed(dco.find_codes, F_TARGET, folder / "codes", table=table, workers=2)
+    kfine = F_TARGET ** 2 * fit["period_per_lsb_mid_s"]
+    gains = model_loop.loop_gains(kfine, trim["step_s"], F_TARGET)
+    presets = {"band": codes["band"], "fine": codes["fine"], "fraction": codes["fraction_32"], "trim": trim["trim"],
+               "lead": trim["lead"], "offset_code32": int(round(trim["offset_code"] * 32)), "kp": gains["kp"],
+               "ki": gains["ki"]}
+
+    # PRE-ROLL AND CODE CORRECTION
+    per_lsb, per_frac = fine_law(codes, fit)
+    first, cpu["preroll"] = timed(start_run, folder / "cycles", presets, "preroll")
+    measured = [first["ckv_edge_s"] + cycle * T_REF for cycle in (FIRST_MEASURED, FIRST_MEASURED + STEP_AFTER)]
+    (early, late), cpu["dco_creep"] = timed(dco_creep, folder / "creep", presets, [first["window_s"], measured])
+
+    def expected(run, fine, fraction):
+        """Mean period in the measured cycles, from a start run's period and the fine law."""
+        return run["period_s"] + late - early + (fine - run["fine"]) * per_lsb + fraction / 32 * per_frac
+
+    centre = presets["fine"] + int(np.floor((1 / F_TARGET - expected(first, presets["fine"], 0)) / per_lsb))
+    fine, fraction = nearest_word(((fine, fraction) for fine in range(centre - 1, centre + 3)
+                                   if 0 <= fine < FINE_UNITS for fraction in range(32)),
+                                  lambda *word: expected(first, *word))
+
+    # PRIMING
+    # Without the modulator CKV walks by up to a fine LSB of period every DCO cycle, about 20 ps
+    # over the priming cycles. Their run gives the CKV edge that the measured cycles start from,
+    # and its period at the new fine code sets the fraction once more.
+    priming = [first["ckv_edge_s"] + cycle * T_REF for cycle in range(PRIMING)]
+    second, cpu["priming"] = timed(start_run, folder / "cycles", dict(presets, fine=fine, fraction=fraction),
+                                   "priming", priming)
+    fine, fraction = nearest_word(((fine, fraction) for fraction in range(32)), lambda *word: expected(second, *word))
+    ckv = np.array(second["ckv_edges_s"])
+    walk = ckv[-1] - ckv[np.argmin(np.abs(ckv - priming[0]))] - PRIMING * T_REF
+    corrected = dict(presets, fine=fine, fraction=fraction)
+    preroll_figures = {
+        "preroll_f_ghz": 1 / first["period_s"] / 1e9,
+        "preroll_error_before_ppm": error_ppm(first["period_s"] + presets["fraction"] / 32 * per_frac),
+        "preroll_error_after_ppm": error_ppm(second["period_s"] + fraction / 32 * per_frac),
+        "dco_creep_ppm": error_ppm(late) - error_ppm(early),
+        "expected_cycles_error_ppm": error_ppm(expected(second, fine, fraction)),
+        "priming_walk_ps": walk * 1e12,
+    }
+
+    # CYCLES
+    cycles, cpu["cycles"] = timed(cycles_run, folder / "cycles", corrected, priming, second["ckv_edge_s"])
+    return {"codes": codes, "gains": gains, "presets": presets, "corrected": corrected, "prerolls": [first, second],
+            "preroll": preroll_figures, "cycles": cycles}
+
+
 def main():
     folder = spice.work_folder()
     model_loop.build()
+    cpu = {}
 
-    # BLOCK BENCHES AT THE CORNER
-    with ThreadPoolExecutor(3) as pool:
-        bands = pool.submit(dco.measure_bands, folder / "dco")
-        dividers = pool.submit(divider.measure, folder / "divider")
-        trims = pool.submit(tdc.trim, folder / "tdc")
-        table, div_figures, trim = bands.result(), dividers.result(), trims.result()
-    fit = dco.fit(table, folder / "dco")
+    # The TDC trim (two ngspice runs at a time), the DCO bands and the divider go side by side, then
+    # the settling run beside the cycles run's chain. Parts that run side by side each take a
+    # process of their own, so that each one's CPU time can be read apart.
+    with ProcessPoolExecutor(3, mp_context=multiprocessing.get_context("spawn")) as pool:
 
-    # SETTLE AND TRANSISTOR CODES
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(model_loop.run_settle, folder / "settle", dco=dco_params(fit),
-                               divider=divider_params(div_figures), tdc=trim)
+        # BLOCK BENCHES AT THE CORNER
+        trimming = pool.submit(timed, tdc.trim, folder / "tdc")
+        bands = pool.submit(timed, dco.measure_bands, folder / "dco", workers=1)
+        dividers = pool.submit(timed, divider.measure, folder / "divider")
+        (table, cpu["dco"]), (div_figures, cpu["divider"]) = bands.result(), dividers.result()
+        trim, cpu["tdc_trim"] = trimming.result()
+        fit, cpu["dco_fit"] = timed(dco.fit, table, folder / "dco")
 
-        # the transistor DCO's own codes for 6.0 GHz, and the pre-roll that finds CKV's phase
-        codes = dco.find_codes(F_TARGET, folder / "codes", table=table, workers=1)
-        kfine = F_TARGET ** 2 * fit["period_per_lsb_mid_s"]
-        gains = model_loop.loop_gains(kfine, trim["step_s"], F_TARGET)
-        presets = {"band": codes["band"], "fine": codes["fine"], "fraction": codes["fraction_32"], "trim": trim["trim"],
-                   "offset_code32": int(round(trim["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
-        first_ckv = ckv_edge(folder / "cycles", presets)
+        # SETTLING RUN BESIDE THE CYCLES RUN
+        settling = pool.submit(timed, settle_part, folder / "settle", fit, div_figures, trim)
+        loop = cycles_part(folder, table, fit, trim, cpu)
+        settle, cpu["settle"] = settling.result()
 
-        # A failed settling run leaves its rows unmeasured, and the cycles run then starts aligned
-        try:
-            settle, _ = settling.result()
-            start_phase = settle["tail_mean_phase_error_ps"] * 1e-12
-            print(f"settle_locked = {settle['locked']}")
-            print(f"settle_lock_cycle = {settle['lock_cycle']}")
-            print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
-        except spice.SimulationError as error:
-            settle, start_phase = {"failed": str(error)}, 0.0
-            print(f"settling run failed, cycles run started aligned: {error}", file=sys.stderr)
+    if "failed" in settle:
+        print(f"settling run failed: {settle['failed']}", file=sys.stderr)
+    else:
+        print(f"settle_locked = {settle['locked']}")
+        print(f"settle_lock_cycle = {settle['lock_cycle']}")
+        print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
 
-    # CYCLES RUN
-    cycles = cycles_run(folder / "cycles", presets, first_ckv, start_phase)
-    print(f"loop_devices = {loop_devices(folder / 'cycles', presets)}")
+    presets, corrected = loop["presets"], loop["corrected"]
+    print(f"preroll codes {presets['band']}/{presets['fine']}+{presets['fraction']}/32, "
+          f"corrected {corrected['band']}/{corrected['fine']}+{corrected['fraction']}/32")
+    for name, value in loop["preroll"].items():
+        print(f"{name} = {value:.6g}")
+    cycles = loop["cycles"]
+    print(f"loop_devices = {loop_devices(folder / 'cycles', corrected)}")
     for name, value in cycles.items():
         if name.startswith(("cycles_", "loop_")):
             print(f"{name} = {value:.6g}")
     for name, reason in cycles["not_measured"].items():
         print(f"{name} not measured: {reason}", file=sys.stderr)
+    for part, seconds in cpu.items():
+        print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
-    (folder / "loop.json").write_text(json.dumps({"settle": settle, "cycles": cycles, "codes": codes, "trim": trim,
-                                                  "gains": gains}, indent=1, default=float))
+    (folder / "loop.json").write_text(json.dumps({"settle": settle, "trim": trim, "cpu_s": cpu, **loop}, indent=1,
+                                                 default=float))
     return 0
 
 

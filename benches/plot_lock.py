@@ -7,6 +7,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+COLUMNS = ("cycle", "phase_error_ps", "error_lsb", "valid", "lock")
+CODE_AXIS = (-12, 12)
+
 
 def read_table(path):
     lines = Path(path).read_text().strip().split("\n")
@@ -14,6 +17,9 @@ def read_table(path):
     rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise SystemExit(f"{path}: expected {len(names)} columns")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise SystemExit(f"{path}: no column {', '.join(missing)}")
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
@@ -29,7 +35,13 @@ def main(run_folder, image_path):
     phase.set_ylabel("CKV - REF (ps)")
     phase.set_title("Settling run at tt: transistor TDC and retime, behavioural DCO", fontsize=10)
 
-    code.plot(table["cycle"], table["error_lsb"], ".-", linewidth=0.8, markersize=3, label="code error")
+    # Dropped codes are drawn at the axis limit, since the realigned first conversion reads far off.
+    dropped = table["valid"] < 0.5
+    code.plot(table["cycle"], np.where(dropped, np.nan, table["error_lsb"]), ".-", linewidth=0.8, markersize=3,
+              label="code error")
+    code.plot(table["cycle"][dropped], np.clip(table["error_lsb"][dropped], *CODE_AXIS), "x", color="C3",
+              markersize=4, label="code dropped")
+    code.set_ylim(*CODE_AXIS)
     code.plot(table["cycle"], 2 * table["lock"], linewidth=0.8, label="lock (2 = asserted)")
     code.axhspan(-2, 2, color="0.9", zorder=0)
     code.set_ylabel("LSB")

@@ -8,8 +8,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rasvel import measure, spice  # noqa: E402
+
+import tdc as tdc_bench  # noqa: E402
 
 REF_PERIOD = 4e-9
 FIRST_EDGE = 2.5e-9      # first REF rise; REF starts high and falls at 0.5 ns to clear the TDC
@@ -17,11 +20,15 @@ REF_EDGE = 20e-12        # REF rise and fall time
 RESET_RELEASE = 0.25e-9
 CLOCK_START = 50e-12     # oscillator phases run from here, once the logic has set the word
 STAGES = 15
+COUNT_BITS = 3
+TRIM_BITS = 5
+CAL_BITS = 3
 FINE_UNITS = 63
 LOCK_WINDOW_LSB = 2.0
 LOCK_TAIL = 32
-TIMEOUT_S = 3600
 SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
+BUFFER = "BUFx2_ASAP7_75t_R"
+RECORD = ["time_ps", "code", "error_32", "fine_32", "saturated", "valid", "lock"]
 
 
 # GAINS
@@ -86,8 +93,8 @@ def default_divider():
 
 
 def default_tdc():
-    """Behavioural TDC in ps: trimmed step, built-in CKV skew, slow-ring step and stop timer."""
-    return {"step": 3.0, "skew": 20.0, "slow_step": 30.0, "stop": 1600.0, "head_start": 6}
+    """Behavioural TDC in ps: trimmed step, built-in CKV skew, slow-ring step and stop timer; held lead in steps."""
+    return {"step": 3.0, "skew": 20.0, "slow_step": 30.0, "stop": 1600.0, "lead": 4}
 
 
 def fine_gain(dco, band, fine):
@@ -112,6 +119,10 @@ def preset_word(dco, f_hz):
 
 
 # DECK PIECES
+def run_stop(cycles):
+    return FIRST_EDGE + cycles * REF_PERIOD
+
+
 def bus(name, width, msb_first=False):
     nodes = [f"{name}{index}" for index in range(width)]
     return list(reversed(nodes)) if msb_first else nodes
@@ -163,7 +174,7 @@ def logic_args(vvp, presets, extra=()):
     return " ".join(f'"{arg}"' for arg in args)
 
 
-def oscillator_lines(dco, divider, dco_phase, divider_phase):
+def oscillator_lines(dco, divider, dco_phase, divider_phase, load="1f"):
     fine = " ".join(bus("fine", FINE_UNITS))
     return [
         "* BEHAVIOURAL OSCILLATOR AND DIVIDERS",
@@ -173,8 +184,8 @@ def oscillator_lines(dco, divider, dco_phase, divider_phase):
         f"Ndiv vdd 0 freq {' '.join(bus('mod', 4))} div_out ckd4 ckv_ideal rasvel_divider "
         f"{instance_params(divider)} phase0={divider_phase:.12f} tstart={CLOCK_START:.3e}",
         ".model rasvel_divider rasvel_divider",
-        "Cout out 0 1f",
-        "Cckd4 ckd4 0 1f",
+        f"Cout out 0 {load}",
+        f"Cckd4 ckd4 0 {load}",
     ]
 
 
@@ -190,7 +201,25 @@ def word_bridges(vdd):
 
 def logic_outputs():
     return (bus("d_band", 5, True) + bus("d_fine", FINE_UNITS, True) + ["d_frac"] + bus("d_mod", 4, True)
-            + bus("d_trim", STAGES, True) + bus("d_cal", 2, True) + ["d_lock"])
+            + bus("d_trim", TRIM_BITS, True) + bus("d_cal", CAL_BITS, True) + ["d_realign", "d_lock"])
+
+
+def kit_cell(name, folder):
+    """A run-time copy of a kit cell from the kit's CDL, with device names that the OSDI models take.
+
+    The kit's extracted .sp view carries sub-femtofarad and milliohm parasitics that stall the
+    transient beside the ring, and the loop's own blocks are schematics too.
+    """
+    text = Path(os.environ["PDK_ROOT"], "asap7", "netlist", "asap7sc7p5t_28_R.cdl").read_text()
+    start = text.find(f".SUBCKT {name} ")
+    if start < 0:
+        raise spice.SimulationError(f"{name} is not in the kit's CDL")
+    body = text[start:text.index(".ENDS", start) + 5]
+    body = "\n".join(re.sub(r"^M", "N", line) for line in body.split("\n"))
+    body = re.sub(r" w=\S+", "", body)
+    path = Path(folder) / f"{name}.cdl.sp"
+    path.write_text(body + "\n")
+    return path
 
 
 def control_lines(stop, wave, max_step, uic=False):
@@ -199,7 +228,7 @@ def control_lines(stop, wave, max_step, uic=False):
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'dco.osdi'}",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
         "set num_threads=1",
-        "option method=trap",
+        "option method=trap abstol=1e-10",
         "save v(ref) v(ckv)",
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
         "set wr_singlescale",
@@ -213,7 +242,7 @@ def control_lines(stop, wave, max_step, uic=False):
 
 # BEHAVIOURAL LOOP
 def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s, max_step=1e-12):
-    stop = FIRST_EDGE + cycles * REF_PERIOD
+    stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
     dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
     tdc_args = [f"+tdc_{key}={value}" for key, value in tdc.items()]
@@ -245,19 +274,27 @@ def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_erro
 # SETTLE RUN
 def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s, max_step=5e-12):
     """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers."""
-    stop = FIRST_EDGE + cycles * REF_PERIOD
+    stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
     dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
     vvp = logic_image(folder, "settle_cosim")
-    raw = bus("ph", STAGES) + bus("count", 6) + ["sign", "sat"]
-    raw_inputs = bus("ph", STAGES, True) + bus("count", 6, True) + ["sign", "sat"]
-    tdc_ports = ["vdd", "0", "ref", "ckv", "cal0", "cal1"] + bus("trim", STAGES) + raw
-    held = bus("trim", STAGES) + bus("cal", 2)
+    buffer = kit_cell(BUFFER, folder)
+
+    # Each TDC port meets a top-level net of its own name, and d_cosim takes a vector MSB first.
+    slow = ["q0"] + [f"phs{index}" for index in range(1, STAGES)]
+    fast = bus("phf", STAGES)
+    count = bus("count", COUNT_BITS)
+    held = bus("trim", TRIM_BITS) + bus("cal", CAL_BITS)
+    outputs = slow + fast + count + ["sign", "sat"]
+    tdc_ports = ["vdd", "0", "ref", "ckv"] + bus("cal", CAL_BITS) + bus("trim", TRIM_BITS) + ["realign"] + outputs
+    raw = slow[::-1] + fast[::-1] + count[::-1] + ["sign", "sat"]
+    scaled = "{1f*cscale}"
     lines = [
         "* Rasvel settle run",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'tdc.sp'}",
+        f".include {buffer}",
         "Vdd vdd 0 {vdd}",
         "",
         "* REFERENCE",
@@ -271,28 +308,35 @@ def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, pha
         "Cref ref 0 {cwire}",
         f"Vrst rst 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd:.4f})",
         "",
-        *oscillator_lines(dco, divider, dco_phase, divider_phase),
-        "Cckv_ideal ckv_ideal 0 1f",
+        *oscillator_lines(dco, divider, dco_phase, divider_phase, scaled),
+        f"Cckv_ideal ckv_ideal 0 {scaled}",
         "",
         "* RETIME AND TDC",
         "Xretime vdd 0 div_out out ckv retime",
+        "Cdiv_out div_out 0 {cwire}",
         "Cckv ckv 0 {cwire}",
         "Xtdc " + " ".join(tdc_ports) + " tdc",
+        *[f"C{name} {name} 0 {{cwire}}" for name in held + ["realign"] + outputs],
         "",
         "* LOGIC",
-        f"Ain [ref rst ckd4 {' '.join(raw_inputs)}] [d_ref d_rst d_ckd4 {' '.join('d_' + name for name in raw_inputs)}] level_in",
+        f"Ain [ref rst ckd4 {' '.join(raw)}] [d_ref d_rst d_ckd4 {' '.join('d_' + name for name in raw)}] level_in",
         f".model level_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f"Alogic [d_ref d_ckd4 d_rst {' '.join('d_' + name for name in raw_inputs)}] [{' '.join(logic_outputs())}] logic",
+        f"Alogic [d_ref d_ckd4 d_rst {' '.join('d_' + name for name in raw)}] [{' '.join(logic_outputs())}] logic",
         f".model logic d_cosim simulation=\"ivlng\" delay=1p sim_args=[{logic_args(vvp, presets)}]",
         *word_bridges(vdd),
         "* Trim and calibration bits are held for the whole run, so they come from a bridge through",
-        "* 1 kOhm, about a kit buffer's drive, instead of buffer cells.",
-        f"Aheld [{' '.join('d_' + name for name in held)}] [{' '.join(name + '_d' for name in held)}] word_out",
+        "* 1 kohm, about a kit buffer's drive. Realign changes during the run and goes through a kit",
+        "* buffer, with 100 ohm between the bridge and the buffer's gate to keep the transient moving.",
+        f"Aheld [{' '.join('d_' + name for name in held + ['realign'])}] "
+        f"[{' '.join(name + '_d' for name in held + ['realign'])}] word_out",
         *[f"R{name} {name}_d {name} {{1k*rscale}}" for name in held],
+        "Rrealign realign_d realign_b {100*rscale}",
+        f"Xbuf_realign realign_b vdd 0 realign {BUFFER}",
+        *[f"C{name}_d {name}_d 0 {{cwire}}" for name in held + ["realign"]],
+        "Crealign_b realign_b 0 {cwire}",
         "",
-        "* Both rings start held with the edge about to rise at node 0.",
-        ".ic " + " ".join(f"v(ph{i})={vdd * (i % 2):.4f} v(xtdc.pf{i})={vdd * (i % 2):.4f}" for i in range(STAGES))
-        + " v(xtdc.caught)=0",
+        "* The rings have no DC solution, so the run starts with uic from their start pattern.",
+        ".ic " + " ".join(tdc_bench.ring_ic("xtdc", vdd)),
         "",
         *control_lines(stop, "wave.txt", max_step, uic=True),
     ]
@@ -301,14 +345,10 @@ def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, pha
 
 # RESULTS
 def cycle_table(folder, stop, vdd, cycles):
-    """Per REF cycle: REF edge time, CKV minus REF at the TDC pins, code, error, fine word and lock."""
+    """Per REF cycle: REF edge time, CKV minus REF at the TDC pins, code, error, fine word, flags and lock."""
     wave = spice.read_wrdata(folder / "wave.txt", stop=stop)
-
-    # Event-driven steps can repeat a time point within the printed precision.
-    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    time = wave["time"][keep]
-    ref_edges = measure.crossings(time, wave["v(ref)"][keep], vdd / 2)
-    ckv_edges = measure.crossings(time, wave["v(ckv)"][keep], vdd / 2)
+    ref_edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    ckv_edges = measure.crossings(wave["time"], wave["v(ckv)"], vdd / 2)
 
     # Nodes that start at 0 V can cross mid-swing once at start-up, long before the first REF edge.
     ref_edges = ref_edges[ref_edges > FIRST_EDGE - REF_PERIOD / 4]
@@ -322,23 +362,25 @@ def cycle_table(folder, stop, vdd, cycles):
     if not record.is_file():
         raise spice.SimulationError(f"{record} was not written by the logic")
     lines = record.read_text().strip().split("\n")
+    if lines[0].split() != RECORD:
+        raise spice.SimulationError(f"{record}: header is not {' '.join(RECORD)}")
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise spice.SimulationError(f"{record}: unreadable line ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != 6:
-        raise spice.SimulationError(f"{record}: expected 6 columns")
+    if rows.ndim != 2 or rows.shape[1] != len(RECORD):
+        raise spice.SimulationError(f"{record}: expected {len(RECORD)} columns")
+    column = {name: rows[:, index] for index, name in enumerate(RECORD)}
 
     # The code of the conversion at REF edge k is registered at the next falling edge of REF.
-    table = {name: np.full(cycles, np.nan) for name in ("code", "error_lsb", "fine", "saturated", "lock")}
-    for row in rows:
-        cycle = int(round((row[0] * 1e-12 - FIRST_EDGE - REF_PERIOD / 2) / REF_PERIOD))
+    scale = {"code": ("code", 1), "error_lsb": ("error_32", 32), "fine": ("fine_32", 32),
+             "saturated": ("saturated", 1), "valid": ("valid", 1), "lock": ("lock", 1)}
+    table = {name: np.full(cycles, np.nan) for name in scale}
+    for index, time_ps in enumerate(column["time_ps"]):
+        cycle = int(round((time_ps * 1e-12 - FIRST_EDGE - REF_PERIOD / 2) / REF_PERIOD))
         if 0 <= cycle < cycles:
-            table["code"][cycle] = row[1]
-            table["error_lsb"][cycle] = row[2] / 32
-            table["fine"][cycle] = row[3] / 32
-            table["saturated"][cycle] = row[4]
-            table["lock"][cycle] = row[5]
+            for name, (source, divisor) in scale.items():
+                table[name][cycle] = column[source][index] / divisor
     missing = np.isnan(table["lock"]).sum()
     if missing:
         raise spice.SimulationError(f"{record}: {missing} reference cycles have no logic record")
@@ -349,23 +391,28 @@ def cycle_table(folder, stop, vdd, cycles):
 
 
 def write_table(path, table):
-    names = ["time", "cycle", "phase_error_ps", "code", "error_lsb", "fine", "saturated", "lock"]
+    names = ["time", "cycle", "phase_error_ps", "code", "error_lsb", "fine", "saturated", "valid", "lock"]
     rows = np.column_stack([table[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def judge(table):
-    """Locked when the flag rises and stays up to the end, and the error stays within 2 LSB over the last 32 cycles."""
+    """Locked when the flag rises and stays up to the end, and the error stays within 2 LSB over the last 32 cycles.
+
+    A dropped code in the last 32 cycles gives no error to judge, so it counts against lock.
+    """
     lock = table["lock"]
     dropped = np.nonzero(lock < 0.5)[0]
     lock_cycle = dropped[-1] + 1 if len(dropped) else 0
     held = lock[-1] > 0.5
     tail = np.abs(table["error_lsb"][-LOCK_TAIL:]).max()
+    invalid = int(np.sum(table["valid"][-LOCK_TAIL:] < 0.5))
     return {
-        "locked": int(held and tail <= LOCK_WINDOW_LSB),
+        "locked": int(held and tail <= LOCK_WINDOW_LSB and invalid == 0),
         "lock_cycle": int(lock_cycle) if held else -1,
         "tail_error_lsb": float(tail),
+        "tail_invalid": invalid,
         "tail_phase_error_ps": float(np.abs(table["phase_error_ps"][-LOCK_TAIL:]).max()),
         "tail_mean_phase_error_ps": float(table["phase_error_ps"][-LOCK_TAIL:].mean()),
     }
@@ -419,12 +466,12 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
     kfine = fine_gain(dco, band, fine_code / 32)
     gains = loop_gains(kfine, tdc["step"] * 1e-12, f_hz)
     offset = int(round(tdc["skew"] / tdc["step"] * 32))
-    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": 0, "offset": offset,
-               "kp": gains["kp"], "ki": gains["ki"]}
+    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": 0, "lead": int(tdc["lead"]),
+               "offset": offset, "kp": gains["kp"], "ki": gains["ki"]}
 
     deck, stop = behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s)
     (folder / "cycles.txt").unlink(missing_ok=True)
-    log = spice.run(deck, folder, "behavioural", timeout_s=TIMEOUT_S)
+    log = spice.run(deck, folder, "behavioural")
     table = cycle_table(folder, stop, vdd, cycles)
     write_table(folder / "behavioural_cycles.txt", table)
     result = judge(table)
@@ -439,8 +486,9 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
 def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=None):
     """Settle run at the corner of the environment.
 
-    dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc the trim the TDC
-    bench found: step_s (trimmed step), offset_code (zero-input code, LSB) and trim (units on).
+    dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc what the TDC
+    bench found: trim (word 0 to 31), step_s (trimmed step), offset_code (mean zero-input code as
+    the decode gives it, LSB) and lead (steps the decode subtracts).
     Writes settle_cycles.txt and returns the judgement and the per-cycle table.
     """
     header, netlist = spice.signoff_files()
@@ -452,7 +500,7 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     band, fine_code = preset_word(dco, f_hz)
     kfine = fine_gain(dco, band, fine_code / 32)
     gains = loop_gains(kfine, tdc["step_s"], f_hz)
-    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": int(tdc["trim"]),
+    presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": int(tdc["trim"]), "lead": int(tdc["lead"]),
                "offset": int(round(tdc["offset_code"] * 32)), "kp": gains["kp"], "ki": gains["ki"]}
 
     # START ERROR
@@ -460,19 +508,15 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     # first and the start phase is corrected by what it shows.
     cpu = 0.0
     trial = phase_error_s
+    limits = SETTLE_STEPS if max_step is None else (max_step,)
     for name, length in (("settle_start", 1), ("settle", cycles)):
-        # A run that stops with "timestep too small" is repeated at the next, smaller limit.
-        limits = SETTLE_STEPS if max_step is None else (max_step,)
-        for attempt, limit in enumerate(limits):
-            deck, stop = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit)
+        def make_deck(limit):
             (folder / "cycles.txt").unlink(missing_ok=True)
-            try:
-                cpu += analysis_time(spice.run(deck, folder, name, timeout_s=TIMEOUT_S))
-                break
-            except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(limits) - 1:
-                    raise
-        table = cycle_table(folder, stop, vdd, length)
+            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit)[0]
+
+        log, _ = spice.run_ladder(make_deck, folder, name, limits)
+        cpu += analysis_time(log)
+        table = cycle_table(folder, run_stop(length), vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
     write_table(folder / "settle_cycles.txt", table)
     result = judge(table)
@@ -486,8 +530,9 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")) / "behavioural"
     result, _ = run_behavioural(folder)
-    for name in ("locked", "lock_cycle", "tail_error_lsb", "tail_phase_error_ps", "tail_mean_phase_error_ps",
-                 "initial_phase_error_ps", "kp", "ki", "bandwidth_mhz", "peaking_db", "kfine_mhz", "cpu_s"):
+    for name in ("locked", "lock_cycle", "tail_error_lsb", "tail_invalid", "tail_phase_error_ps",
+                 "tail_mean_phase_error_ps", "initial_phase_error_ps", "kp", "ki", "bandwidth_mhz", "peaking_db",
+                 "kfine_mhz", "cpu_s"):
         print(f"{name} = {result[name]:.6g}")
     return 0 if result["locked"] else 1
 
