@@ -9,36 +9,66 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rasvel import measure, spice  # noqa: E402
+from rasvel.netlist import device_count  # noqa: E402
 
 STAGES = 15
-COUNT_BITS = 6
-LAPS = 8                 # the counter keeps three bits, enough for the longest conversion
+COUNT_BITS = 3
+LAPS = 8
+WORDS = 32
 PERIOD = 4e-9            # reference period
-FIRST_EDGE = 2.1e-9      # first REF rise; REF falls at 0.1 ns so the TDC is reset first
-SAMPLE_DELAY = 1.95e-9   # code taken just before REF falls
-HEAD_START = 6           # slow-ring head start in steps, subtracted by the decode as in rtl/tdc_decode.sv
-WORKERS = 3
+FIRST_EDGE = 2.1e-9      # first REF rise; REF falls at 0.1 ns so that the TDC is reset and realigned first
+SAMPLE_DELAY = 1.95e-9   # outputs read just before REF falls, where the logic takes them
+OUTPUT_GUARD = 0.1e-9    # output edges count until this long before the next REF edge
+LATE_EDGES = 0.35e-9     # each deck runs this long past its last read, to see outputs that settle late
+PRIME_AHEAD = 0.3e-9     # the realigned state is read this long before the first REF edge
+REALIGN_END = 1.0e-9     # realign is held over the first reset pulse only
+EDGE = 15e-12            # source edges, 0 to 100%
+WORKERS = 4
+
 TARGET_STEP = 3.0e-12
-PERIOD_WINDOW = 2.0e-9   # one REF high window
-PERIOD_SETTLE = 300e-12
-OFFSET_CODES = 32
-HELD_CYCLES = 16
-SPECTRUM_CYCLES = 128
-SPECTRUM_ERROR = 3.7e-12  # small, and no simple fraction of the step, so the codes are not periodic
+FREE_WINDOW = 3.0e-9     # free-running window of the trim decks, four or more periods at ss
+REF_HIGH = PERIOD / 2
+WINDOW_SETTLE = 0.3e-9   # start-up of the rings left out of the period reading
+CAL_CODES = 8        # lead and zero-input codes move by one LSB at most, so 8 give the mean to about 0.1 LSB
+HELD_CODES = 16
+PERIOD_WINDOWS = 4
+# Four records of 64 codes in parallel run folders: one record of 256 would set the bench's wall time
+# alone (about an hour of CPU). Over four records of 64 the estimator reads an ideal first-order
+# sequence within the row on about 89% of seeds, against 97% for one record of 256.
+SPECTRUM_RECORDS = 4
+SPECTRUM_CODES = 64
+SPECTRUM_ERROR = 3.7e-12
+DITHER_LSB = 2.0
+SPECTRUM_SEED = 2026
 SATURATION_ERROR = 300e-12
 RANGE_TOLERANCE_LSB = 0.5
-START_LATENCY = 60e-12   # REF edge to slow-ring enable, added to the measured run time
-MAX_STEP = 4e-12
-# The kit model sometimes fails a transient at a step limit that works elsewhere; a failed run is repeated.
-RETRY_STEPS = (MAX_STEP, 3e-12, 1.5e-12)
+MAX_STEPS = (4e-12, 3e-12, 2e-12)
+# ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
+# capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
+# iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
+SOLVER = ".options method=trap abstol=1e-10"
+
+# cal0, cal1, cal2 of each mode
+MODES = {"normal": (0, 0, 0), "zero": (1, 0, 0), "lead": (1, 1, 0), "slow_period": (0, 0, 1), "fast_period": (1, 0, 1)}
+
+OUTPUTS = (["q0"] + [f"phs{i}" for i in range(1, STAGES)] + [f"phf{i}" for i in range(STAGES)]
+           + [f"count{i}" for i in range(COUNT_BITS)] + ["sign", "sat"])
+SETTLING = ["q0", "count0", "count1", "count2", "sign", "sat"]   # outputs whose last edge ends a conversion
+PORTS = (["ref", "ckv", "cal0", "cal1", "cal2"] + [f"trim{i}" for i in range(5)] + ["realign"] + OUTPUTS)
 
 
 # SOURCES
 def driver(name, source, node):
-    """Two kit inverters between an ideal edge and the TDC, so the input has a real edge and impedance."""
+    """Two kit inverters between an ideal edge and the TDC, so the input has a real edge and impedance.
+
+    The ideal source reaches the first gate through 100 ohm. Driving the gate directly, its branch
+    current grows as the time step shrinks and fails ngspice's current test at every retry.
+    """
     return "\n".join([
-        f"Np{name}1 {name}_m {source} vdd vdd pmos_rvt nfin=2 l=21n",
-        f"Nn{name}1 {name}_m {source} 0 0 nmos_rvt nfin=2 l=21n",
+        f"R{name}s {source} {name}_g {{100*rscale}}",
+        f"C{name}g {name}_g 0 {{cwire}}",
+        f"Np{name}1 {name}_m {name}_g vdd vdd pmos_rvt nfin=2 l=21n",
+        f"Nn{name}1 {name}_m {name}_g 0 0 nmos_rvt nfin=2 l=21n",
         f"Np{name}2 {node} {name}_m vdd vdd pmos_rvt nfin=2 l=21n",
         f"Nn{name}2 {node} {name}_m 0 0 nmos_rvt nfin=2 l=21n",
         f"C{name}m {name}_m 0 {{cwire}}",
@@ -46,36 +76,36 @@ def driver(name, source, node):
     ])
 
 
-def clock_pwl(edges_s, stop_s, rise_s=15e-12):
+def clock_pwl(edges_s, stop_s):
     """A clock that starts high, falls at 0.1 ns and rises at each time in edges_s, high for half a period."""
-    points = [(0.0, 1), (0.1e-9, 1), (0.1e-9 + rise_s, 0)]
+    points = [(0.0, 1), (0.1e-9, 1), (0.1e-9 + EDGE, 0)]
     for edge in edges_s:
-        points += [(edge, 0), (edge + rise_s, 1), (edge + PERIOD / 2, 1), (edge + PERIOD / 2 + rise_s, 0)]
+        points += [(edge, 0), (edge + EDGE, 1), (edge + PERIOD / 2, 1), (edge + PERIOD / 2 + EDGE, 0)]
     points = [point for point in points if point[0] < stop_s]
     points.append((stop_s, points[-1][1]))
     return " ".join(f"{t:.6e} {{vdd*{level}}}" for t, level in points)
 
 
-def held_ring_state():
-    """Both rings start with the edge about to rise at node 0."""
-    levels = [index % 2 for index in range(STAGES)]
-    return levels
-
-
 def ring_ic(instance, vdd):
-    """Initial conditions for a deck that instantiates tdc as instance and starts with uic."""
-    state = held_ring_state()
-    nodes = [f"ps0"] + [f"ph{i}" for i in range(1, STAGES)]
-    ic = [f"v({instance}.{node})={vdd * level:g}" for node, level in zip(nodes, state)]
-    ic += [f"v({instance}.pf{i})={vdd * level:g}" for i, level in enumerate(state)]
-    ic.append(f"v({instance}.caught)=0")
+    """Initial conditions for one tdc instance whose output ports are nets of the same name.
+
+    They are the realignment pattern (node i at i mod 2 on both rings) and the arbiter at rest, so
+    that the first realignment starts from a quiet circuit.
+    """
+    slow = [f"{instance}.ps0"] + [f"phs{i}" for i in range(1, STAGES)]
+    fast = [f"phf{i}" for i in range(STAGES)]
+    levels = [index % 2 for index in range(STAGES)]
+    ic = [f"v({node})={vdd * level:g}" for node, level in zip(slow, levels)]
+    ic += [f"v({node})={vdd * level:g}" for node, level in zip(fast, levels)]
+    ic += [f"v({instance}.caught)=0"]
+    ic += [f"v({instance}.xarb.{node})={vdd:g}" for node in ("ar", "ac", "tmrxb", "first", "wrap")]
     return ic
 
 
-# DECK
-def tdc_deck(title, ref_edges, ckv_edges, stop_s, trim_word, cal=(0, 0), max_step=MAX_STEP):
+# DECKS
+def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     header, netlist = spice.signoff_files()
-    trim_bits = [1 if index < trim_word else 0 for index in range(STAGES)]
+    vdd = spice.corner()["vdd"]
     lines = [
         f"* {title}",
         f".include {header}",
@@ -83,40 +113,97 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, trim_word, cal=(0, 0), max_ste
         f".include {ROOT / 'spice' / 'tdc.sp'}",
         "Vdd vdd 0 {vdd}",
         "",
+        "* REFERENCE AND CKV",
         f"Vref ref_src 0 PWL({clock_pwl(ref_edges, stop_s)})",
         f"Vckv ckv_src 0 PWL({clock_pwl(ckv_edges, stop_s)})",
         driver("r", "ref_src", "ref"),
         driver("c", "ckv_src", "ckv"),
         "",
-        "* Held control bits through 1 kOhm, about a kit buffer's drive.",
+        "* CONTROLS",
+        "* Bits held for the run come through 1 kohm, about a kit buffer's drive.",
     ]
-    controls = {f"trim{index}": bit for index, bit in enumerate(trim_bits)}
-    controls.update({"cal0": cal[0], "cal1": cal[1]})
+    controls = {f"trim{index}": word >> index & 1 for index in range(5)}
+    controls.update({f"cal{index}": bit for index, bit in enumerate(MODES[mode])})
     for name, bit in controls.items():
-        lines.append(f"V{name} {name}_src 0 {{vdd*{bit}}}")
-        lines.append(f"R{name} {name}_src {name} {{1k*rscale}}")
-    ports = ["vdd", "0", "ref", "ckv", "cal0", "cal1"] + [f"trim{i}" for i in range(STAGES)]
-    ports += [f"ph{i}" for i in range(STAGES)] + [f"count{i}" for i in range(COUNT_BITS)] + ["sign", "sat"]
-    lines += ["", "Xtdc " + " ".join(ports) + " tdc"]
-    state = held_ring_state()
-    vdd = spice.corner()["vdd"]
-    ic = ring_ic("xtdc", vdd)
-    lines += [".ic " + " ".join(ic), ""]
-    lines += [".options method=trap", f".tran 1p {stop_s:.6e} 0 {max_step:g} uic", ""]
-    names = [f"ph{i}" for i in range(STAGES)] + [f"count{i}" for i in range(COUNT_BITS)] + ["sign", "sat"]
-    for cycle, edge in enumerate(ref_edges):
-        at = edge + SAMPLE_DELAY
-        for name in names:
-            lines.append(f".meas tran {name}_{cycle} find v({name}) at={at:.6e}")
-        lines.append(f".meas tran on_{cycle} integ v(xtdc.en_s) from={edge:.6e} to={at:.6e}")
-        lines.append(f".meas tran late_{cycle} find v(xtdc.en_s) at={at:.6e}")
+        lines += [f"V{name} {name}_src 0 {{vdd*{bit}}}", f"R{name} {name}_src {name} {{1k*rscale}}"]
+    lines += [f"Vrealign realign_src 0 PWL(0 {{vdd}} {REALIGN_END:.3e} {{vdd}} {REALIGN_END + EDGE:.3e} 0)",
+              "Rrealign realign_src realign {1k*rscale}"]
+    lines += ["", "* TDC, ITS OUTPUTS WIRED TO THE LOGIC", "Xtdc vdd 0 " + " ".join(PORTS) + " tdc"]
+    lines += [f"Cw_{name} {name} 0 {{cwire}}" for name in OUTPUTS]
+    lines += ["", ".ic " + " ".join(ring_ic("xtdc", vdd)), SOLVER,
+              f".tran 1p {stop_s:.6e} 0 {max_step:g} uic", ""]
+
+    reads = [("prime", ref_edges[0] - PRIME_AHEAD)] + [(str(k), edge + SAMPLE_DELAY) for k, edge in enumerate(ref_edges)]
+    for tag, at in reads:
+        for name in OUTPUTS:
+            lines.append(f".meas tran {name}_{tag} find v({name}) at={at:.6e}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata timing.txt v(ref) v(xtdc.en_s) v(xtdc.en_f) v(xtdc.caught) "
+              + " ".join(f"v({name})" for name in SETTLING), ".endc"]
     lines += [".end", ""]
     return "\n".join(lines)
 
 
+def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode):
+    folder = Path(folder) / name
+    stop_s = ref_edges[-1] + SAMPLE_DELAY + LATE_EDGES
+    text, _ = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
+                               folder, name, MAX_STEPS)
+    vdd = spice.corner()["vdd"]
+    samples = read_samples(text, len(ref_edges), vdd)
+    if mode in ("normal", "zero", "lead"):
+        timing(spice.read_wrdata(folder / "timing.txt", stop=stop_s), ref_edges, samples[1:], vdd)
+    return samples
+
+
+def timing(waves, ref_edges, samples, vdd):
+    """Conversion time and the fast ring's run to the catch, a conversion each.
+
+    A conversion ends when the slow ring has stopped and the last of the code's outputs has settled,
+    whichever is later. The period counter ripples on for up to about 0.2 ns after the stop at ss.
+    Output edges count until shortly before the next REF edge, so a code still moving when the logic
+    reads it shows as a conversion longer than the read time.
+    """
+    time = waves["time"]
+    edges = {name: measure.crossings(time, waves[f"v({node})"], vdd / 2, direction, minimum=0)
+             for name, node, direction in (("ref", "ref", "rise"), ("start", "xtdc.en_f", "rise"),
+                                           ("catch", "xtdc.caught", "rise"), ("stop", "xtdc.en_s", "fall"))}
+    outputs = np.concatenate([measure.crossings(time, waves[f"v({name})"], vdd / 2, "both", minimum=0)
+                              for name in SETTLING])
+    for edge, sample in zip(ref_edges, samples):
+        inside = {name: found[(found > edge - 0.1e-9) & (found < edge + SAMPLE_DELAY)] for name, found in edges.items()}
+        if inside["ref"].size != 1 or inside["stop"].size != 1:
+            raise spice.SimulationError(f"conversion at {edge * 1e9:.3f} ns: {inside['ref'].size} REF edges and "
+                                        f"{inside['stop'].size} slow-ring stops before the code is read")
+        moved = outputs[(outputs > inside["ref"][0]) & (outputs < edge + PERIOD - OUTPUT_GUARD)]
+        end = max(inside["stop"][0], moved.max(initial=-np.inf))
+        sample["conversion_s"] = float(end - inside["ref"][0])
+        if inside["start"].size == 1 and inside["catch"].size == 1:
+            sample["fast_run_s"] = float(inside["catch"][0] - inside["start"][0])
+
+
+def read_samples(text, conversions, vdd):
+    """Per read (the primed state first): held node voltages of both rings, count, sign and sat."""
+    found = spice.measures(text)
+
+    def value(key):
+        if key not in found:
+            raise spice.SimulationError(f"measure {key} is missing")
+        return found[key]
+
+    samples = []
+    for tag in ["prime"] + [str(k) for k in range(conversions)]:
+        bit = lambda name: int(value(f"{name}_{tag}") > vdd / 2)
+        samples.append({"slow_v": [value(f"q0_{tag}")] + [value(f"phs{i}_{tag}") for i in range(1, STAGES)],
+                        "fast_v": [value(f"phf{i}_{tag}") for i in range(STAGES)],
+                        "count": sum(bit(f"count{i}") << i for i in range(COUNT_BITS)),
+                        "sign": bit("sign"), "sat": bit("sat")})
+    return samples
+
+
 # DECODE
 def ring_steps(levels, laps):
-    """Same algorithm as rtl/tdc_decode.sv."""
+    """Position of a held ring in steps, as rtl/tdc_decode.sv finds it."""
     edge_node = 0
     for index in range(STAGES - 1, -1, -1):
         if levels[index] == levels[(index + STAGES - 1) % STAGES]:
@@ -127,261 +214,265 @@ def ring_steps(levels, laps):
     return laps * STAGES + delays // 2
 
 
-def decode(samples, head_start=HEAD_START):
-    """Codes from sampled (levels, count, sign, sat) tuples, one a cycle, as the RTL gives them."""
-    wrap = LAPS * STAGES
-    codes, flags = [], []
-    last = None
-    for levels, laps, sign, sat in samples:
-        total = ring_steps(levels, laps % LAPS)
-        if last is None:
-            code = 0
-        elif sat:
-            code = 511 if sign else -512
-        else:
-            magnitude = (total - last) % wrap - head_start
-            magnitude = min(magnitude, 511)
-            code = magnitude if sign else -magnitude
-        codes.append(code)
-        flags.append(bool(sat) and last is not None)
-        last = total
-    return codes, flags
+def advances(samples, vdd):
+    """Slow-ring advance of each conversion, with its sign and flag. The first follows the realignment."""
+    totals = [ring_steps([int(v > vdd / 2) for v in sample["slow_v"]], sample["count"]) for sample in samples]
+    rows = []
+    for previous, total, sample in zip(totals, totals[1:], samples[1:]):
+        rows.append({"advance": (total - previous) % (LAPS * STAGES), "sign": sample["sign"], "sat": sample["sat"],
+                     "conversion_s": sample.get("conversion_s"), "fast_run_s": sample.get("fast_run_s")})
+    return rows
 
 
-def read_cycles(text, cycles, vdd):
-    found = spice.measures(text)
-    samples, stops = [], []
-    for cycle in range(cycles):
-        def level(name):
-            key = f"{name}_{cycle}"
-            if key not in found:
-                raise spice.SimulationError(f"measure {key} is missing")
-            return 1 if found[key] > vdd / 2 else 0
-        levels = [level(f"ph{i}") for i in range(STAGES)]
-        laps = sum(level(f"count{i}") << i for i in range(COUNT_BITS))
-        samples.append((levels, laps, level("sign"), level("sat")))
-        for name in (f"on_{cycle}", f"late_{cycle}"):
-            if name not in found:
-                raise spice.SimulationError(f"measure {name} is missing")
-        if found[f"late_{cycle}"] > vdd / 2:
-            raise spice.SimulationError(f"cycle {cycle}: the slow ring still runs when the code is taken")
-        stops.append(found[f"on_{cycle}"] / vdd)
-    return samples, stops
+def codes_of(rows, lead):
+    """Signed codes with the held lead subtracted, leaving out the conversion after the realignment."""
+    codes = [(row["advance"] - lead) * (1 if row["sign"] else -1) for row in rows[1:]]
+    return np.array(codes), np.array([row["sat"] for row in rows[1:]], dtype=bool)
 
 
-def run_with_retry(make_deck, folder, name):
-    """Run a deck, and again with smaller step limits when the kit model stops with a step too small."""
-    for step in RETRY_STEPS:
-        try:
-            return spice.run(make_deck(step), folder, name)
-        except spice.SimulationError as error:
-            log = Path(folder) / f"{name}.log"
-            if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-                raise
-            last = error
-    raise last
-
-
-def held(folder, name, error_s, cycles, trim_word, cal=(0, 0)):
-    """Hold CKV error_s behind REF (positive: REF leads) for the given number of cycles."""
-    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(cycles + 1)]
-    ckv_edges = [edge + error_s for edge in ref_edges]
-    stop_s = ref_edges[-1] + SAMPLE_DELAY + 20e-12
-    text = run_with_retry(lambda step: tdc_deck(f"tdc held error {error_s * 1e12:.1f} ps", ref_edges, ckv_edges,
-                                                 stop_s, trim_word, cal, step), folder, name)
-    samples, stops = read_cycles(text, cycles + 1, spice.corner()["vdd"])
-    return samples, stops
-
-
-# RING PERIODS
-def period_deck(name, trim_word, window_s, max_step):
-    """Both rings with their samplers, run together for one REF high window."""
+# FREE-RUNNING RINGS
+def ring_deck(name, word, max_step):
+    """Both rings, loaded as in the TDC, run together for one window; every node is written out."""
     header, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]
-    trims = " ".join("trim_on" if index < trim_word else "0" for index in range(STAGES))
-    slow = ["ps0"] + [f"ph{i}" for i in range(1, STAGES)]
-    fast = [f"pf{i}" for i in range(STAGES)]
-    start, stop = 50e-12, 50e-12 + window_s
+    slow = ["ps0"] + [f"phs{i}" for i in range(1, STAGES)]
+    fast = [f"phf{i}" for i in range(STAGES)]
+    trims = " ".join(f"trim{index}" for index in range(5))
+    start, stop = 50e-12, 50e-12 + FREE_WINDOW
     lines = [
         "* tdc ring periods",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
-        "Vtrim trim_src 0 {vdd}",
-        "Rtrim trim_src trim_on {1k*rscale}",
-        f"Vwin win_src 0 PWL(0 0 {start:.4e} 0 {start + 15e-12:.4e} {{vdd}} {stop:.4e} {{vdd}} {stop + 15e-12:.4e} 0)",
+    ]
+    for index in range(5):
+        lines += [f"Vtrim{index} trim{index}_src 0 {{vdd*{word >> index & 1}}}",
+                  f"Rtrim{index} trim{index}_src trim{index} {{1k*rscale}}"]
+    lines += [
+        f"Vwin win_src 0 PWL(0 0 {start:.4e} 0 {start + EDGE:.4e} {{vdd}} {stop:.4e} {{vdd}} {stop + EDGE:.4e} 0)",
         driver("w", "win_src", "en"),
-        "Npb enb en vdd vdd pmos_rvt nfin=8 l=21n",
-        "Nnb enb en 0 0 nmos_rvt nfin=8 l=21n",
+        "Npb enb en vdd vdd pmos_rvt nfin=10 l=21n",
+        "Nnb enb en 0 0 nmos_rvt nfin=10 l=21n",
         "Cenb enb 0 {cwire}",
-        f"Xslow vdd 0 en enb {' '.join(['vdd'] * STAGES)} {' '.join(slow)} tdc_ring",
-        f"Xfast vdd 0 en enb {trims} {' '.join(fast)} tdc_ring",
+        f"Xslow vdd 0 en enb vdd vdd vdd vdd vdd 0 vdd {' '.join(slow)} tdc_ring",
+        f"Xfast vdd 0 en enb {trims} 0 vdd {' '.join(fast)} tdc_ring",
+        "* Samplers as in a conversion, never cleared, and the counter's clock mux on both node 0s.",
     ]
     for index in range(STAGES):
         lines.append(f"Xs{index} vdd 0 {slow[index]} {fast[index]} 0 vdd caught tdc_sampler")
-    state = held_ring_state()
-    lines += ["Ccaught caught 0 {cwire}",
-              ".ic " + " ".join(f"v({node})={vdd * level:g}" for nodes in (slow, fast)
-                                for node, level in zip(nodes, state)),
-              ".options method=trap", f".tran 1p {stop:.4e} 0 {max_step:g} uic",
+    lines += ["Xcount vdd 0 ps0 phf0 0 0 count0 count1 count2 q0 tdc_counter", "Ccaught caught 0 {cwire}"]
+    lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in slow + fast]
+    levels = [index % 2 for index in range(STAGES)]
+    ic = [f"v({node})={vdd * level:g}" for node, level in zip(slow, levels)]
+    ic += [f"v({node})={vdd * level:g}" for node, level in zip(fast, levels)]
+    lines += [".ic " + " ".join(ic), SOLVER, f".tran 1p {stop:.4e} 0 {max_step:g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {name}.txt v(ps0) v(pf0)", ".endc", ".end", ""]
+              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in slow + fast), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def ring_periods(folder, name, trim_word, window_s=PERIOD_WINDOW):
-    """Slow and fast ring periods at a trim word, from rising edges of node 0 of each ring.
-
-    The samplers load the rings as in a conversion but are never cleared, so they do not act.
-    """
+def ring_run(folder, word):
+    """Slow and fast ring periods and the local steps at a trim word, from a free-running window."""
+    name = f"rings_{word:02d}"
+    _, limit = spice.run_ladder(lambda step: ring_deck(name, word, step), folder, name, MAX_STEPS)
+    columns = spice.read_wrdata(Path(folder) / f"{name}.txt", stop=50e-12 + FREE_WINDOW)
     vdd = spice.corner()["vdd"]
-    run_with_retry(lambda step: period_deck(name, trim_word, window_s, step), folder, name)
-    columns = spice.read_wrdata(Path(folder) / f"{name}.txt", stop=50e-12 + window_s)
-    periods = {}
-    for ring, node in (("slow", "v(ps0)"), ("fast", "v(pf0)")):
-        edges = measure.crossings(columns["time"], columns[node], vdd / 2, "rise", minimum=4)
-        # Skip the start from preset states and the stop at the end of the window.
-        settled = edges[(edges > 50e-12 + PERIOD_SETTLE) & (edges < 50e-12 + window_s - 50e-12)]
-        if settled.size < 3:
-            raise spice.SimulationError(f"{name}: only {settled.size} settled edges of the {ring} ring")
-        periods[ring] = (settled[-1] - settled[0]) / (settled.size - 1)
-    return periods
+    begin, end = 50e-12 + WINDOW_SETTLE, 50e-12 + FREE_WINDOW - 50e-12
+    rises = {}
+    for ring, nodes in (("slow", ["ps0"] + [f"phs{i}" for i in range(1, STAGES)]),
+                        ("fast", [f"phf{i}" for i in range(STAGES)])):
+        rises[ring] = []
+        for node in nodes:
+            edges = measure.crossings(columns["time"], columns[f"v({node})"], vdd / 2, "rise", minimum=4)
+            rises[ring].append(edges[(edges > begin) & (edges < end)])
+    periods = {ring: measure.ring_period(rises[ring][0]) for ring in rises}
+    local = measure.local_steps(rises["slow"], rises["fast"])
+    return {"word": word, "limit": limit, "slow_s": periods["slow"], "fast_s": periods["fast"],
+            "step_s": (periods["slow"] - periods["fast"]) / STAGES, "local_s": local.tolist()}
 
 
-def step_of(periods):
-    return (periods["slow"] - periods["fast"]) / STAGES
+def trim_word(folder, target=TARGET_STEP):
+    """The word whose free-running step is nearest the target.
 
-
-def trim_word(folder):
-    """Thermometer trim word whose step is nearest 3.0 ps, with that step and the steps measured on the way."""
+    The step falls almost linearly with the word, so the search starts from the straight line between
+    the two end words and walks one word at a time until the target is bracketed, in about four runs
+    where a bisection takes seven.
+    """
     folder = Path(folder)
-    words = (0, STAGES // 2 + 1, STAGES)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = list(pool.map(lambda word: ring_periods(folder, f"periods_{word}", word), words))
-    steps = [step_of(periods) for periods in found]
-    if not steps[0] > TARGET_STEP > steps[-1]:
-        raise spice.SimulationError(f"a {TARGET_STEP * 1e12:.1f} ps step is out of trim reach "
-                                    f"({steps[0] * 1e12:.2f} to {steps[-1] * 1e12:.2f} ps)")
+    with ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda word: ring_run(folder, word), (0, WORDS - 1))
+    table = {0: low, WORDS - 1: high}
+    if not low["step_s"] > target > high["step_s"]:
+        raise spice.SimulationError(f"a {target * 1e12:.1f} ps step is out of trim reach "
+                                    f"({low['step_s'] * 1e12:.3f} to {high['step_s'] * 1e12:.3f} ps)")
 
-    # Interpolate between the measured words, then measure the nearest word and its neighbours.
-    guess = int(round(np.interp(-TARGET_STEP, [-step for step in steps], words)))
-    candidates = sorted({max(0, guess - 1), guess, min(STAGES, guess + 1)})
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = list(pool.map(lambda word: ring_periods(folder, f"periods_{word}", word), candidates))
-    table = dict(zip(words, steps))
-    table.update({word: step_of(periods) for word, periods in zip(candidates, found)})
-    word = min(candidates, key=lambda key: abs(table[key] - TARGET_STEP))
-    return word, table[word], table
+    def step(word):
+        if word not in table:
+            table[word] = ring_run(folder, word)
+        return table[word]["step_s"]
+
+    share = (low["step_s"] - target) / (low["step_s"] - high["step_s"])
+    word = min(max(int(round(share * (WORDS - 1))), 1), WORDS - 2)
+    direction = 1 if step(word) > target else -1
+    while (step(word + direction) > target) == (direction > 0):
+        word += direction
+    best = min((word, word + direction), key=lambda key: abs(table[key]["step_s"] - target))
+    return table[best], table
 
 
-def offset_code(folder, word):
-    """Mean code in zero-input mode (REF on both inputs) over OFFSET_CODES conversions."""
-    samples, _ = held(folder, "offset", 0.0, OFFSET_CODES + 1, word, cal=(1, 0))
-    codes, flags = decode(samples)
-    if any(flags[2:]):
-        raise spice.SimulationError("a zero-input conversion was flagged")
-    return float(np.mean(codes[2:]))
+# CALIBRATION
+def calibrate(folder, word):
+    """Mean slow-ring advance in lead mode (no skew, routing forced) and in zero-input mode, CAL_CODES conversions each.
+
+    The lead-mode mean is the held lead the decode subtracts. The zero-input mean less the lead is the
+    code the loop locks to, with REF and CKV aligned at the TDC's pins.
+    """
+    edges = [FIRST_EDGE + k * PERIOD for k in range(CAL_CODES + 1)]
+    vdd = spice.corner()["vdd"]
+    with ThreadPoolExecutor(2) as pool:
+        runs = {mode: pool.submit(run_tdc, folder, mode, f"tdc {mode} mode", edges, edges, word, mode)
+                for mode in ("lead", "zero")}
+        rows = {mode: advances(future.result(), vdd)[1:] for mode, future in runs.items()}
+    for mode, mode_rows in rows.items():
+        if any(row["sat"] or not row["sign"] for row in mode_rows):
+            raise spice.SimulationError(f"a {mode}-mode conversion was flagged or read CKV first")
+    return {mode: float(np.mean([row["advance"] for row in mode_rows])) for mode, mode_rows in rows.items()}
+
+
+def period_mode(folder, word):
+    """Step from the rings' advance over REF high windows in ring-period mode, as the logic's trim search reads it."""
+    edges = [FIRST_EDGE + k * PERIOD for k in range(PERIOD_WINDOWS)]
+    vdd = spice.corner()["vdd"]
+    advance = {}
+    for mode, key in (("slow_period", "slow_v"), ("fast_period", "fast_v")):
+        samples = run_tdc(folder, mode, f"tdc {mode} mode", edges, edges, word, mode)
+        # q0 is node 0 of the ring the counter counts, so it stands for node 0 of either ring
+        levels = [[sample["slow_v"][0]] + sample[key][1:] for sample in samples]
+        totals = [ring_steps([int(v > vdd / 2) for v in level], sample["count"]) for level, sample in zip(levels, samples)]
+        advance[mode] = sum((b - a) % (LAPS * STAGES) for a, b in zip(totals, totals[1:]))
+    window = REF_HIGH * PERIOD_WINDOWS
+    return (window / advance["slow_period"] - window / advance["fast_period"]), advance
 
 
 def trim(folder):
-    """Trim word, step and offset code at the corner, for the loop bench."""
-    word, step, table = trim_word(folder)
-    return {"trim": word, "step_s": step, "offset_code": offset_code(folder, word),
-            "trim_table_ps": {key: value * 1e12 for key, value in table.items()}}
+    """Trim word, free-running step, the lead preset (whole LSB) and the offset code it gives, for the loop benches.
 
-
-# DEVICE COUNT
-def device_count():
-    """Devices in one tdc, counted from the netlist signoff hands over and spice/tdc.sp."""
-    _, netlist = spice.signoff_files()
-    per_cell = {}
-    cell = None
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            cell, per_cell[words[1]] = words[1], 0
-        elif words[0].lower().startswith(".ends"):
-            cell = None
-        elif cell and words[0][0] in "Nn":
-            per_cell[cell] += 1
-    total = 0
-    for line in (ROOT / "spice" / "tdc.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            if words[-1] not in per_cell:
-                raise spice.SimulationError(f"spice/tdc.sp instantiates {words[-1]}, which the netlist lacks")
-            total += per_cell[words[-1]]
-        elif words and words[0][0] in "Nn":
-            total += 1
-    return total
+    The logic subtracts a whole-LSB lead. While REF leads, as in lock, a fraction left over only shifts
+    every code, and the offset code taken with the same lead removes it.
+    """
+    chosen, _ = trim_word(folder)
+    means = calibrate(folder, chosen["word"])
+    lead = int(round(means["lead"]))
+    return {"trim": chosen["word"], "step_s": chosen["step_s"], "lead": lead, "offset_code": means["zero"] - lead}
 
 
 # HELD ERRORS
-def held_codes(folder, name, error_s, cycles, word):
-    samples, conversion = held(folder, name, error_s, cycles, word)
-    codes, flags = decode(samples)
-    # The first code primes the decode and the second follows the start from preset ring states.
-    return codes[2:], flags[2:], conversion[2:], [sample[2] for sample in samples[2:]]
+def held(folder, name, error_s, codes, word, dither_s=None):
+    """Hold CKV error_s behind REF (positive: REF leads) for the given number of codes, REF optionally dithered."""
+    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(codes + 1)]
+    ckv_edges = [edge + error_s for edge in ref_edges]
+    if dither_s is not None:
+        ref_edges = [edge + shift for edge, shift in zip(ref_edges, dither_s)]
+    samples = run_tdc(folder, name, f"tdc held error {error_s * 1e12:.1f} ps", ref_edges, ckv_edges, word, "normal")
+    return samples
+
+
+def catch_positions(rows, period_fast):
+    """Fast-ring positions each conversion ran before the catch, the realigned one left out.
+
+    At a held error they vary by the residue, under one step, plus whatever the held lead varies by.
+    """
+    return [row["fast_run_s"] / (period_fast / STAGES) for row in rows[1:] if row.get("fast_run_s") is not None]
 
 
 def main():
     folder = spice.work_folder()
-    devices = device_count()
-    print(f"tdc_devices = {devices}")
+    _, netlist = spice.signoff_files()
+    text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp"))
+    print(f"tdc_devices = {device_count(text, 'tdc')}")
+    vdd = spice.corner()["vdd"]
 
-    word, step, table = trim_word(folder)
+    # TRIM AND CALIBRATION
+    chosen, table = trim_word(folder / "trim")
+    word, step = chosen["word"], chosen["step_s"]
+    local = np.array(chosen["local_s"])
+    means = calibrate(folder / "cal", word)
+    lead, offset = means["lead"], means["zero"] - means["lead"]
+    print(f"trim_word = {word}")
+    print(f"step_ps = {step * 1e12:.4f}")
+    print(f"local_step_spread_ps = {np.max(np.abs(local - local.mean())) * 1e12:.4f}")
+    print(f"lead_lsb = {lead:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    windowed, _ = period_mode(folder / "period", word)
+    print(f"period_mode_step_ps = {windowed * 1e12:.4f}")
 
-    # Held errors. The ring-period points add one, two and three periods of code to the zero-error code.
-    errors = sorted({-100e-12, 100e-12, *[k * 5e-12 for k in range(-8, 3)],
-                     *[round(k * STAGES * step, 13) for k in (1, 2, 3)]})
-    jobs = [("spectrum", SPECTRUM_ERROR, SPECTRUM_CYCLES), ("offset", None, OFFSET_CODES)]
-    jobs += [(f"held_{index:02d}", error, HELD_CYCLES) for index, error in enumerate(errors)]
-    jobs += [("held_sat_pos", SATURATION_ERROR, HELD_CYCLES), ("held_sat_neg", -SATURATION_ERROR, HELD_CYCLES)]
-
-    def run(job):
-        name, error, cycles = job
-        if error is None:
-            return offset_code(folder, word)
-        return held_codes(folder, name, error, cycles + 1, word)
-
+    # HELD ERRORS AND SPECTRUM
+    period_slow = chosen["slow_s"]
+    periods = [k * period_slow for k in (1, 2, 3)]
+    errors = sorted({-100e-12, 100e-12, *[k * 5e-12 for k in range(-8, 3)]})
+    saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, *periods, -periods[0], -periods[1]})
+    rng = np.random.default_rng(SPECTRUM_SEED)
+    dithers = rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step
+    jobs = [(f"spectrum_{index}", SPECTRUM_ERROR, SPECTRUM_CODES, dither) for index, dither in enumerate(dithers)]
+    jobs += [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(errors)]
+    jobs += [(f"sat_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(saturating)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(zip([job[0] for job in jobs], pool.map(run, jobs)))
-    offset = results.pop("offset")
-    spectrum = results.pop("spectrum")
+        futures = {name: pool.submit(held, folder / "held", name, error, codes, word, dither)
+                   for name, error, codes, dither in jobs}
+        results = {name: future.result() for name, future in futures.items()}
 
-    # FIGURES
-    rows = []
-    for name, error, _ in jobs[2:]:
-        codes, flags, conversion, signs = results[name]
-        rows.append({"name": name, "error_ps": error * 1e12, "mean_code": float(np.mean(codes)), "codes": codes,
-                     "flagged": int(sum(flags)), "signs": signs, "conversion_ns": max(conversion) * 1e9})
-    inside = [row for row in rows if abs(row["error_ps"]) <= 100.0 + 1e-6]
-    unflagged = [row for row in rows if not row["name"].startswith("held_sat")]
-    errors_in = [row["error_ps"] * 1e-12 for row in inside]
+    rows, spread = [], []
+    for name, error, _, _ in jobs:
+        samples = results[name]
+        codes, flags = codes_of(advances(samples, vdd), lead)
+        conversion = [row["conversion_s"] for row in advances(samples, vdd)[1:]]
+        rows.append({"name": name, "error_ps": error * 1e12, "codes": codes.tolist(), "flagged": int(flags.sum()),
+                     "mean_code": float(codes.mean()), "conversion_ns": [None if c is None else c * 1e9 for c in conversion]})
+        if name.startswith("held") and not flags.any():
+            positions = catch_positions(advances(samples, vdd), chosen["fast_s"])
+            spread.append(max(positions) - min(positions))
+    inside = [row for row in rows if row["name"].startswith("held")]
+    outside = [row for row in rows if row["name"].startswith("sat")]
+    misread = [row["error_ps"] for row in outside if row["flagged"] < HELD_CODES]
+    # The code minus the known input over the step, which holds the quantization error alone
+    spectrum_error = [np.asarray(row["codes"]) - ((SPECTRUM_ERROR - dither[1:]) / step + offset)
+                      for row, dither in zip(rows, dithers)]
+
+    def catch_spread():
+        if not spread:
+            raise measure.MeasurementError("no held error inside the range converted without a flag")
+        return max(spread)
+
+    def conversion_ns():
+        times = [time for row in inside for time in row["conversion_ns"]]
+        if any(time is None for time in times):
+            raise measure.MeasurementError("a conversion inside the range never stopped")
+        return max(times)
+
     figures = {
-        "error_lsb": lambda: measure.tdc_linearity(errors_in, [row["mean_code"] for row in inside], step, offset),
-        "shaping_db_per_decade": lambda: measure.spectrum_slope(np.array(spectrum[0], dtype=float)),
-        "range_ps": lambda: 1e12 * measure.tdc_range([row["error_ps"] * 1e-12 for row in unflagged],
-                                                     [row["mean_code"] for row in unflagged], step, offset,
+        "error_lsb": lambda: measure.tdc_linearity([row["error_ps"] * 1e-12 for row in inside],
+                                                   [row["mean_code"] for row in inside], step, offset),
+        "range_ps": lambda: 1e12 * measure.tdc_range([row["error_ps"] * 1e-12 for row in inside],
+                                                     [row["mean_code"] for row in inside], step, offset,
                                                      RANGE_TOLERANCE_LSB),
-        "conversion_ns": lambda: max(row["conversion_ns"] for row in inside) + START_LATENCY * 1e9,
-        "step_ps": lambda: step * 1e12,
+        "shaping_db_per_decade": lambda: measure.spectrum_slope(spectrum_error),
+        "conversion_ns": conversion_ns,
+        "catch_spread_lsb": catch_spread,
     }
-    flagged_inside = sum(row["flagged"] for row in inside)
-
-    # A figure that can't be measured is left out with its reason, so its row fails and the others still count
     for name, figure in figures.items():
         try:
             print(f"{name} = {figure():.4f}")
         except measure.MeasurementError as error:
             print(f"{name} not measured: {error}", file=sys.stderr)
+    print(f"flagged_inside = {sum(row['flagged'] for row in inside)}")
+    print(f"misread_saturations = {len(misread)}")
+    if misread:
+        print(f"errors that did not read as saturated (ps): {misread}", file=sys.stderr)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "tdc.json").write_text(json.dumps({
-        "trim": word, "step_ps": step * 1e12, "offset_code": offset,
-        "trim_table_ps": {key: value * 1e12 for key, value in table.items()},
-        "flagged_inside_range": flagged_inside, "held": rows, "spectrum_codes": spectrum[0]}, indent=1))
+        "word": word, "step_ps": step * 1e12, "lead": lead, "offset_code": offset,
+        "trim_table": {key: value for key, value in table.items()}, "held": rows, "catch_spread": spread},
+        indent=1, default=float))
     return 0
 
 

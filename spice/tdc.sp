@@ -1,45 +1,56 @@
-.subckt tdc vdd vss ref ckv cal0 cal1 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 count0 count1 count2 count3 count4 count5 sign sat
+.subckt tdc vdd vss ref ckv cal0 cal1 cal2 trim0 trim1 trim2 trim3 trim4 realign
++ q0 phs1 phs2 phs3 phs4 phs5 phs6 phs7 phs8 phs9 phs10 phs11 phs12 phs13 phs14 
++ phf0 phf1 phf2 phf3 phf4 phf5 phf6 phf7 phf8 phf9 phf10 phf11 phf12 phf13 phf14 
++ count0 count1 count2 sign sat
 
 * INPUT MUX AND ARBITER
-Xmux vdd vss ref ckv cal0 cal1 ref_i ckv_i tdc_calmux
-Xarb vdd vss ref_i ckv_i caught en_s enb_s en_f enb_f sign sat clr clrb tdc_arbiter
+Xmux vdd vss ref ckv cal0 cal1 cal2 ref_i ckv_i per perb frc cks skc skr tdc_calmux
+Xarb vdd vss ref_i ckv_i caught per perb frc cks skc skr realign en_s enb_s en_f enb_f scl sclb sign sat rl rlb tdc_arbiter
 
 * RINGS
 * The slow ring carries every trim load, so the fast ring is the faster one at any trim word.
-Xslow vdd vss en_s enb_s vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd ps0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 tdc_ring
-Xfast vdd vss en_f enb_f trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 pf0 pf1 pf2 pf3 pf4 pf5 pf6 pf7 pf8 pf9 pf10 pf11 pf12 pf13 pf14 tdc_ring
+Xslow vdd vss en_s enb_s vdd vdd vdd vdd vdd rl rlb ps0 phs1 phs2 phs3 phs4 phs5 phs6 phs7 phs8 phs9 phs10 phs11 phs12 phs13 phs14 tdc_ring
+Xfast vdd vss en_f enb_f trim0 trim1 trim2 trim3 trim4 rl rlb phf0 phf1 phf2 phf3 phf4 phf5 phf6 phf7 phf8 phf9 phf10 phf11 phf12 phf13 phf14 tdc_ring
 
 * SAMPLERS
 * Held in clear whenever the fast ring is stopped, since a node held halfway would clock them.
-Xs0 vdd vss ps0 pf0 enb_f en_f caught tdc_sampler
-Xs1 vdd vss ph1 pf1 enb_f en_f caught tdc_sampler
-Xs2 vdd vss ph2 pf2 enb_f en_f caught tdc_sampler
-Xs3 vdd vss ph3 pf3 enb_f en_f caught tdc_sampler
-Xs4 vdd vss ph4 pf4 enb_f en_f caught tdc_sampler
-Xs5 vdd vss ph5 pf5 enb_f en_f caught tdc_sampler
-Xs6 vdd vss ph6 pf6 enb_f en_f caught tdc_sampler
-Xs7 vdd vss ph7 pf7 enb_f en_f caught tdc_sampler
-Xs8 vdd vss ph8 pf8 enb_f en_f caught tdc_sampler
-Xs9 vdd vss ph9 pf9 enb_f en_f caught tdc_sampler
-Xs10 vdd vss ph10 pf10 enb_f en_f caught tdc_sampler
-Xs11 vdd vss ph11 pf11 enb_f en_f caught tdc_sampler
-Xs12 vdd vss ph12 pf12 enb_f en_f caught tdc_sampler
-Xs13 vdd vss ph13 pf13 enb_f en_f caught tdc_sampler
-Xs14 vdd vss ph14 pf14 enb_f en_f caught tdc_sampler
+Xs0 vdd vss ps0 phf0 scl sclb caught tdc_sampler
+Xs1 vdd vss phs1 phf1 scl sclb caught tdc_sampler
+Xs2 vdd vss phs2 phf2 scl sclb caught tdc_sampler
+Xs3 vdd vss phs3 phf3 scl sclb caught tdc_sampler
+Xs4 vdd vss phs4 phf4 scl sclb caught tdc_sampler
+Xs5 vdd vss phs5 phf5 scl sclb caught tdc_sampler
+Xs6 vdd vss phs6 phf6 scl sclb caught tdc_sampler
+Xs7 vdd vss phs7 phf7 scl sclb caught tdc_sampler
+Xs8 vdd vss phs8 phf8 scl sclb caught tdc_sampler
+Xs9 vdd vss phs9 phf9 scl sclb caught tdc_sampler
+Xs10 vdd vss phs10 phf10 scl sclb caught tdc_sampler
+Xs11 vdd vss phs11 phf11 scl sclb caught tdc_sampler
+Xs12 vdd vss phs12 phf12 scl sclb caught tdc_sampler
+Xs13 vdd vss phs13 phf13 scl sclb caught tdc_sampler
+Xs14 vdd vss phs14 phf14 scl sclb caught tdc_sampler
 
 * PERIOD COUNTER
-* Its clean copy of ring node 0 is also the ph0 output, so that count and phase agree when the ring stops on node 0.
-Xcount vdd vss ps0 vss count0 count1 count2 count3 count4 count5 ph0 tdc_counter
+* Its clean copy of the counted node 0 is the q0 output, so count and phase switch together.
+Xcount vdd vss ps0 phf0 cks vss count0 count1 count2 q0 tdc_counter
 
 * WIRE LOADS
-Cref_i ref_i vss {cwire}
+* ps0 also gets the wire that every other ring node drives to the logic.
 Cps0 ps0 vss {cwire}
+Cref_i ref_i vss {cwire}
 Cckv_i ckv_i vss {cwire}
-Ccaught caught vss {cwire}
+Cper per vss {cwire}
+Cperb perb vss {cwire}
+Cfrc frc vss {cwire}
+Ccks cks vss {cwire}
+Cskc skc vss {cwire}
+Cskr skr vss {cwire}
 Cen_s en_s vss {cwire}
 Cenb_s enb_s vss {cwire}
 Cen_f en_f vss {cwire}
 Cenb_f enb_f vss {cwire}
-Cclr clr vss {cwire}
-Cclrb clrb vss {cwire}
+Cscl scl vss {cwire}
+Csclb sclb vss {cwire}
+Crl rl vss {cwire}
+Crlb rlb vss {cwire}
 .ends tdc

@@ -1,28 +1,45 @@
-.subckt tdc_counter vdd vss ck clr count0 count1 count2 count3 count4 count5 ckq
+.subckt tdc_counter vdd vss cks ckf sel clr count0 count1 count2 ckq
+
+* CLOCK MUX
+* Each ring node sees only the outer gates of a clocked inverter, so both rings carry the same load at either sel.
+Npsel selb sel vdd vdd pmos_rvt nfin=1 l=21n
+Nnsel selb sel vss vss nmos_rvt nfin=1 l=21n
+Npa1 xa cks vdd vdd pmos_rvt nfin=1 l=21n
+Npa2 ckm sel xa vdd pmos_rvt nfin=1 l=21n
+Nna2 ckm selb ya vss nmos_rvt nfin=1 l=21n
+Nna1 ya cks vss vss nmos_rvt nfin=1 l=21n
+Npb1 xb ckf vdd vdd pmos_rvt nfin=1 l=21n
+Npb2 ckm selb xb vdd pmos_rvt nfin=1 l=21n
+Nnb2 ckm sel yb vss nmos_rvt nfin=1 l=21n
+Nnb1 yb ckf vss vss nmos_rvt nfin=1 l=21n
 
 * CLOCK SCHMITT TRIGGER
 * A stopped ring can hold its node halfway, which would leave both latches of a toggle open at once.
-Nps1 sp ck vdd vdd pmos_rvt nfin=1 l=21n
-Nps2 sk ck sp vdd pmos_rvt nfin=1 l=21n
-Nps3 sp sk vss vdd pmos_rvt nfin=1 l=21n
-Nns1 sn ck vss vss nmos_rvt nfin=1 l=21n
-Nns2 sk ck sn vss nmos_rvt nfin=1 l=21n
-Nns3 sn sk vdd vss nmos_rvt nfin=1 l=21n
+Nps1 sp ckm vdd vdd pmos_rvt nfin=1 l=21n
+Nps2 cka ckm sp vdd pmos_rvt nfin=1 l=21n
+Nps3 sp cka vss vdd pmos_rvt nfin=1 l=21n
+Nns1 sn ckm vss vss nmos_rvt nfin=1 l=21n
+Nns2 cka ckm sn vss nmos_rvt nfin=1 l=21n
+Nns3 sn cka vdd vss nmos_rvt nfin=1 l=21n
+
+* CLOCK PHASES
+Npk ckb cka vdd vdd pmos_rvt nfin=2 l=21n
+Nnk ckb cka vss vss nmos_rvt nfin=2 l=21n
+Npq ckq ckb vdd vdd pmos_rvt nfin=2 l=21n  $ also the ring phase the logic reads, so count and phase agree
+Nnq ckq ckb vss vss nmos_rvt nfin=2 l=21n
 
 * STATIC TOGGLES
 * Master and slave keep their state with weak feedback, since dynamic nodes leak away within a hold.
-* The buffered bit feeds back as data; each next bit is clocked by the complement of the one before.
+* The buffered bit feeds back as data, and each next bit is clocked by the complement of the one before.
 * bit 0
-Npk0 ckq sk vdd vdd pmos_rvt nfin=2 l=21n  $ also the ring phase the logic reads, so count and phase agree
-Nnk0 ckq sk vss vss nmos_rvt nfin=2 l=21n
-Nnm0 m0 sk count0 vss nmos_rvt nfin=2 l=21n
+Nnm0 m0 ckb count0 vss nmos_rvt nfin=2 l=21n
 Npm0 m0 ckq count0 vdd pmos_rvt nfin=2 l=21n
 Npi0 mb0 m0 vdd vdd pmos_rvt nfin=1 l=21n
 Nni0 mb0 m0 vss vss nmos_rvt nfin=1 l=21n
 Npw0 m0 mb0 vdd vdd pmos_rvt nfin=1 l=84n
 Nnw0 m0 mb0 vss vss nmos_rvt nfin=1 l=84n
 Nsl0 s0 ckq mb0 vss nmos_rvt nfin=2 l=21n
-Npsl0 s0 sk mb0 vdd pmos_rvt nfin=2 l=21n
+Npsl0 s0 ckb mb0 vdd pmos_rvt nfin=2 l=21n
 Npo0 sb0 s0 vdd vdd pmos_rvt nfin=1 l=21n
 Nno0 sb0 s0 vss vss nmos_rvt nfin=1 l=21n
 Npv0 s0 sb0 vdd vdd pmos_rvt nfin=1 l=84n
@@ -67,21 +84,24 @@ Nc1 s1 clr vss vss nmos_rvt nfin=2 l=21n
 Nc2 s2 clr vss vss nmos_rvt nfin=2 l=21n
 
 * OUTPUTS
-* Eight periods cover the longest conversion, so the upper bits are tied low.
 Npo0x count0 sb0 vdd vdd pmos_rvt nfin=1 l=21n
 Nno0x count0 sb0 vss vss nmos_rvt nfin=1 l=21n
 Npo1x count1 sb1 vdd vdd pmos_rvt nfin=1 l=21n
 Nno1x count1 sb1 vss vss nmos_rvt nfin=1 l=21n
 Npo2x count2 sb2 vdd vdd pmos_rvt nfin=1 l=21n
 Nno2x count2 sb2 vss vss nmos_rvt nfin=1 l=21n
-Ntie3 count3 vdd vss vss nmos_rvt nfin=1 l=21n
-Ntie4 count4 vdd vss vss nmos_rvt nfin=1 l=21n
-Ntie5 count5 vdd vss vss nmos_rvt nfin=1 l=21n
 
 * WIRE LOADS
+Cselb selb vss {cwire}
+Cxa xa vss {cwire}
+Cya ya vss {cwire}
+Cxb xb vss {cwire}
+Cyb yb vss {cwire}
+Cckm ckm vss {cwire}
 Csp sp vss {cwire}
-Csk sk vss {cwire}
 Csn sn vss {cwire}
+Ccka cka vss {cwire}
+Cckb ckb vss {cwire}
 Cckq ckq vss {cwire}
 Cckb1 ckb1 vss {cwire}
 Cckb2 ckb2 vss {cwire}
@@ -100,7 +120,4 @@ Csb2 sb2 vss {cwire}
 Ccount0 count0 vss {cwire}
 Ccount1 count1 vss {cwire}
 Ccount2 count2 vss {cwire}
-Ccount3 count3 vss {cwire}
-Ccount4 count4 vss {cwire}
-Ccount5 count5 vss {cwire}
 .ends tdc_counter

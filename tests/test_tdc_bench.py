@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import tdc  # noqa: E402
+from rasvel import spice  # noqa: E402
+
+VDD = 0.7
+REF = 2.1e-9
+STEP = 1e-12
+
+
+def wave(time, edges, start_high=False):
+    """A rail-to-rail signal that toggles at the given times."""
+    level = np.full(time.size, VDD if start_high else 0.0)
+    for edge in edges:
+        level = np.where(time >= edge, VDD - level, level)
+    return level
+
+
+def waves(stop=2.7e-9, count_edges=(), sat_edges=(), ref=REF):
+    time = np.arange(0, 6.5e-9, STEP)
+    found = {"time": time, "v(ref)": wave(time, [ref]), "v(xtdc.en_f)": wave(time, [ref + 0.2e-9, stop - 0.05e-9]),
+             "v(xtdc.caught)": wave(time, [stop - 0.1e-9]), "v(xtdc.en_s)": wave(time, [ref + 0.2e-9, stop])}
+    for name in tdc.SETTLING:
+        found[f"v({name})"] = wave(time, count_edges if name == "count1" else sat_edges if name == "sat" else ())
+    return found
+
+
+def test_conversion_ends_at_the_stop():
+    sample = {}
+    tdc.timing(waves(stop=2.7e-9), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(0.6e-9, abs=2 * STEP)
+    assert sample["fast_run_s"] == pytest.approx(0.3e-9, abs=2 * STEP)
+
+
+def test_counter_ripple_after_the_stop_lengthens_the_conversion():
+    sample = {}
+    tdc.timing(waves(stop=2.7e-9, count_edges=[2.5e-9, 2.9e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(0.8e-9, abs=2 * STEP)
+
+
+def test_output_settling_after_the_read_counts():
+    sample = {}
+    tdc.timing(waves(stop=3.5e-9, sat_edges=[4.2e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(2.1e-9, abs=2 * STEP)
+
+
+def test_edges_of_the_next_conversion_do_not_count():
+    sample = {}
+    tdc.timing(waves(stop=2.7e-9, count_edges=[REF + tdc.PERIOD + 0.1e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(0.6e-9, abs=2 * STEP)
+
+
+def test_a_conversion_that_never_stops_fails():
+    found = waves()
+    found["v(xtdc.en_s)"] = wave(found["time"], [REF + 0.2e-9])
+    with pytest.raises(spice.SimulationError, match="slow-ring stops"):
+        tdc.timing(found, [REF], [{}], VDD)
+
+
+def test_a_missing_output_fails():
+    found = waves()
+    del found["v(count2)"]
+    with pytest.raises(KeyError):
+        tdc.timing(found, [REF], [{}], VDD)
+
+
+def test_outputs_that_settle_before_the_stop_leave_the_stop():
+    sample = {}
+    tdc.timing(waves(stop=2.7e-9, count_edges=[2.4e-9, 2.5e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(0.6e-9, abs=2 * STEP)

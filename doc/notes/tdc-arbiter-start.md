@@ -7,3 +7,7 @@ Held runs at tt (trim word 7, six codes each, after the stop and start changes i
 The fix we intend is to take the ring starts from single-input paths: delay both latch outputs equally and route them to the rings through a multiplexer set by the mutex, which has resolved long before the delayed edges arrive. That is not built yet.
 
 We also tried putting each stage's enable pair next to its output instead of next to the rails. The slow step at tt rose from 27.4 to 33.6 ps with trim words alike, too slow for the stop timer at +100 ps, so the enables stay at the rails.
+
+## Fix
+
+The starts now come from single-input paths. Both latch outputs pass through equal six-inverter delay lines, and NAND pairs route the delayed edges to the rings by the mutex's decision, which settles 15 to 31 ps before the edges arrive (see the note on the start-select race). Held decks of the tdc bench at tt (schematic, trim word 6, eight codes each) then gave codes within one LSB at 0, -20, +100 and -100 ps.

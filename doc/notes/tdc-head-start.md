@@ -11,3 +11,7 @@ The slow ring's stop now carries a larger gate load, so it stops about 30 ps aft
 - Catches on the first fast edge are not detected or flagged. Only a stop by the REF timer sets sat.
 - The rings are not realigned after a flagged conversion, so the residue of an overrange conversion carries into the next code.
 - The head start is a delay, not a whole number of steps, so the code jumps where the sign flips (near -20 ps at the pins) by twice the difference between the head start and HEAD_START steps.
+
+## Later
+
+The head start by stop delay is gone. The slow ring's stop is still delayed, but the lead it leaves is now read as a whole number of steps in lead mode (REF on both inputs, skew matched) and preset in the decode, and the first conversion after every realignment is dropped. The first-edge flag, the wrap flag and the realignment are built (tdc_arbiter, tdc_ring).
