@@ -9,7 +9,7 @@ COSIM := model/presets.sv model/record.sv
 
 CORNER ?= tt
 
-.PHONY: all setup build test signoff check lock tdc clean
+.PHONY: all setup build test signoff check lock clean
 
 all: build
 
@@ -50,10 +50,6 @@ check: test signoff
 lock: build
 	$(ACTIVATE) signoff sim signoff/rasvel.toml loop --corner tt --out build/lock
 	$(ACTIVATE) $(PYTHON) benches/plot_lock.py build/lock doc/img/lock_tt.png
-
-# TDC HELD ERRORS, OUTSIDE CI
-tdc: build
-	$(ACTIVATE) signoff sim sweeps/tdc.toml tdc --corner $(CORNER) --out build/tdc-$(CORNER)
 
 clean:
 	rm -rf build
