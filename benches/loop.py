@@ -128,7 +128,7 @@ def cycles_deck(presets, ref_edges, stop, vvp, folder, max_step, waves):
     lines += [
         "",
         ".ic " + " ".join(ic),
-        tdc.SOLVER,
+        ".options method=trap abstol=1e-10",
         f".tran 1p {stop:.6e} 0 {max_step:g} uic",
         ".control",
         "set wr_singlescale",

@@ -18,6 +18,7 @@ WORDS = 32
 PERIOD = 4e-9            # reference period
 FIRST_EDGE = 2.1e-9      # first REF rise; REF falls at 0.1 ns so that the TDC is reset and realigned first
 SAMPLE_DELAY = 1.95e-9   # outputs read just before REF falls, where the logic takes them
+PERIOD_READ = 2.4e-9     # ring-period modes run until REF falls, so they are read once the counter has settled
 OUTPUT_GUARD = 0.1e-9    # output edges count until this long before the next REF edge
 LATE_EDGES = 0.35e-9     # each deck runs this long past its last read, to see outputs that settle late
 PRIME_AHEAD = 0.3e-9     # the realigned state is read this long before the first REF edge
@@ -45,8 +46,10 @@ RANGE_TOLERANCE_LSB = 0.5
 MAX_STEPS = (4e-12, 3e-12, 2e-12)
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
-# iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
-SOLVER = ".options method=trap abstol=1e-10"
+# iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third. At ff the
+# stopped rings still ended records of 64 codes with "timestep too small" at 4 ps. 1 nS from every
+# node to ground cures that and moved the ring edges of a 16 ns record by under 0.1 ps.
+SOLVER = ".options method=trap abstol=1e-10 rshunt=1e9"
 
 # cal0, cal1, cal2 of each mode
 MODES = {"normal": (0, 0, 0), "zero": (1, 0, 0), "lead": (1, 1, 0), "slow_period": (0, 0, 1), "fast_period": (1, 0, 1)}
@@ -103,6 +106,10 @@ def ring_ic(instance, vdd):
 
 
 # DECKS
+def read_delay(mode):
+    return PERIOD_READ if mode.endswith("_period") else SAMPLE_DELAY
+
+
 def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     header, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]
@@ -133,7 +140,7 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     lines += ["", ".ic " + " ".join(ring_ic("xtdc", vdd)), SOLVER,
               f".tran 1p {stop_s:.6e} 0 {max_step:g} uic", ""]
 
-    reads = [("prime", ref_edges[0] - PRIME_AHEAD)] + [(str(k), edge + SAMPLE_DELAY) for k, edge in enumerate(ref_edges)]
+    reads = [("prime", ref_edges[0] - PRIME_AHEAD)] + [(str(k), edge + read_delay(mode)) for k, edge in enumerate(ref_edges)]
     for tag, at in reads:
         for name in OUTPUTS:
             lines.append(f".meas tran {name}_{tag} find v({name}) at={at:.6e}")
@@ -146,7 +153,7 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
 
 def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode):
     folder = Path(folder) / name
-    stop_s = ref_edges[-1] + SAMPLE_DELAY + LATE_EDGES
+    stop_s = ref_edges[-1] + read_delay(mode) + LATE_EDGES
     text, _ = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
                                folder, name, MAX_STEPS)
     vdd = spice.corner()["vdd"]

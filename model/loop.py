@@ -228,8 +228,10 @@ def control_lines(stop, wave, max_step, uic=False):
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'dco.osdi'}",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
         "set num_threads=1",
-        # The TDC's stopped rings fail ngspice's current test at the default abstol (see benches/tdc.py).
-        "option method=trap abstol=1e-10",
+        # The TDC's stopped rings fail ngspice's current test at the default abstol, and at ff they still
+        # end runs with "timestep too small" without 1 nS on every node (see benches/tdc.py). The leak it
+        # puts on the Verilog-A phase integrators is about 1e-16 of their rate.
+        "option method=trap abstol=1e-10 rshunt=1e9",
         "save v(ref) v(ckv)",
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
         "set wr_singlescale",
