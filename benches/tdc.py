@@ -46,10 +46,8 @@ RANGE_TOLERANCE_LSB = 0.5
 MAX_STEPS = (4e-12, 3e-12, 2e-12)
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
-# iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third. At ff the
-# stopped rings still ended records of 64 codes with "timestep too small" at 4 ps. 1 nS from every
-# node to ground cures that and moved the ring edges of a 16 ns record by under 0.1 ps.
-SOLVER = ".options method=trap abstol=1e-10 rshunt=1e9"
+# iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
+SOLVER = ".options method=trap abstol=1e-10"
 
 # cal0, cal1, cal2 of each mode
 MODES = {"normal": (0, 0, 0), "zero": (1, 0, 0), "lead": (1, 1, 0), "slow_period": (0, 0, 1), "fast_period": (1, 0, 1)}
@@ -374,6 +372,16 @@ def trim(folder):
 
 
 # HELD ERRORS
+def dither_steps(dither_s):
+    """Dither rounded to whole 4 ps steps of the simulator.
+
+    At ff, records whose REF edges fell anywhere on the time grid stopped with "timestep too small"
+    at a reset pulse every few cycles, while records whose edges keep one phase of the grid ran
+    through. The rounded dither takes three levels about 1.3 steps apart, still random.
+    """
+    return np.round(np.asarray(dither_s) / MAX_STEPS[0]) * MAX_STEPS[0]
+
+
 def held(folder, name, error_s, codes, word, dither_s=None):
     """Hold CKV error_s behind REF (positive: REF leads) for the given number of codes, REF optionally dithered."""
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(codes + 1)]
@@ -419,7 +427,7 @@ def main():
     errors = sorted({-100e-12, 100e-12, *[k * 5e-12 for k in range(-8, 3)]})
     saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, *periods, -periods[0], -periods[1]})
     rng = np.random.default_rng(SPECTRUM_SEED)
-    dithers = rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step
+    dithers = dither_steps(rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step)
     jobs = [(f"spectrum_{index}", SPECTRUM_ERROR, SPECTRUM_CODES, dither) for index, dither in enumerate(dithers)]
     jobs += [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(errors)]
     jobs += [(f"sat_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(saturating)]

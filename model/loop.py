@@ -26,7 +26,9 @@ CAL_BITS = 3
 FINE_UNITS = 63
 LOCK_WINDOW_LSB = 2.0
 LOCK_TAIL = 32
-SETTLE_STEPS = (5e-12, 4e-12, 3e-12, 2e-12)
+# At ff the run stops with "timestep too small" at 5 and 4 ps, and a 3 ps run does not fit the loop
+# bench's time beside the tdc bench, so the ladder ends at 4 ps (doc/notes/loop-settle-timestep-ff.md).
+SETTLE_STEPS = (5e-12, 4e-12)
 BUFFER = "BUFx2_ASAP7_75t_R"
 RECORD = ["time_ps", "code", "error_32", "fine_32", "saturated", "valid", "lock"]
 
@@ -228,10 +230,8 @@ def control_lines(stop, wave, max_step, uic=False):
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'dco.osdi'}",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
         "set num_threads=1",
-        # The TDC's stopped rings fail ngspice's current test at the default abstol, and at ff they still
-        # end runs with "timestep too small" without 1 nS on every node (see benches/tdc.py). The leak it
-        # puts on the Verilog-A phase integrators is about 1e-16 of their rate.
-        "option method=trap abstol=1e-10 rshunt=1e9",
+        # The TDC's stopped rings fail ngspice's current test at the default abstol (see benches/tdc.py).
+        "option method=trap abstol=1e-10",
         "save v(ref) v(ckv)",
         f"tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
         "set wr_singlescale",

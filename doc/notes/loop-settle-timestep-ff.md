@@ -3,3 +3,11 @@
 In the first sign-off run the settling run at ff stopped in its one-cycle start run with "timestep too small" at 0.61 ns, with the step limited to 5 ps. The loop bench then ended there, so no loop row was measured at ff.
 
 Each settling run is now repeated at 4, 3 and 2 ps when it stops this way, as the tdc bench does, and a settling run that still fails no longer ends the bench: its rows are left unmeasured and the cycles run starts with REF and CKV aligned.
+
+## With the repaired TDC
+
+In the CI run of commit 67201fd (schematic, stopped before its end for what follows) the settling run at ff stopped with "timestep too small" at 5 ps in its first cycles and at 4 ps after 58 cycles, and the tdc bench's dithered spectrum records at ff stopped the same way after 3 to 13 cycles. The stops in the tdc records all came about 0.29 ns after a REF fall, at the TDC's reset pulse, and one at a REF rise.
+
+We probed one such record. In the last 30 ps before the stop the start delay lines, the internal nodes of the start-routing stacks and the mutex output were all switching. 1 nS on every node, KLU and abstol=1e-9 did not cure it (each stopped the same record within a few cycles of the original stop), and the arbiter as it was before the stop-timer change stopped too.
+
+A 3 ps settling run at ff takes about 100 minutes beside the tdc bench, longer than the loop bench may run. The ladder therefore ends at 4 ps, the settling run at ff is not measured, and the lock row stands on the pending list for ff.
