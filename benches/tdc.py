@@ -44,6 +44,10 @@ SPECTRUM_SEED = 2026
 SATURATION_ERROR = 300e-12
 RANGE_TOLERANCE_LSB = 0.5
 MAX_STEPS = (4e-12, 3e-12, 2e-12)
+# At ff the held and spectrum records stop with "timestep too small" every few to few tens of cycles
+# at any of these limits, and their retries do not fit the bench's time beside the other benches
+# (doc/notes/loop-settle-timestep-ff.md). There a stopped TDC record ends the bench at once.
+HELD_STEPS = {"ff": MAX_STEPS[:1]}
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
 # iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
@@ -149,11 +153,11 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     return "\n".join(lines)
 
 
-def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode):
+def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode, limits=MAX_STEPS):
     folder = Path(folder) / name
     stop_s = ref_edges[-1] + read_delay(mode) + LATE_EDGES
     text, _ = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
-                               folder, name, MAX_STEPS)
+                               folder, name, limits)
     vdd = spice.corner()["vdd"]
     samples = read_samples(text, len(ref_edges), vdd)
     if mode in ("normal", "zero", "lead"):
@@ -375,9 +379,10 @@ def trim(folder):
 def dither_steps(dither_s):
     """Dither rounded to whole 4 ps steps of the simulator.
 
-    At ff, records whose REF edges fell anywhere on the time grid stopped with "timestep too small"
-    at a reset pulse every few cycles, while records whose edges keep one phase of the grid ran
-    through. The rounded dither takes three levels about 1.3 steps apart, still random.
+    At ff, records with the dither anywhere on the time grid stopped with "timestep too small" every 3
+    to 13 cycles, mostly at a reset pulse, while undithered records ran through. With the dither in
+    whole steps one of three 24-code records stopped, at cycle 13, and the other two were not run to
+    their end. The rounded dither takes three levels about 1.3 LSB apart, still random.
     """
     return np.round(np.asarray(dither_s) / MAX_STEPS[0]) * MAX_STEPS[0]
 
@@ -388,7 +393,9 @@ def held(folder, name, error_s, codes, word, dither_s=None):
     ckv_edges = [edge + error_s for edge in ref_edges]
     if dither_s is not None:
         ref_edges = [edge + shift for edge, shift in zip(ref_edges, dither_s)]
-    samples = run_tdc(folder, name, f"tdc held error {error_s * 1e12:.1f} ps", ref_edges, ckv_edges, word, "normal")
+    limits = HELD_STEPS.get(spice.corner()["name"], MAX_STEPS)
+    samples = run_tdc(folder, name, f"tdc held error {error_s * 1e12:.1f} ps", ref_edges, ckv_edges, word, "normal",
+                      limits)
     return samples
 
 
@@ -434,7 +441,11 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(held, folder / "held", name, error, codes, word, dither)
                    for name, error, codes, dither in jobs}
-        results = {name: future.result() for name, future in futures.items()}
+        try:
+            results = {name: future.result() for name, future in futures.items()}
+        except spice.SimulationError:
+            pool.shutdown(cancel_futures=True)
+            raise
 
     rows, spread = [], []
     for name, error, _, _ in jobs:
