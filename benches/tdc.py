@@ -19,7 +19,6 @@ PERIOD = 4e-9            # reference period
 FIRST_EDGE = 2.1e-9      # first REF rise; REF falls at 0.1 ns so that the TDC is reset and realigned first
 SAMPLE_DELAY = 1.95e-9   # outputs read just before REF falls, where the logic takes them
 PERIOD_READ = 2.4e-9     # ring-period modes run until REF falls, so they are read once the counter has settled
-OUTPUT_GUARD = 0.1e-9    # output edges count until this long before the next REF edge
 LATE_EDGES = 0.35e-9     # each deck runs this long past its last read, to see outputs that settle late
 PRIME_AHEAD = 0.3e-9     # the realigned state is read this long before the first REF edge
 REALIGN_END = 1.0e-9     # realign is held over the first reset pulse only
@@ -148,7 +147,7 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
             lines.append(f".meas tran {name}_{tag} find v({name}) at={at:.6e}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata timing.txt v(ref) v(xtdc.en_s) v(xtdc.en_f) v(xtdc.caught) "
-              + " ".join(f"v({name})" for name in SETTLING), ".endc"]
+              + " ".join(f"v({name})" for name in SETTLING), "quit", ".endc"]  # .meas lines make batch mode run it again
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -170,8 +169,8 @@ def timing(waves, ref_edges, samples, vdd):
 
     A conversion ends when the slow ring has stopped and the last of the code's outputs has settled,
     whichever is later. The period counter ripples on for up to about 0.2 ns after the stop at ss.
-    Output edges count until shortly before the next REF edge, so a code still moving when the logic
-    reads it shows as a conversion longer than the read time.
+    Output edges count until REF falls, where the logic takes the code. The reset pulse after that
+    moves some outputs, and they do not count.
     """
     time = waves["time"]
     edges = {name: measure.crossings(time, waves[f"v({node})"], vdd / 2, direction, minimum=0)
@@ -184,7 +183,7 @@ def timing(waves, ref_edges, samples, vdd):
         if inside["ref"].size != 1 or inside["stop"].size != 1:
             raise spice.SimulationError(f"conversion at {edge * 1e9:.3f} ns: {inside['ref'].size} REF edges and "
                                         f"{inside['stop'].size} slow-ring stops before the code is read")
-        moved = outputs[(outputs > inside["ref"][0]) & (outputs < edge + PERIOD - OUTPUT_GUARD)]
+        moved = outputs[(outputs > inside["ref"][0]) & (outputs < edge + REF_HIGH)]
         end = max(inside["stop"][0], moved.max(initial=-np.inf))
         sample["conversion_s"] = float(end - inside["ref"][0])
         if inside["start"].size == 1 and inside["catch"].size == 1:

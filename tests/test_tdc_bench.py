@@ -46,8 +46,14 @@ def test_counter_ripple_after_the_stop_lengthens_the_conversion():
 
 def test_output_settling_after_the_read_counts():
     sample = {}
-    tdc.timing(waves(stop=3.5e-9, sat_edges=[4.2e-9]), [REF], [sample], VDD)
-    assert sample["conversion_s"] == pytest.approx(2.1e-9, abs=2 * STEP)
+    tdc.timing(waves(stop=3.5e-9, sat_edges=[REF + 1.98e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(1.98e-9, abs=2 * STEP)
+
+
+def test_outputs_reset_after_ref_falls_do_not_count():
+    sample = {}
+    tdc.timing(waves(stop=2.7e-9, sat_edges=[REF + tdc.REF_HIGH + 0.3e-9]), [REF], [sample], VDD)
+    assert sample["conversion_s"] == pytest.approx(0.6e-9, abs=2 * STEP)
 
 
 def test_edges_of_the_next_conversion_do_not_count():

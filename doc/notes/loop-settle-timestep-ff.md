@@ -11,3 +11,5 @@ In the CI run of commit 67201fd (schematic, stopped before its end for what foll
 We probed one such record. In the last 30 ps before the stop the start delay lines, the internal nodes of the start-routing stacks and the mutex output were all switching. 1 nS on every node, KLU and abstol=1e-9 did not cure it (each stopped the same record within a few cycles of the original stop), and the arbiter as it was before the stop-timer change stopped too.
 
 A 3 ps settling run at ff takes about 100 minutes beside the tdc bench, longer than the loop bench may run. The ladder therefore ends at 4 ps, the settling run at ff is not measured, and the lock row stands on the pending list for ff.
+
+In the next CI run (commit 59e9b3d) three of the four spectrum records at ff stopped at 4 ps again, now with the dither in whole 4 ps steps, and were repeated at 3 ps. With every held record at ff likely to need the same, the tdc bench at ff could not end within its time. The bench therefore ends at ff at the first TDC record that stops this way, and no tdc row is measured there. The cause has to be found in the arbiter before the ff rows can be judged.
