@@ -16,27 +16,27 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A sampler flop sees the slow ring lead only within half a ring period. With nine stages and a 20 ps step at ff that is 91 ps, so +100 ps at the pins (120 ps inside) reads 26 LSB low.
      - serious
      - 15-stage rings, so half a period at ff exceeds 1.2 x 120 ps. A period weighs S steps in the code.
-     - tdc bench, held errors of +100 and -100 ps (tdc_range). The bench runs outside CI (make tdc) and has run at tt only, where the row is missed; it is on the pending list.
+     - tdc bench, held errors of +100 and -100 ps at every corner (tdc_range: not yet measured in a CI run, see the README). The row is pending (R23).
    * - R2
      - After catch-up both rings run on for the stop delay, so the fast ring gains about 12 ps each conversion at ss, and codes of the wrong sign appear from -33 to -7 ps.
      - serious
      - The fast ring is disabled earlier than the slow one, from the same detect signal, so both advance the same number of steps. A catch-up on the first fast edge is flagged and the rings realign.
-     - tdc bench, held errors every 5 ps from -40 to +10 ps, run at tt only and outside CI. No conversion in that span ended on its first fast edge, but the code is flat from -40 to -20 ps, so the rows stay pending.
+     - tdc bench, held errors every 5 ps from -40 to +10 ps at every corner (flagged codes inside the range: not yet measured in a CI run, see the README; tdc_linearity not yet measured in a CI run, see the README, pending)
    * - R3
      - The step trim counted only slow-ring periods while the trim loads sit on the fast ring, so the search could not see its own effect.
      - serious
      - In ring-period mode the counter counts the ring under test. A trim that can't reach its target sets cal_fail.
-     - tdc bench trims the fast ring by timing both rings' edges directly, since calmux has no ring-period mode yet. The logic's trim and its cal_fail case are later work. Both are on the pending list.
+     - tdc bench: the calibration mux's ring-period modes and the counter's clock mux are built, and the bench reads the step over four REF-high windows (2.97, 3.02, 2.87 ps at tt, ss and ff) beside the free-running step. The logic's trim and its cal_fail case are later work (pending).
    * - R4
      - With the offset trimmed before the step, a 27 ps skew read at 5.2 ps is 5.2 LSB and at 3.0 ps 8.9 LSB, so the loop locks 11 ps off at ss.
      - serious
      - The offset trim runs after the step trim.
-     - loop bench: the trim finds the step before the offset at every corner, and the cycles run at ss gives phase_error (10.5 ps, missed and pending)
+     - loop bench: the trim finds the step before the offset at every corner, and the cycles run gives phase_error (2.06 ps at ss)
    * - R5
      - No conversion ended beyond the range: +150 ps at ss converts after the code is taken, and past +440 ps the catch-up runs into the next REF edge.
      - serious
      - A stop timed from REF ends any conversion, flags saturation with the sign and realigns the rings. The TDC model does the same.
-     - tdc bench, held errors of +300 and -300 ps (outside CI, tt only). The first-edge flag and the ring realignment are not built, and the model relock rows are later work; both are on the pending list.
+     - tdc bench, held errors of +300 and -300 ps and whole ring periods at every corner (misread saturations: not yet measured in a CI run, see the README). The model relock rows are later work (pending).
    * - R6
      - Counting CKV resolves 1/M in M cycles, so a band decision needs about 220 cycles, and a wrong one ends at a fine rail and restarts the search.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - From 50 ps at 8 MHz the error stays within 2 LSB only from cycle 29 to 49, so a 32-cycle detector asserts past a 60-cycle run.
      - serious
      - The settle run starts from 30 ps and lasts 96 cycles. Locked means the flag is asserted and held and the error stays within 2 LSB over the last 32 cycles.
-     - loop bench, settle run (lock_tt, lock). The runs hold the phase, but at tt and ss the flag never rises, for TDC code drops; both rows are pending.
+     - loop bench, settle run (lock_tt, lock): locked at tt and ss (lock cycles 73 and 42). At ff the run is not measured (pending, doc/notes/loop-settle-timestep-ff.md).
    * - R11
      - Ten transistor cycles started from codes fitted to the behavioural DCO drift 7 ps a cycle, so the mean error over ten cycles is 21 to 27 ps.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The TDC bench was never costed and came to about two hours a corner.
      - serious
      - Benches are costed in device-cycles, the TDC bench runs its held errors in parallel workers and takes its spectrum at a small error, and planted faults aim at short benches.
-     - bench CPU times recorded in the README. The tdc bench still took 106 CPU-minutes at tt, four times its budget, so it runs outside CI (make tdc) and its rows are pending.
+     - bench CPU times recorded in the README. The tdc bench takes not measured s of CPU at tt against a budget of 2,400 s (tdc_cost, pending).
    * - R13
      - Every logic output through a kit buffer is about 550 devices, more than the loop budget holds.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The code weight read 9 per period while a nine-stage ring passes 18 inverter delays a period.
      - moderate
      - A step is two inverter delays, a ring of S stages holds S steps a period, and the code is S x count + phase.
-     - tdc bench, held errors of one, two and three ring periods (outside CI, tt only, pending)
+     - tdc bench, held errors of one, two and three ring periods at every corner, which now must read saturated (R25; misread saturations not yet measured in a CI run, see the README)
 
 Second review of the plan
 -------------------------
@@ -106,7 +106,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - The static phase error was the mean of six cycles started with REF and CKV aligned. A loop that really settles 20 ps off reads only 3.4 ps over those cycles.
      - serious
      - The cycles run starts at the phase the settling run ended on at the same corner, and the drift over the six cycles before the step is a row of its own.
-     - loop bench, rows phase_error and phase_drift (at most 4 ps at ss). At ss the drift row reads 10.6 ps, so the case holds for this loop too, and both rows are pending.
+     - loop bench, rows phase_error and phase_drift (at most 4 ps at ss): drift 1.19, 0.538, not measured ps at tt, ss and ff. The cycles run now starts at the phase that the zero-input code implies (R27), and the drift row shows whether the loop rests there.
    * - S3
      - Relock was measured from one phase at the end of the band search. Starting 2 ns away takes about 394 cycles against the 375 allowed.
      - serious
@@ -120,5 +120,100 @@ A second reading of the plan and the specification, with no simulation, gave fiv
    * - S5
      - In lock REF leads by about 20 ps inside the TDC. If CKV comes 18 ps early at the pins, REF leads by only 2 ps inside, the fast ring catches up on its first edge, and the plan flags saturation with the arbiter's sign, the wrong way for the loop, and discards the residue.
      - serious
-     - The slow ring's stop carries a larger load, so it stops about 30 ps after the fast ring and starts every conversion ahead of it. The decode subtracts that head start (six steps at tt). In the held errors from -40 to +10 ps at tt no conversion ended on its first fast edge. The transfer there is still wrong (the code is flat from -40 to -20 ps and then jumps), so the case stays open and its rows are on the pending list.
-     - tdc bench, held errors every 5 ps from -40 to +10 ps
+     - Replaced by the held lead of R16: the slow ring leads by a constant number of steps after every conversion, a catch on the first fast edge is flagged and realigns the rings, and the decode subtracts the lead.
+     - tdc bench, held errors every 5 ps from -40 to +10 ps at every corner (flagged codes inside the range: not yet measured in a CI run, see the README)
+
+Second round: the first loop as built
+-------------------------------------
+
+The first loop was reviewed again once it had run. The findings below come from that review, and the covering runs are those of the CI run named in the README (commit 59e9b3d, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - One trim unit on one fast-ring stage was worth about 4.2 ps, more than the step, so the catch landed anywhere in a long flat stretch.
+     - serious
+     - Bits 3 and 4 load every stage alike. Bits 0 to 2 are spread over a few stages each by a placement search on the measured share of each load, which predicts every local step within 0.42 ps of the mean at every word.
+     - tdc bench, local_step_spread_ps at the trimmed word: 0.056, 0.39, 0.3 ps at tt, ss and ff. The other words are not run in the bench.
+   * - R16
+     - The slow ring's head start was a delay rather than whole steps, so codes fell 4 to 7 LSB every 10 to 30 cycles and lock never rose at tt or ss.
+     - serious
+     - After every conversion the slow ring leads by a constant lead plus the residue. The lead is read in lead mode and preset in the decode, the first conversion after a realignment is dropped, and the first-edge and wrap flags realign the rings.
+     - tdc bench (lead_lsb 7.12, 9.38, 5.62 at tt, ss and ff; catch_spread_lsb not yet measured in a CI run, see the README) and loop bench, settle run (lock_tt, lock: locked at tt and ss, not measured at ff)
+   * - R17
+     - A constant held error in a noiseless run gives a periodic code with no slope to fit.
+     - serious
+     - A held error of 3.7 ps plus a seeded dither of up to 2 steps on the REF edge. The slope is fitted to the code minus the known input over the step.
+     - tdc bench (tdc_shaping): not yet measured in a CI run, see the README
+   * - R18
+     - The mean code's gain was about 25% off the trimmed step.
+     - serious
+     - R15 and R16 remove the causes the notes name, and the step is read from free-running rings (R24).
+     - tdc bench (tdc_linearity, tdc_range): not yet measured in a CI run, see the README. A short run at tt with two codes a held error put the gain about 3% off the free-running step, so both rows are pending.
+   * - R19
+     - The dco bench loaded clkbuf with two small inverters while the loop loads it with both div2, the retime flop and outbuf, so the cycles run drifted 10.6 ps at ss.
+     - serious
+     - The dco bench loads clkbuf with the real next stages. The cycles run corrects its codes from its own pre-roll, adds the DCO's slow creep measured in one long run (doc/notes/dco-leg-creep.md) and primes the logic for three cycles before it measures.
+     - loop bench, cycles run (phase_drift 1.19, 0.538, not measured ps at tt, ss and ff, phase_error 0.688, 2.06, not measured ps at tt, ss and ff)
+   * - R20
+     - The IP had no analog top.
+     - moderate
+     - spice/rasvel_core.sp joins the analog blocks, and the cycles run instantiates it. Its ports are in the README.
+     - loop bench, cycles run
+   * - R21
+     - The tdc bench took 106 CPU-minutes a corner and ran outside CI.
+     - serious
+     - The tdc bench runs in CI again, with its held errors and spectrum records in parallel run folders.
+     - CI run (bench CPU times in the README). The tdc bench is over its 40 CPU-minutes a corner, so tdc_cost is on the pending list.
+   * - R22
+     - A single periodogram over 128 codes fails a correct TDC about one time in three.
+     - serious
+     - A sine multitaper estimator averaged over records, tested on sequences of known order. The bench takes four records of 64 codes.
+     - tests of the estimator (tests/test_measure.py) and tdc bench (tdc_shaping)
+   * - R23
+     - The fast ring must win the lead back in every conversion, so a large lead costs conversion time at ss.
+     - serious
+     - The lead is about seven steps, and a stop timer that tracks the rings ends any conversion at about 1.46, 1.58 and 1.40 ns at tt, ss and ff.
+     - tdc bench (tdc_conversion not yet measured in a CI run, see the README). At ss +100 ps does not convert before the stop (doc/notes/tdc-stop-at-ss.md), so tdc_range is pending.
+   * - R24
+     - Counting whole ring periods over REF-high windows reads the step up to 1.5% off at ss.
+     - serious
+     - The bench reads the step from both rings' free-running periods at the trimmed word with interpolated crossings. The calibration mux's ring-period mode and the counter's clock mux serve the logic's trim search.
+     - tdc bench (step_ps 3.057, 3.067, 2.975 ps at tt, ss and ff, period_mode_step_ps 2.97, 3.02, 2.87 ps at tt, ss and ff)
+   * - R25
+     - A sampler sees the lead only modulo the ring, so a whole slow period can read as an in-range code.
+     - serious
+     - A leading ring that runs more than half a ring before the lagging edge arrives sets the wrap flag, and the code reads saturated with the arbiter's sign.
+     - tdc bench, one and two slow periods of each sign, three periods and plus and minus 300 ps (misread_saturations not yet measured in a CI run, see the README). The logic bench's relock case is later work (pending).
+   * - R26
+     - A Hann periodogram over 128 codes scatters by 4 dB/decade.
+     - serious
+     - Merged with R22. The estimator's tests show an ideal first-order sequence inside 17 to 23 dB/decade on at least 95% of seeds at 256 codes in one record, and an unshaped one outside on all.
+     - tests of the estimator. The bench's four records of 64 read an ideal sequence inside the row on about 89% of seeds, a cost trade-off recorded in benches/tdc.py.
+   * - R27
+     - Benches share no results, and counted at 16 s a TDC cycle the benches came to about 950 CPU-minutes.
+     - serious
+     - abstol=1e-10 and 100 ohm before the input drivers cut a TDC cycle to about 14 s (doc/notes/tdc-simulation-cost.md). The loop bench takes the step from free-running rings and runs settle and cycles side by side.
+     - CI run (README). Every TDC record was simulated twice until commit 361a24a (doc/notes/spice-double-run.md), and a full tdc bench has not been timed since, so tdc_cost and ci_time stay pending.
+   * - R28
+     - After the band search, phase acquisition alone takes longer than allotted.
+     - moderate
+     - After fine acquisition the divider is restarted from a REF edge.
+     - Later work: logic and model relock rows (pending).
+   * - R29
+     - Ring-period mode leaves the rings' lead arbitrary, so the first offset code can be far off.
+     - moderate
+     - The rings are realigned and the first code dropped at every mode change.
+     - The tdc bench realigns at the start of every deck and drops the first code. The logic's mode changes are later work (pending).
+   * - R30
+     - A binary band search comparing at mid-fine can end a whole band step from the target.
+     - moderate
+     - The last count picks the nearer of the two bracketing bands.
+     - Later work: logic bench and model relock rows (pending).

@@ -1,6 +1,6 @@
 # Rasvel
 
-Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is an all-digital PLL that multiplies a 250 MHz reference by an even ratio from 14 to 28 into a three-stage ring DCO (3.5 to 7.0 GHz) and drives the tile's clock spine. The phase detector is a vernier gated-ring-oscillator TDC: a slow and a fast gated ring hold their phase between conversions, so the quantization error is first-order noise-shaped. TSPC dividers, a DCO-clocked retiming flop and SystemVerilog control close the loop. The nominal operating point is ratio 24 (6.0 GHz).
+Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is an all-digital PLL that multiplies a 250 MHz reference by an even ratio from 14 to 28 into a three-stage ring DCO (3.5 to 7.0 GHz) and drives the tile's clock spine. The phase detector is a vernier gated-ring-oscillator TDC: a slow and a fast gated ring hold their phase between conversions, so the quantization error is first-order noise-shaped. TSPC dividers, a DCO-clocked retiming flop and SystemVerilog control close the loop. spice/rasvel_core.sp joins the analog blocks. The nominal operating point is ratio 24 (6.0 GHz).
 
 ```
  ref ──► TDC ──code──► logic (clk = ref inverted) ──band, fine, frac──┐
@@ -14,59 +14,108 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure comes from the schematic with ideal passives spread by corner, in this session's sign-off run on a clean clone (`signoff run signoff/rasvel.toml`). The settling-run retry and the move of the tdc bench out of CI came after that run and change no figure at tt or ss. The loop rows at ff come from `signoff sim signoff/rasvel.toml loop --corner ff`, run again after the settling run learned to repeat a run that stops with "timestep too small" (doc/notes/loop-settle-timestep-ff.md). The tdc figures come from the tdc bench at tt outside CI (see below). Rows not met are on the pending list with their reasons.
+Every figure below comes from the schematic, with ideal passives spread by corner, in the CI run of commit 59e9b3d (`.ci/run` on a clean clone, which runs `signoff run signoff/rasvel.toml`). Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench and run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.5 | 1.794 | 0.999 | 3.331 | dco | met |
+| range_low (GHz) | at most 3.5 | 1.794 | 0.9992 | 3.33 | dco | met |
 | range_high (GHz) | at least 7.0 | 10.42 | 7.547 | 13.99 | dco | met |
-| band_overlap (%) | at least 10 | 17.28 | 17.75 | 15.14 | dco | met |
-| divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 (search top 36) | divider | met |
+| band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | dco | met |
+| divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.95 | 39.58 | 42.94 | divider | met |
-| lock_tt, lock | locked | 0 | 0 | 1 (flag from cycle 93) | loop, settle | missed at tt and ss |
-| count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
-| correction_tt, correction | right sign | 1 | 1 | 1 | loop, cycles | met |
-| spur (dBc) | at most -32 | -56.3 | -53.3 | -49.7 | loop, cycles | met |
-| phase_error (ps), at ss | at most 8 | 9.17 | 10.47 | 9.91 | loop, cycles | missed at ss |
-| phase_drift (ps), own row at ss | at most 4 | 0.55 | 10.64 | 0.69 | loop, cycles | missed at ss |
-| tdc_linearity (LSB) | at most 0.1 | 12.4 | not run | not run | tdc, tt, partial | missed |
-| tdc_range (ps) | at least 100 | 0 | not run | not run | tdc, tt, partial | missed |
-| tdc_shaping (dB/decade) | 17 to 23 | not measured | not run | not run | tdc, tt, partial | missed |
-| tdc_conversion (ns) | at most 2.0 | 1.36 | not run | not run | tdc, tt, partial | met at tt, not run in CI |
-| tdc_step (ps), stretch at ss | at most 2 | 3.06 | not run | not run | tdc, tt, partial | stretch |
+| tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
+| tdc_range (ps) | at least 100 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
+| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
+| tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
+| tdc_step (ps), stretch at ss | at most 2 | 3.057 | 3.067 | 2.975 | tdc | stretch, gates nothing |
+| lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | not measured at ff |
+| count_tt, count (count errors) | 0 | 0 | 0 | not measured | loop, cycles | not measured at ff |
+| correction_tt, correction | right sign (1) | 1 | 1 | not measured | loop, cycles | not measured at ff |
+| spur (dBc) | at most -32 | -51.24 | -43.96 | not measured | loop, cycles | not measured at ff |
+| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | not measured | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | 1.193 | 0.5376 | not measured | loop, cycles | met |
 
-Other figures of the same runs:
+Other figures of the same run:
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| DCO and clkbuf power at 6.0 GHz (mW) | 0.872 | 0.534 | 1.493 | dco |
-| dividers and retime power at 6.0 GHz (mW) | 0.0235 | 0.0203 | 0.0283 | divider |
-| loop power, no corrector (mW) | 1.00 | 0.63 | 1.68 | loop, cycles |
-| settling run: CKV - REF over its last 32 cycles (ps) | -1.4 | 3.1 | -0.9 | loop, settle |
-| devices: DCO and clkbuf / dividers and retime / TDC / whole loop | 95 / 180 / 469 / 804 | | | dco, divider, tdc, loop |
+| TDC trim word | 7 | 12 | 4 | tdc |
+| TDC step from free-running rings (ps) | 3.057 | 3.067 | 2.975 | tdc |
+| largest local-step spread (ps) | 0.056 | 0.39 | 0.302 | tdc |
+| held lead, lead mode (LSB) | 7.125 | 9.375 | 5.625 | tdc |
+| zero-input code less the lead (LSB) | 3.5 | 3.75 | 2.875 | tdc |
+| step from ring-period mode, 4 windows (ps) | 2.97 | 3.021 | 2.867 | tdc |
+| catch-position spread over a held error (LSB) | not measured | not measured | not measured | tdc |
+| flagged codes inside the range | not measured | not measured | not measured | tdc |
+| saturating cases misread | not measured | not measured | not measured | tdc |
+| DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
+| loop power, no corrector (mW) | 1.019 | 0.635 | not measured | loop |
+| settling run: lock cycle | 73 | 42 | not measured | loop |
+| settling run: CKV - REF over its last 32 cycles (ps) | -1.6 | -0.42 | not measured | loop |
+| pre-roll: DCO creep (ppm) | -208.9 | -687.5 | not measured | loop |
+| cycles run: expected frequency error (ppm) | -13.8 | 25.7 | not measured | loop |
+| devices: TDC | 722 | 722 | 722 | tdc |
+| devices: DCO and clkbuf | 95 | 95 | 95 | dco |
+| devices: cycles run | 1061 | 1061 | not measured | loop |
 
-The settling runs pull a 30 ps start error in within about 20 cycles and then hold CKV within 8 ps of REF (doc/img/lock_tt.png), but at tt and ss the lock flag never rises (at ff it rises at cycle 93 and holds). Every 10 to 30 cycles one or two TDC codes fall 4 to 7 LSB away from the rest while the phase moves by a step or less, which restarts the 32-cycle lock count. The TDC's conversion is the open fault of this loop (doc/notes/loop-settle-no-lock.md and the tdc notes).
+The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF wherever they ran.
 
-The tdc bench takes about 106 CPU-minutes a corner, four times its budget, so it runs outside CI as `make tdc CORNER=tt` (doc/notes/tdc-bench-cost.md). Its figures above come from a partial run at tt (21 of 23 held errors; the decks of -35 and -15 ps had stopped with "timestep too small"), computed from those decks with the bench's decode and rasvel/measure.py. ss and ff were not run.
+This run was stopped after 80 minutes, before the tdc bench had finished its held errors and spectrum at any corner, because every TDC record was still simulated twice (doc/notes/spice-double-run.md). The next commit mends that. The tdc rows are therefore not measured in this run and stand on the pending list. Shorter runs of the same decks give an idea of them. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
 
-CPU time at tt of the sign-off run: dco 254 s, divider 190 s, loop 3385 s (block benches, settling run of 96 cycles and cycles run). The clean-clone run of this session took about 65 minutes to its loop results at tt and ss; it had the tdc bench in it until that was stopped by hand after 35 minutes, so it is no measure of CI's wall time, which .ci/run prints on its last line.
+At ff the TDC's records stop with "timestep too small" every few to few tens of cycles at the step limits we tried, in the arbiter's start delay lines at the reset pulse. From commit 221e1f9 on, the tdc bench ends at ff at its first stopped record, so no tdc row is measured at ff, and the four tdc rows are pending for it.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 ![Settling run at tt](doc/img/lock_tt.png)
 
+Both plots are drawn from the same CI run's tables at tt (benches/plot_dco.py and benches/plot_lock.py).
+
+### Cost
+
+CPU time of each bench in the same run (ngspice runs included), on a machine with 8 cores, where the bench ended:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| dco | 225 s | 299 s | 254 s |
+| divider | 148 s | 179 s | 160 s |
+| tdc | not measured | not measured | not measured |
+| loop | 4577 s | 4611 s | not measured |
+
+The loop bench's figure includes its own TDC trim, whose decks still ran twice. The tdc bench had not ended, so it printed no CPU time. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, ci_time). On a machine with 2 cores this CI would take several hours.
 
 ## Design
 
-| Block | Design |
-|---|---|
-| dco | three inverter stages of 96 fins at twice the minimum length, a dummy inverter on each stage as fixed load, five binary switched-capacitor bands, 63 thermometer fine loads and one more load toggled by the modulator |
-| clkbuf, outbuf | two-inverter buffers; clkbuf is the ring's only load and drives the dividers, the retime flop and outbuf |
-| div2 | TSPC divide-by-2, used for ckd2 and ckd4 |
-| divn | TSPC loadable down-counter, modulus 7 to 14, reloading at terminal count |
-| retime | TSPC flop on the DCO clock that turns div_out into CKV |
-| tdc | two gated 15-stage rings, an SR-latch arbiter with a REF-timed stop, fifteen samplers, a period counter and the calibration mux; the trim loads sit on the fast ring |
-| rasvel_ctrl | TDC decode, PI loop filter with 1.5 cycles of latency, first-order delta-sigma modulator on five fractional fine bits clocked by ckd4, lock detector |
+| Block | Ports | Design |
+|---|---|---|
+| dco | vdd_dco vss band[4:0] fine[62:0] frac out | three inverter stages of 96 fins at twice the minimum length, a dummy inverter on each stage as fixed load, five binary switched-capacitor bands, 63 thermometer fine loads and one more load toggled by the modulator |
+| clkbuf | vdd_dco vss in out | two-inverter buffer, the ring's only load, driving both div2, the retime flop and outbuf |
+| outbuf | vdd vss in out | two-inverter buffer from clkbuf to the corrector |
+| div2 | vdd vss ck out | TSPC divide-by-2, used for ckd2 and ckd4 |
+| divn | vdd vss ck mod[3:0] out | TSPC loadable down-counter, modulus 7 to 14, reloading at terminal count |
+| retime | vdd vss d ck q | TSPC flop on the DCO clock that turns div_out into CKV |
+| tdc_calmux | vdd vss ref ckv cal[2:0] ref_o ckv_o, mode lines | input mux: normal, zero input (REF on both sides), lead mode (REF on both sides with the skew matched and REF forced first) and ring-period modes for either ring |
+| tdc_arbiter | vdd vss ref ckv caught, mode lines, realign, en_s en_f, sampler clear, sign, sat, rl rlb | mutex, delayed starts routed by the winner, stop on the catch with the slow ring's stop delayed, first-edge and wrap flags, stop timer from REF, reset pulse and ring realignment |
+| tdc_ring | vdd vss en enb trim[4:0] rl rlb ph[14:0] | gated 15-stage slvt ring, used twice. Bits 3 and 4 load every stage alike, bits 0 to 2 are spread by a placement search so every local step stays within 0.5 ps of the mean at every word. The slow ring carries every load |
+| tdc_sampler | vdd vss phs phf clr clrb caught | flop that pulls the catch line when the fast node passes the slow one, cleared while the fast ring is stopped |
+| tdc_counter | vdd vss cks ckf sel clr count[2:0] ckq | 3-bit period counter of ring node 0, clocked by the slow ring or, in ring-period mode, by the ring under test |
+| tdc | vdd vss ref ckv cal[2:0] trim[4:0] realign q0 phs[14:1] phf[14:0] count[2:0] sign sat | the TDC's blocks joined, with wire loads |
+| rasvel_ctrl | see rtl/ | TDC decode with the lead preset and dropped codes, PI loop filter with 1.5 cycles of latency, first-order delta-sigma modulator on five fractional fine bits clocked by ckd4, lock detector |
+
+The analog top is spice/rasvel_core.sp, which the loop bench's cycles run instantiates:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 0.7 V at tt, for everything except the ring |
+| vdd_dco | supply | ring and clkbuf |
+| ref | in | 250 MHz reference |
+| band[4:0], fine[62:0], frac | in | DCO band, thermometer fine word and the modulator's bit |
+| mod[3:0] | in | divn modulus, half the ratio |
+| cal[2:0], trim[4:0], realign | in | TDC mode, fast-ring trim word and ring realignment |
+| q0, phs[14:1], phf[14:0], count[2:0], sign, sat | out | TDC state for the decode (q0 is slow-ring node 0 as the counter saw it) |
+| ckd4 | out | DCO/4, the modulator's clock |
+| clk_out | out | DCO clock to the corrector and spine |
+
+The TDC starts the slow ring on the leading edge and the fast ring on the lagging one, each through an equal six-inverter delay line, and the fast ring gains one step (3.0 ps after trim) a stage. The catch stops the fast ring at once and the slow ring a little later, so after every conversion the slow ring leads by the same lead of about seven steps plus the residue. The decode subtracts the lead, which the bench reads in lead mode (REF on both inputs with the skew matched) and the logic takes as a preset. A built-in skew of about 10 ps on the CKV side keeps REF first in lock, and the zero-input code is the code the loop locks to. A catch on the first fast edge, a leading ring more than half a ring ahead (wrap), or a stop by the timer from REF flags the code as saturated with the arbiter's sign. The logic then realigns both rings at the next reset and drops the next code.
 
 The logic registers the TDC code at REF's falling edge and writes the DCO word at the next one, so the word changes 2 ns away from any measurement. In this first loop the start-up sequencer, the band search and the trims are stood in for by preset codes, which the loop bench finds at each corner from the block benches (pending list, row logic).
 
@@ -74,8 +123,8 @@ The logic registers the TDC code at REF's falling edge and writes the DCO word a
 
 A transistor run of the whole loop from a phase error to lock would take far longer than 30 minutes a corner, so two runs stand in for it, and every loop figure names its run:
 
-- settle: the transistor TDC and retime flop with the logic in Icarus, around the Verilog-A DCO and divider fitted at the corner to the dco and divider benches, 96 reference cycles from a 30 ps phase error. Locked means the lock flag is asserted and held and the code error stays within 2 LSB over the last 32 cycles.
-- cycles: the whole loop on transistors with the logic in Icarus, started in lock from the transistor DCO's own codes for 6.0 GHz (found to 0.3 MHz with short DCO runs) and at the phase the settling run ended on. Four reference cycles prime the logic's reset synchronizer and the decode, then twelve are measured: the first six give the count, the static phase error, its drift and the spur, and a 20 ps phase step follows, after which six cycles give the correction and its sign.
+- settle: the transistor TDC and retime flop with the logic in Icarus, around the Verilog-A DCO and divider fitted at the corner to the dco and divider benches, 96 reference cycles from a 30 ps phase error. The presets (band and fine word for 6.0 GHz, the TDC's trim word, lead and zero-input code, and the PI gains) come from the block benches at the same corner. Locked means the lock flag is asserted and held, the code error stays within 2 LSB and no code is dropped over the last 32 cycles.
+- cycles: rasvel_core on transistors with the logic in Icarus, started in lock from the transistor DCO's own codes for 6.0 GHz. The codes are found to 0.3 MHz with short DCO runs and then corrected from the frequency of the run's own pre-roll and from the DCO's slow creep (doc/notes/dco-leg-creep.md). Three reference cycles prime the logic's reset synchronizer, the decode's dropped first code and the modulator (doc/notes/loop-modulator-start.md), and the next REF edges are placed on CKV at the TDC's pins, the phase that the zero-input code implies. Twelve cycles are then measured: the first six give the count, the static phase error, its drift and the spur, and a 20 ps phase step follows, after which six cycles give the correction and its sign.
 
 Logic outputs that change during the cycles run (the modulator bit and the fine bits within six codes of the preset) reach the DCO through kit buffer cells. Bits held for the whole run come from the bridge through 1 kohm, about a kit buffer's drive.
 
@@ -92,17 +141,17 @@ On a fresh machine with the tools on the PATH (ngspice, OpenVAF, Icarus Verilog,
 | `make lock` | the main job: the loop bench at the typical corner (block benches, settling run and transistor cycles), then the plot of the settling run in doc/img/lock_tt.png |
 | `make check` | the tests: builds the Verilog-A models and the co-simulation images, runs the unit tests, then `signoff run` whole; .ci/run calls the same target |
 
-Both create a Python virtual environment (.venv) with NumPy, SciPy, Matplotlib and pytest. A single bench can be run while designing with `signoff sim signoff/rasvel.toml BENCH --corner tt`.
+Both create a Python virtual environment (.venv) with NumPy, SciPy, Matplotlib and pytest. .ci/run also prints the machine's cores, each bench's CPU time and the wall time. A single bench can be run while designing with `signoff sim signoff/rasvel.toml BENCH --corner tt`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and tdc.sp joining the TDC's blocks |
+| spice/ | one hand-written subcircuit a block, tdc.sp joining the TDC's blocks and rasvel_core.sp joining the analog blocks |
 | rtl/ | synthesisable SystemVerilog of the loop logic (top rasvel_ctrl) |
 | va/ | Verilog-A DCO and divider of the behavioural loop |
 | model/ | the behavioural loop and the settling run, with their co-simulation wrappers |
 | benches/ | the dco, divider, tdc and loop benches that signoff runs |
 | rasvel/ | ngspice runs and the measurement code (edges, TIE, spur, phase, counts, TDC statistics, spectrum slope) |
-| tests/ | unit tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | unit tests of the measurement code, the tdc bench's timing and the logic, with their inputs in tests/cases/ |
 | doc/ | design review table, design notes and plots |
