@@ -106,7 +106,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - The static phase error was the mean of six cycles started with REF and CKV aligned. A loop that really settles 20 ps off reads only 3.4 ps over those cycles.
      - serious
      - The cycles run starts at the phase the settling run ended on at the same corner, and the drift over the six cycles before the step is a row of its own.
-     - loop bench, rows phase_error and phase_drift (at most 4 ps at ss): drift 1.19, 0.538, not measured ps at tt, ss and ff. The cycles run now starts at the phase that the zero-input code implies (R27), and the drift row shows whether the loop rests there.
+     - loop bench, rows phase_error and phase_drift (at most 4 ps at ss): drift 1.19, 0.538, 0.989 ps at tt, ss and ff. The cycles run now starts at the phase that the zero-input code implies (R27), and the drift row shows whether the loop rests there.
    * - S3
      - Relock was measured from one phase at the end of the band search. Starting 2 ns away takes about 394 cycles against the 375 allowed.
      - serious
@@ -161,7 +161,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - The dco bench loaded clkbuf with two small inverters while the loop loads it with both div2, the retime flop and outbuf, so the cycles run drifted 10.6 ps at ss.
      - serious
      - The dco bench loads clkbuf with the real next stages. The cycles run corrects its codes from its own pre-roll, adds the DCO's slow creep measured in one long run (doc/notes/dco-leg-creep.md) and primes the logic for three cycles before it measures.
-     - loop bench, cycles run (phase_drift 1.19, 0.538, not measured ps at tt, ss and ff, phase_error 0.688, 2.06, not measured ps at tt, ss and ff)
+     - loop bench, cycles run (phase_drift 1.19, 0.538, 0.989 ps at tt, ss and ff, phase_error 0.688, 2.06, 0.786 ps at tt, ss and ff)
    * - R20
      - The IP had no analog top.
      - moderate

@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from the schematic, with ideal passives spread by corner, in the CI run of commit 59e9b3d (`.ci/run` on a clean clone, which runs `signoff run signoff/rasvel.toml`). Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from the schematic, with ideal passives spread by corner, in the CI run of commit 59e9b3d (`.ci/run` on a clean clone, which runs `signoff run signoff/rasvel.toml`). Rows not met are on the pending list (signoff/pending) with their reasons. The commits after that run end each TDC deck after its first simulation, end the tdc bench at ff at its first stopped record and count a conversion's outputs until REF falls. None of them moves a figure in these tables.
 
 | Row | Limit | tt | ss | ff | Bench and run | Status |
 |---|---|---|---|---|---|---|
@@ -29,11 +29,11 @@ Every figure below comes from the schematic, with ideal passives spread by corne
 | tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
 | tdc_step (ps), stretch at ss | at most 2 | 3.057 | 3.067 | 2.975 | tdc | stretch, gates nothing |
 | lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | not measured at ff |
-| count_tt, count (count errors) | 0 | 0 | 0 | not measured | loop, cycles | not measured at ff |
-| correction_tt, correction | right sign (1) | 1 | 1 | not measured | loop, cycles | not measured at ff |
-| spur (dBc) | at most -32 | -51.24 | -43.96 | not measured | loop, cycles | not measured at ff |
-| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | not measured | loop, cycles | met |
-| phase_drift (ps), own row at ss | at most 4 | 1.193 | 0.5376 | not measured | loop, cycles | met |
+| count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
+| correction_tt, correction | right sign (1) | 1 | 1 | 1 | loop, cycles | met |
+| spur (dBc) | at most -32 | -51.24 | -43.96 | -54.71 | loop, cycles | met |
+| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | 0.7864 | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | 1.193 | 0.5376 | 0.9889 | loop, cycles | met |
 
 Other figures of the same run:
 
@@ -49,18 +49,18 @@ Other figures of the same run:
 | flagged codes inside the range | not measured | not measured | not measured | tdc |
 | saturating cases misread | not measured | not measured | not measured | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
-| loop power, no corrector (mW) | 1.019 | 0.635 | not measured | loop |
+| loop power, no corrector (mW) | 1.019 | 0.635 | 1.709 | loop |
 | settling run: lock cycle | 73 | 42 | not measured | loop |
 | settling run: CKV - REF over its last 32 cycles (ps) | -1.6 | -0.42 | not measured | loop |
-| pre-roll: DCO creep (ppm) | -208.9 | -687.5 | not measured | loop |
-| cycles run: expected frequency error (ppm) | -13.8 | 25.7 | not measured | loop |
+| pre-roll: DCO creep (ppm) | -208.9 | -687.5 | -52.14 | loop |
+| cycles run: expected frequency error (ppm) | -13.8 | 25.7 | 20.9 | loop |
 | devices: TDC | 722 | 722 | 722 | tdc |
 | devices: DCO and clkbuf | 95 | 95 | 95 | dco |
-| devices: cycles run | 1061 | 1061 | not measured | loop |
+| devices: cycles run | 1061 | 1061 | 1061 | loop |
 
-The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF wherever they ran.
+The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF at every corner.
 
-This run was stopped after 80 minutes, before the tdc bench had finished its held errors and spectrum at any corner, because every TDC record was still simulated twice (doc/notes/spice-double-run.md). The next commit mends that. The tdc rows are therefore not measured in this run and stand on the pending list. Shorter runs of the same decks give an idea of them. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
+This run was stopped after 85 minutes, before the tdc bench had finished its held errors and spectrum at any corner. Every TDC record in it was still simulated twice (doc/notes/spice-double-run.md), which commit 361a24a mends. The tdc rows are therefore not measured in this run and stand on the pending list. Shorter runs of the same decks give an idea of them. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
 
 At ff the TDC's records stop with "timestep too small" every few to few tens of cycles at the step limits we tried, in the arbiter's start delay lines at the reset pulse. From commit 221e1f9 on, the tdc bench ends at ff at its first stopped record, so no tdc row is measured at ff, and the four tdc rows are pending for it.
 
@@ -79,7 +79,7 @@ CPU time of each bench in the same run (ngspice runs included), on a machine wit
 | dco | 225 s | 299 s | 254 s |
 | divider | 148 s | 179 s | 160 s |
 | tdc | not measured | not measured | not measured |
-| loop | 4577 s | 4611 s | not measured |
+| loop | 4577 s | 4611 s | 4498 s |
 
 The loop bench's figure includes its own TDC trim, whose decks still ran twice. The tdc bench had not ended, so it printed no CPU time. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, ci_time). On a machine with 2 cores this CI would take several hours.
 
