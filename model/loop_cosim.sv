@@ -1,4 +1,4 @@
-// Behavioural loop logic for d_cosim: the TDC model and rasvel_ctrl from preset codes.
+// Behavioural loop logic for d_cosim: the TDC model and rasvel_loop from preset codes.
 `timescale 1ps/1fs
 
 module loop_cosim (
@@ -61,7 +61,7 @@ module loop_cosim (
         .sat     (sat)
     );
 
-    rasvel_ctrl u_ctrl (
+    rasvel_loop u_ctrl (
         .clk           (~ref_clk),
         .rst_n         (reset_n),
         .ckd4          (ckd4),

@@ -1,4 +1,4 @@
-// Loop logic for d_cosim around the transistor TDC: rasvel_ctrl from preset codes.
+// Loop logic for d_cosim around the transistor TDC: rasvel_loop from preset codes.
 `timescale 1ps/1fs
 
 module settle_cosim (
@@ -51,7 +51,7 @@ module settle_cosim (
         .ki      (ki)
     );
 
-    rasvel_ctrl u_ctrl (
+    rasvel_loop u_ctrl (
         .clk           (~ref_clk),
         .rst_n         (reset_n),
         .ckd4          (ckd4),

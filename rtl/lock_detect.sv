@@ -9,7 +9,9 @@ module lock_detect (
     input  logic               valid,
     input  logic               saturated,
     input  logic               fine_rail,
-    output logic               lock
+    input  logic               clear,         // restarts detection with lock low
+    output logic               lock,
+    output logic               lost           // loss condition met this cycle
 );
 
     localparam logic signed [16:0] WINDOW = 17'sd64;   // 2 LSB
@@ -20,7 +22,7 @@ module lock_detect (
     logic [5:0] steady;
     logic [2:0] saturated_run;
     logic [3:0] rail_run;
-    logic       near, lost;
+    logic       near;
 
     assign near = (error <= WINDOW) && (error >= -WINDOW) && !saturated;
     assign lost = (saturated_run == 3'(SATURATED_CYCLES - 1) && saturated)
@@ -28,6 +30,11 @@ module lock_detect (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            steady <= '0;
+            saturated_run <= '0;
+            rail_run <= '0;
+            lock <= 1'b0;
+        end else if (clear) begin
             steady <= '0;
             saturated_run <= '0;
             rail_run <= '0;

@@ -14,7 +14,8 @@ module loop_filter (
     input  logic [10:0]        fine_preset,    // integer.5 fraction
     output logic signed [16:0] error,          // code minus target, 1/32 LSB
     output logic [4:0]         band,
-    output logic [10:0]        fine_word       // integer.5 fraction
+    output logic [10:0]        fine_word,      // integer.5 fraction
+    output logic [10:0]        fine_next       // fine_word after the coming edge, presets held
 );
 
     // Integrator and word carry 19 fractional bits of a fine LSB.
@@ -70,5 +71,6 @@ module loop_filter (
 
     assign band = running ? band_held : band_preset;
     assign fine_word = running ? fine_held : fine_preset;
+    assign fine_next = !run ? fine_preset : valid ? 11'(word_next >>> (FRACTION - 5)) : fine_word;
 
 endmodule

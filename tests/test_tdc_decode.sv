@@ -1,4 +1,4 @@
-// Replays raw TDC samples from a file through tdc_decode, or through rasvel_ctrl, and prints each cycle.
+// Replays raw TDC samples from a file through tdc_decode, or through rasvel_loop, and prints each cycle.
 `timescale 1ps/1ps
 
 // DECODE ALONE
@@ -62,7 +62,7 @@ module test_ctrl;
     integer file, fields, out, value;
     integer level_word, laps, sign_in, sat_in;
 
-    rasvel_ctrl dut (
+    rasvel_loop dut (
         .clk, .rst_n, .ckd4, .ph_s, .ph_f(15'd0), .count, .sign, .sat,
         .band_preset(5'd8), .fine_preset(11'd1024), .mod_preset(4'd12), .trim_preset, .lead_preset,
         .offset_preset, .kp, .ki, .band, .fine, .frac, .mod, .trim, .cal, .realign, .lock
