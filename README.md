@@ -99,7 +99,7 @@ The loop bench's figure includes its own TDC trim, whose decks still ran twice. 
 | tdc_sampler | vdd vss phs phf clr clrb caught | flop that pulls the catch line when the fast node passes the slow one, cleared while the fast ring is stopped |
 | tdc_counter | vdd vss cks ckf sel clr count[2:0] ckq | 3-bit period counter of ring node 0, clocked by the slow ring or, in ring-period mode, by the ring under test |
 | tdc | vdd vss ref ckv cal[2:0] trim[4:0] realign q0 phs[14:1] phf[14:0] count[2:0] sign sat | the TDC's blocks joined, with wire loads |
-| rasvel_ctrl | see rtl/ | TDC decode with the lead preset and dropped codes, PI loop filter with 1.5 cycles of latency, first-order delta-sigma modulator on five fractional fine bits clocked by ckd4, lock detector |
+| rasvel_ctrl | see rtl/ and doc/logic.md | start-up sequencer, step trim in the ring-period modes, held lead and offset trim, band search on a ckd4 Gray counter, fine-gain measurement and gain scaling, frequency acquisition and change, TDC decode, PI loop filter with gear shifting and 1.5 cycles of latency, first-order delta-sigma modulator on five fractional fine bits clocked by ckd4, lock and loss of lock, register block |
 
 The analog top is spice/rasvel_core.sp, which the loop bench's cycles run instantiates:
 
@@ -117,7 +117,9 @@ The analog top is spice/rasvel_core.sp, which the loop bench's cycles run instan
 
 The TDC starts the slow ring on the leading edge and the fast ring on the lagging one, each through an equal six-inverter delay line, and the fast ring gains one step (3.0 ps after trim) a stage. The catch stops the fast ring at once and the slow ring a little later, so after every conversion the slow ring leads by the same lead of about seven steps plus the residue. The decode subtracts the lead, which the bench reads in lead mode (REF on both inputs with the skew matched) and the logic takes as a preset. A built-in skew of about 10 ps on the CKV side keeps REF first in lock, and the zero-input code is the code the loop locks to. A catch on the first fast edge, a leading ring more than half a ring ahead (wrap), or a stop by the timer from REF flags the code as saturated with the arbiter's sign. The logic then realigns both rings at the next reset and drops the next code.
 
-The logic registers the TDC code at REF's falling edge and writes the DCO word at the next one, so the word changes 2 ns away from any measurement. In this first loop the start-up sequencer, the band search and the trims are stood in for by preset codes, which the loop bench finds at each corner from the block benches (pending list, row logic).
+The logic registers the TDC code at REF's falling edge and writes the DCO word at the next one, so the word changes 2 ns away from any measurement. The settling and cycles runs use rasvel_loop, the same loop core driven from preset codes, which the loop bench finds at each corner from the block benches. The start-up sequencer, trims, band search, gain scaling and frequency change of rasvel_ctrl are checked by the logic bench around a behavioural plant (doc/logic.md), and the closed-loop runs do not run them yet (pending list, part settle_sequencer).
+
+The registers are listed in doc/logic.md. Every word to the circuits leaves from a flop on the inverted REF. The fine word is a 63-flop thermometer loaded from the loop filter's next word, the binary band changes only while the loop is open, and cal and trim change only between calibration steps, with the rings realigned and the codes around the change dropped.
 
 ## Closed-loop runs
 
@@ -150,8 +152,8 @@ Both create a Python virtual environment (.venv) with NumPy, SciPy, Matplotlib a
 | spice/ | one hand-written subcircuit a block, tdc.sp joining the TDC's blocks and rasvel_core.sp joining the analog blocks |
 | rtl/ | synthesisable SystemVerilog of the loop logic (top rasvel_ctrl) |
 | va/ | Verilog-A DCO and divider of the behavioural loop |
-| model/ | the behavioural loop and the settling run, with their co-simulation wrappers |
-| benches/ | the dco, divider, tdc and loop benches that signoff runs |
+| model/ | the behavioural loop and the settling run, with their co-simulation wrappers, and the logic bench's behavioural plant |
+| benches/ | the dco, divider, tdc, loop and logic benches that signoff runs, with the logic bench's and reset test's SystemVerilog testbenches |
 | rasvel/ | ngspice runs and the measurement code (edges, TIE, spur, phase, counts, TDC statistics, spectrum slope) |
 | tests/ | unit tests of the measurement code, the tdc bench's timing and the logic, with their inputs in tests/cases/ |
 | doc/ | design review table, design notes and plots |

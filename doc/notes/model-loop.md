@@ -1,6 +1,6 @@
 # Behavioural loop
 
-The behavioural loop is one ngspice deck built by `model/loop.py`. The DCO and the dividers are Verilog-A models compiled by OpenVAF, and the logic runs in Icarus through d_cosim: `rasvel_ctrl` with the behavioural TDC (`model/tdc_model.sv`) in the model, and `rasvel_ctrl` alone around the transistor TDC and retime flop in the settle run. Both decks use the same oscillator, divider, start-up and per-cycle record, so the two runs can be compared cycle by cycle.
+The behavioural loop is one ngspice deck built by `model/loop.py`. The DCO and the dividers are Verilog-A models compiled by OpenVAF, and the logic runs in Icarus through d_cosim: `rasvel_loop` (the loop core of rasvel_ctrl, from preset codes) with the behavioural TDC (`model/tdc_model.sv`) in the model, and `rasvel_loop` alone around the transistor TDC and retime flop in the settle run. Both decks use the same oscillator, divider, start-up and per-cycle record, so the two runs can be compared cycle by cycle.
 
 ## Oscillator and dividers
 
