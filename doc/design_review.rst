@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The step trim counted only slow-ring periods while the trim loads sit on the fast ring, so the search could not see its own effect.
      - serious
      - In ring-period mode the counter counts the ring under test. A trim that can't reach its target sets cal_fail.
-     - tdc bench: the calibration mux's ring-period modes and the counter's clock mux are built, and the bench reads the step over four REF-high windows (2.97, 3.02, 2.87 ps at tt, ss and ff) beside the free-running step. The logic's trim and its cal_fail case are later work (pending).
+     - tdc bench: the calibration mux's ring-period modes and the counter's clock mux are built, and the bench reads the step over four REF-high windows (2.97, 3.02, 2.87 ps at tt, ss and ff) beside the free-running step. The logic's step trim reads the same windows (rtl/trim_search.sv), and the logic bench's trim_out_of_reach case sets cal_fail and never asserts lock.
    * - R4
      - With the offset trimmed before the step, a 27 ps skew read at 5.2 ps is 5.2 LSB and at 3.0 ps 8.9 LSB, so the loop locks 11 ps off at ss.
      - serious
      - The offset trim runs after the step trim.
-     - loop bench: the trim finds the step before the offset at every corner, and the cycles run gives phase_error (2.06 ps at ss)
+     - loop bench: the trim finds the step before the offset at every corner, and the cycles run gives phase_error (2.06 ps at ss). rtl/sequencer.sv trims the step, then the lead, then the offset.
    * - R5
      - No conversion ended beyond the range: +150 ps at ss converts after the code is taken, and past +440 ps the catch-up runs into the next REF edge.
      - serious
@@ -41,17 +41,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Counting CKV resolves 1/M in M cycles, so a band decision needs about 220 cycles, and a wrong one ends at a fine rail and restarts the search.
      - serious
      - The band search counts DCO/4 in a Gray counter. Bands and fine array are sized in capacitance for at least 10% overlap. A fine word at a rail steps the band by one.
-     - dco bench (band_overlap). Band search and relock rows are later work (pending).
+     - dco bench (band_overlap). rtl/gray_counter.sv counts ckd4, and the band search and rail stepping lock in the logic bench's cold starts and ratio changes. The model's relock rows are not built (pending, model).
    * - R7
      - A top of 9.5 GHz at tt is 7.09 GHz at ss, and the search measures at mid-fine, so ratio 28 never locks at ss.
      - serious
      - The tt top is 10 GHz or more, the divide-by-2 works above the ff top, and the end check tries the fine rail before cal_fail.
-     - dco bench at ss (range_high). Model relock_up at ss is later work (pending).
+     - dco bench at ss (range_high). The logic bench's bands_too_slow case tries the fine rail, sets cal_fail and never asserts lock. The model's relock_up at ss is not built (pending, model).
    * - R8
      - PI gains scaled by (N/N_cal)^2 run 8x too hot at N = 28 after a calibration at 14.
      - serious
      - The fine gain is estimated as K_cal (f/f_cal)^2 and the PI gains scale as f/K_fine.
-     - Later work: model bandwidth and peaking at ratios 14, 24 and 28 (pending).
+     - rtl/gain_scale.sv. The planted fault tests/faults/gain_ratio_inverted.patch takes the ratio the wrong way up, and the logic bench's ratio-change cases catch it (failures = 6). The model's bandwidth and peaking at ratios 14, 24 and 28 are not built (pending, model).
    * - R9
      - The code is valid at 1.8 ns and taken at 2.0 ns, leaving 0.2 ns for decode and filter, about -0.3 ns of setup slack.
      - moderate
@@ -116,7 +116,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - A band search drives the tile's spine at up to 13 GHz through clkbuf, outbuf and the corrector, and a tile that polls lock can read the old lock after a ratio write.
      - serious
      - The spine clock is gated without glitches from a ratio write until lock, the corrector's integrator is held meanwhile, and the write clears lock.
-     - Not built yet: the corrector and the logic's register block and sequencer (on the pending list, with this rule)
+     - The logic clears lock at a ratio write (logic bench, change_14_to_28 and change_28_to_14). The corrector and the spine gating are not built yet (pending, dcc).
    * - S5
      - In lock REF leads by about 20 ps inside the TDC. If CKV comes 18 ps early at the pins, REF leads by only 2 ps inside, the fast ring catches up on its first edge, and the plan flags saturation with the arbiter's sign, the wrong way for the loop, and discards the residue.
      - serious
@@ -191,7 +191,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - A sampler sees the lead only modulo the ring, so a whole slow period can read as an in-range code.
      - serious
      - A leading ring that runs more than half a ring before the lagging edge arrives sets the wrap flag, and the code reads saturated with the arbiter's sign.
-     - tdc bench, one and two slow periods of each sign, three periods and plus and minus 300 ps (misread_saturations not yet measured in a CI run, see the README). The logic bench's relock case is later work (pending).
+     - tdc bench, one and two slow periods of each sign, three periods and plus and minus 300 ps (misread_saturations not yet measured in a CI run, see the README). The logic bench's wrap_one_ring case reads a one-period jump as saturated codes, realigns after each and relocks to the same phase, against the behavioural plant.
    * - R26
      - A Hann periodogram over 128 codes scatters by 4 dB/decade.
      - serious
@@ -206,14 +206,14 @@ The first loop was reviewed again once it had run. The findings below come from 
      - After the band search, phase acquisition alone takes longer than allotted.
      - moderate
      - After fine acquisition the divider is restarted from a REF edge.
-     - Later work: logic and model relock rows (pending).
+     - rasvel_ctrl asserts div_restart after frequency acquisition, and the logic bench's plant restarts CKV from the next REF edge (relocks 14 to 28 and 28 to 14 within 50 ppm after 219 and 231 cycles). divn has no restart input yet, and the model's relock rows are not built (pending, divider_restart and model).
    * - R29
      - Ring-period mode leaves the rings' lead arbitrary, so the first offset code can be far off.
      - moderate
      - The rings are realigned and the first code dropped at every mode change.
-     - The tdc bench realigns at the start of every deck and drops the first code. The logic's mode changes are later work (pending).
+     - The tdc bench realigns at the start of every deck and drops the first code. The logic realigns the rings and drops the codes around every change of cal or trim (rtl/sequencer.sv), checked by the logic bench's cold starts.
    * - R30
      - A binary band search comparing at mid-fine can end a whole band step from the target.
      - moderate
      - The last count picks the nearer of the two bracketing bands.
-     - Later work: logic bench and model relock rows (pending).
+     - rtl/band_search.sv ends on the nearer bracketing band from its 32-cycle count. Logic bench cold starts at ratios 14, 24 and 28 and both ratio changes lock. The model's relock rows are not built (pending, model).
