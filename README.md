@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from the schematic, with ideal passives spread by corner, in the CI run of commit 59e9b3d (`.ci/run` on a clean clone, which runs `signoff run signoff/rasvel.toml`). Rows not met are on the pending list (signoff/pending) with their reasons. The commits after that run end each TDC deck after its first simulation, end the tdc bench at ff at its first stopped record and count a conversion's outputs until REF falls. None of them moves a figure in these tables.
+Every figure below comes from the schematic, with ideal passives spread by corner, in a `.ci/run` of commit 7448126 on a clean clone on a machine with 8 cores (it runs the tests and `signoff run signoff/rasvel.toml`). The logic rows come from the logic bench of the same run, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons. The dco, divider and loop figures are the same as in the CI run of commit 59e9b3d, which ran the same circuits and benches.
 
 | Row | Limit | tt | ss | ff | Bench and run | Status |
 |---|---|---|---|---|---|---|
@@ -23,19 +23,24 @@ Every figure below comes from the schematic, with ideal passives spread by corne
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | dco | met |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.95 | 39.58 | 42.94 | divider | met |
-| tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
-| tdc_range (ps) | at least 100 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
-| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
-| tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | not measured at tt, ss, ff |
-| tdc_step (ps), stretch at ss | at most 2 | 3.057 | 3.067 | 2.975 | tdc | stretch, gates nothing |
-| lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | not measured at ff |
-| count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
-| correction_tt, correction | right sign (1) | 1 | 1 | 1 | loop, cycles | met |
-| spur (dBc) | at most -32 | -51.24 | -43.96 | -54.71 | loop, cycles | met |
-| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | 0.7864 | loop, cycles | met |
-| phase_drift (ps), own row at ss | at most 4 | 1.193 | 0.5376 | 0.9889 | loop, cycles | met |
+| tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | tdc | pending |
+| tdc_range (ps) | at least 100 | not measured | not measured | not measured | tdc | pending |
+| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | pending |
+| tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | pending |
+| tdc_step (ps), stretch at ss | at most 2 | | not measured | | tdc | stretch, gates nothing |
+| lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | met at tt and ss, pending at ff |
+| count_tt, count (count errors) | 0 | 0 | 0 | 0, voided | loop, cycles | met at tt and ss, pending at ff |
+| correction_tt, correction | right sign (1) | 1 | 1 | 1, voided | loop, cycles | met at tt and ss, pending at ff |
+| spur (dBc) | at most -32 | -51.24 | -43.96 | -54.71, voided | loop, cycles | met at tt and ss, pending at ff |
+| phase_error (ps), at ss | at most 8 | | 2.058 | | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | | 0.5376 | | loop, cycles | met |
+| logic_failures | 0 | 0 | | | logic, no corner | met |
+| logic_cases | at least 6 | 10 | | | logic, no corner | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
 
-Other figures of the same run:
+"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small", and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md).
+
+Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them, and the loop figures at ff in the voided run.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -58,30 +63,31 @@ Other figures of the same run:
 | devices: DCO and clkbuf | 95 | 95 | 95 | dco |
 | devices: cycles run | 1061 | 1061 | 1061 | loop |
 
-The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF at every corner.
+The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF at every corner, though at ff signoff does not judge them, as said above.
 
-This run was stopped after 85 minutes, before the tdc bench had finished its held errors and spectrum at any corner. Every TDC record in it was still simulated twice (doc/notes/spice-double-run.md), which commit 361a24a mends. The tdc rows are therefore not measured in this run and stand on the pending list. Shorter runs of the same decks give an idea of them. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
+The tdc bench did not end in this run. As it stands it needs several CPU-hours a corner, so in CI its simulations run at a lower priority than the loop bench and it stops at its 95-minute limit during the spectrum records, at tt and ss (pending, tdc_cost). At ff it ends at its first record that stops with "timestep too small". The ngspice logs name a different node each time (the bench's REF driver, a trim bridge), always about 0.12 ns after a REF rise, when the fast ring catches the slow one. The tdc rows are therefore not measured, and stand on the pending list. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
 
-At ff the TDC's records stop with "timestep too small" every few to few tens of cycles at the step limits we tried, in the arbiter's start delay lines at the reset pulse. From commit 221e1f9 on, the tdc bench ends at ff at its first stopped record, so no tdc row is measured at ff, and the four tdc rows are pending for it.
+The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1592 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 219 and 231 cycles after the write.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 ![Settling run at tt](doc/img/lock_tt.png)
 
-Both plots are drawn from the same CI run's tables at tt (benches/plot_dco.py and benches/plot_lock.py).
+Both plots are drawn from the tables at tt of the CI run of commit 59e9b3d (benches/plot_dco.py and benches/plot_lock.py), whose dco and loop figures this run repeats.
 
 ### Cost
 
-CPU time of each bench in the same run (ngspice runs included), on a machine with 8 cores, where the bench ended:
+CPU time of each bench in the same run (ngspice and Icarus runs included), on a machine with 8 cores:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 225 s | 299 s | 254 s |
-| divider | 148 s | 179 s | 160 s |
-| tdc | not measured | not measured | not measured |
-| loop | 4577 s | 4611 s | 4498 s |
+| dco | 253 s | 370 s | 304 s |
+| divider | 162 s | 227 s | 185 s |
+| tdc | not printed | not printed | not printed |
+| loop | 6027 s | 6067 s | 5766 s |
+| logic (no corner) | 22 s | | |
 
-The loop bench's figure includes its own TDC trim, whose decks still ran twice. The tdc bench had not ended, so it printed no CPU time. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, ci_time). On a machine with 2 cores this CI would take several hours.
+The whole .ci/run took 5756 s (about 96 minutes) of wall time. The tdc bench prints its CPU time only when it ends, and it ended neither at tt and ss, where it stopped at its 95-minute limit, nor at ff, where it stopped at its first failed record. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, ci_time). On a machine with 2 cores this CI would take several hours.
 
 ## Design
 
