@@ -132,3 +132,90 @@ With the 4 ps, abstol=1e-10 settings at tt and +30 ps, a REF period of 3.4 ns (1
 - itl4, vntol, gmin, pivtol and xmu did not remove the failures.
 
 Only held errors of +30 and -20 ps at trim word 12 were run. The saturation, ring-period and zero-input decks have not been run with these settings.
+
+## Temporary-breakpoint pacer
+
+A source vertex is a permanent breakpoint, and ngspice cuts the step after it to a tenth. An XSPICE code model can set temporary breakpoints instead, which only clip the next step so that it lands on them. We built a pacer from two `square` oscillators of the analog code-model library. With a ramp of a quarter period and a duty cycle of one half, the four corners of each period are evenly spaced, so an oscillator at 1/(4h) caps the step at h. The fine oscillator runs while either ring enable is high, and the coarse one (4 ps) inside windows around the start, every input edge and every reset pulse. Elsewhere both idle at 1 MHz, and the step is set by the truncation error under a 25 ps limit. Each oscillator drives only its own resistor, and the windows come from the edge times and from B-sources that read TDC nodes, so nothing in the TDC is loaded.
+
+```
+Bwindow pace_window 0 V = min(1, (time > 0)*(time < 1.5n) + (time > 2.06n)*(time < 2.53n) + ...)
+Brun pace_run 0 V = max(v(xtdc.en_s), v(xtdc.en_f))
+Rrun pace_run pace_hold {30k*rscale}
+Crun pace_hold 0 {1f*cscale}
+Bbusy pace_busy 0 V = max(v(pace_run), v(xtdc.xarb.clr))
+Rtail pace_busy pace_tail {100k*rscale}
+Ctail pace_tail 0 {1f*cscale}
+Bfine pace_fine 0 V = v(pace_hold) > 0.3*vdd ? 1 : 0
+Bcoarse pace_coarse 0 V = v(pace_fine) > 0.5 ? 0 : min(1, v(pace_window) + (v(pace_tail) > 0.05*vdd))
+Apace_fine pace_fine pace_fine_out pace_fine
+Rpace_fine pace_fine_out 0 {1k*rscale}
+.model pace_fine square(cntl_array=[0 1] freq_array=[1e6 250e9] out_low=0 out_high=1
++ duty_cycle=0.5 rise_time=1p fall_time=1p)
+.tran 1p STOP 0 25p uic
+.control
+set xtrtol=7
+```
+
+The coarse oscillator (Apace_coarse) is the same at 62.5 GHz with 4 ps ramps. Its windows open 40 ps before every REF and CKV edge. They close 0.4 ns after a rising edge, where the enables have taken over, 0.5 ns after REF falls and 0.1 ns after CKV falls. The start window runs to 1.5 ns. The 100 ps RC keeps the coarse step for about 0.3 ns after the rings stop or the reset pulse (clr) ends. Setting it up showed three things:
+
+- Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` in the .control block keeps it at 7.
+- At tt, clr is high from 0.26 to 0.56 ns after REF falls. A first version without clr in the hold stopped with "timestep too small" at 4.679 ns, on the fall of the first reset pulse after a conversion, 80 ps after its window had closed.
+- The stop timer is far from idle. Its nodes t2 to tmr are in transition from 0.4 to 1.5 ns after REF rises and for about 1.2 ns after REF falls at tt. We left them to the truncation error, and no run stopped there at tt or ss.
+
+### Order one after every temporary breakpoint
+
+In ngspice's transient loop (dctran.c) the step after a step clipped by a temporary breakpoint is taken at order one. Inside the windows every step is clipped, so the paced parts of a run are integrated by backward Euler, not trap. We compared the first conversion at tt and +30 ps (trim word 7), where the slow ring runs 619.68 ps in a 1 ps trap reference (reltol=1e-4, vntol=1e-7, abstol=1e-10, KLU):
+
+| Step while the rings run | trap, fixed limit | Pacer (order one) |
+|---|---|---|
+| 1 ps | reference | -5.2 ps |
+| 2 ps | +1.8 ps | -14.6 ps |
+| 4 ps | +8.0 ps (today) | -26.8 ps |
+
+The pacer therefore needs about 1 ps while the rings run to match today's error, four times today's points over the ring run.
+
+At ff the held +30 and -300 ps records with the pacer stopped at 0.352 ns, in the first reset pulse and inside a 4 ps window (singular matrix at an internal node of a slow-ring device, then "timestep too small"). A deck with today's 4 ps limit and corners every 4 ps inside the same windows, so that every step there was of order one, stopped at 0.356 ns. Today's deck runs through there. We did not separate the order-one steps from the shifted time grid as the cause.
+
+### Cost
+
+All runs are of the schematic with the bench's drivers, at trim words 7, 12 and 4 at tt, ss and ff (those of the last CI run), one ngspice per run at nice 10 beside other simulations. Iterations are the measure, because CPU time per iteration moved between 6.3 and 8.7 ms with the load.
+
+A 16-code held record at tt and +30 ps:
+
+| Setting | Points | Iterations | CPU (s) | Mean advance | Codes unlike the reference |
+|---|---|---|---|---|---|
+| Reference (trap, 1 ps) | 68,837 | 182,207 | 1,451 | 21.38 | |
+| Today (trap, 4 ps) | 17,567 | 50,623 | 392 | 21.56 | 11 of 16 |
+| Pacer, 2 ps while the rings run | 14,716 | 50,167 | 341 | 21.44 | 7 of 16 |
+| Pacer, 1 ps while the rings run | 20,315 | 63,934 | 439 | 21.63 | 12 of 16 |
+
+The mean advance is taken over the 16 conversions after the realigned one, before the lead is subtracted. Against the reference, today's mean is 0.19 LSB high, the 1 ps pacer's 0.25 LSB and the 2 ps pacer's 0.06 LSB. A record of 16 codes resolves about 0.1 LSB, so the pacer does not bring the codes closer to the reference. The close mean of the 2 ps pacer is within that resolution, while its first conversion runs 14.6 ps short. Runs of today's deck take 2,830 to 3,320 iterations a 4 ns cycle whatever the case, since nearly every point sits at the 4 ps limit.
+
+Iterations per 4 ns cycle by case, from records of three codes after the realigned one (16.4 ns), with the pacer at 1 ps while the rings run:
+
+| Record | tt today | tt pacer | ss today | ss pacer | ff today | ff pacer |
+|---|---|---|---|---|---|---|
+| held +30 ps | 2,960 | 3,740 | 3,090 | 4,760 | 2,990 | stops at 0.35 ns |
+| held +100 ps | 3,210 | 5,770 | 3,320 | 6,330 | | |
+| held -300 ps (saturated) | 3,210 | 5,250 | 3,260 | 5,570 | 3,130 | stops at 0.35 ns |
+| spectrum record 0 | 2,890 | 3,000 | 2,990 | 3,780 | | |
+| zero-input mode | 2,830 | 2,750 | | | | |
+
+The tt +30 ps figures come from the 16-code records. +100 ps at ss stops on the timer and reads saturated, as in the note on the TDC stop and wrap flags at ss. With 4 ps while the rings run the pacer took 2,500 iterations a cycle at tt and +30 ps, 15% under today, at the -26.8 ps error above.
+
+The bench's case list at these rates and 7.2 ms an iteration:
+
+| Case | Records | Length (ns) | tt today, s a record | tt pacer, s a record |
+|---|---|---|---|---|
+| Trim, free-running rings | about 5 | 3.05 | 23 | 23 |
+| Lead and zero-input modes | 2 | 36.4 | 185 | 180 |
+| Ring-period modes | 2 | 16.85 | 90 | 90 |
+| Held errors, -40 to +10 ps | 11 | 68.4 | 364 | 460 |
+| Held errors, +100 and -100 ps | 2 | 68.4 | 395 | 711 |
+| Saturating errors | 7 | 68.4 | 395 | 647 |
+| Spectrum, 64 codes | 4 | 260.4 | 1,355 | 1,407 |
+| Whole case list (CPU-minutes) | | | 227 | 288 |
+
+The trim row comes from one ring deck at tt (3,176 iterations), and the -100 ps record is taken at the +100 ps rate. The pacer is left out of the trim and ring-period decks, where the rings run all the time. At ss the list comes to 235 CPU-minutes today and about 347 with the pacer (calibration records taken at the +30 ps rate). At ff it comes to 230 CPU-minutes today, and the pacer does not run. The spectrum is about 40% of today's list at every corner.
+
+The pacer is not used. At 1 ps while the rings run it costs 0.97 to 1.9 times today's iterations. At 2 ps it saves 16% of the points but only 1% of the iterations, with nearly twice today's error and of the other sign. The tdc bench keeps the 4 ps limit. We ran records of 3 or 16 codes only. No spectrum record ran at ff, no ring-period deck ran with the pacer, and the whole bench was not run.
