@@ -9,7 +9,7 @@ COSIM := model/presets.sv model/record.sv
 
 CORNER ?= tt
 
-.PHONY: all setup build test signoff check lock clean
+.PHONY: all setup build test signoff check lock flow crossed clean
 
 all: build
 
@@ -35,7 +35,11 @@ build/settle_cosim.vvp: $(RTL) $(COSIM) model/settle_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s settle_cosim -o $@ $^
 
-build: setup $(OSDI) build/loop_cosim.vvp build/settle_cosim.vvp
+build/model_cosim.vvp: $(RTL) model/plant_tdc.sv model/model_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s model_cosim -o $@ $^
+
+build: setup $(OSDI) build/loop_cosim.vvp build/settle_cosim.vvp build/model_cosim.vvp
 
 # TESTS AND SIGN-OFF
 test: build
@@ -50,6 +54,35 @@ check: test signoff
 lock: build
 	$(ACTIVATE) signoff sim signoff/rasvel.toml loop --corner tt --out build/lock
 	$(ACTIVATE) $(PYTHON) benches/plot_lock.py build/lock doc/img/lock_tt.png
+
+# LOGIC THROUGH THE OPENROAD FLOW
+# Outside CI: the detailed routing alone takes over an hour on two cores.
+flow: setup
+	$(ACTIVATE) $(PYTHON) benches/flow.py
+
+# CROSSED CORNERS
+# Outside CI: the short block benches at the crossings of the supply, temperature and passive ranges.
+# Every run goes on to the next when a bench fails, because benches/crossed.py judges each figure.
+CROSSED_RUNS := \
+	'slow_cold dcc --corner ss --at temp=-40' \
+	'fast_hot_low dcc --corner ff --at vdd=0.665 --at temp=125' \
+	'fast_passives_high dcc --corner ff --at rscale=1.2 --at cscale=1.2' \
+	'slow_passives_low dcc --corner ss --at rscale=0.8 --at cscale=0.8' \
+	'slow_cold dco --corner ss --at temp=-40' \
+	'fast_hot_low dco --corner ff --at vdd=0.665 --at temp=125' \
+	'fast_passives_high dco --corner ff --at rscale=1.2 --at cscale=1.2' \
+	'slow_passives_low dco --corner ss --at rscale=0.8 --at cscale=0.8' \
+	'slow_cold divider --corner ss --at temp=-40' \
+	'fast_hot_low divider --corner ff --at vdd=0.665 --at temp=125' \
+	'fast_passives_high divider --corner ff --at rscale=1.2 --at cscale=1.2' \
+	'slow_passives_low divider --corner ss --at rscale=0.8 --at cscale=0.8'
+
+crossed: build
+	mkdir -p build/crossed
+	printf '%s\n' $(CROSSED_RUNS) | xargs -P 2 -L 1 sh -c '$(ACTIVATE) crossing=$$0 bench=$$1 && shift && \
+		nice -n 10 signoff sim signoff/rasvel.toml $$bench "$$@" --out build/crossed/$$crossing/$$bench \
+		> build/crossed/$$crossing-$$bench.txt 2>&1 || echo "$$crossing $$bench: signoff sim failed"'
+	$(ACTIVATE) $(PYTHON) benches/crossed.py build/crossed doc/crossed-corners.md
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from rasvel import measure, spice  # noqa: E402
 from rasvel.netlist import device_count  # noqa: E402
 
+import dcc  # noqa: E402
 import dco  # noqa: E402
 import divider  # noqa: E402
 import tdc  # noqa: E402
@@ -394,6 +395,7 @@ def main():
         trimming = pool.submit(timed, tdc.trim, folder / "tdc")
         bands = pool.submit(timed, dco.measure_bands, folder / "dco", workers=1)
         dividers = pool.submit(timed, divider.measure, folder / "divider")
+        corrector = pool.submit(timed, dcc.power_run, folder / "dcc", spice.corner()["vdd"])
         (table, cpu["dco"]), (div_figures, cpu["divider"]) = bands.result(), dividers.result()
         trim, cpu["tdc_trim"] = trimming.result()
         fit, cpu["dco_fit"] = timed(dco.fit, table, folder / "dco")
@@ -402,6 +404,7 @@ def main():
         settling = pool.submit(timed, settle_part, folder / "settle", fit, div_figures, trim)
         loop = cycles_part(folder, table, fit, trim, cpu)
         settle, cpu["settle"] = settling.result()
+        corrector_mw, cpu["corrector"] = corrector.result()
 
     if "failed" in settle:
         print(f"settling run failed: {settle['failed']}", file=sys.stderr)
@@ -420,6 +423,10 @@ def main():
     for name, value in cycles.items():
         if name.startswith(("cycles_", "loop_")):
             print(f"{name} = {value:.6g}")
+    # The corrector and its spine run on their own, driven by outbuf at 6.0 GHz, and add to the loop's power
+    print(f"corrector_power_mw = {corrector_mw:.6g}")
+    if "loop_power_mw" in cycles:
+        print(f"cycles_power_mw = {cycles['loop_power_mw'] + corrector_mw:.6g}")
     for name, reason in cycles["not_measured"].items():
         print(f"{name} not measured: {reason}", file=sys.stderr)
     for part, seconds in cpu.items():

@@ -36,27 +36,27 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - No conversion ended beyond the range: +150 ps at ss converts after the code is taken, and past +440 ps the catch-up runs into the next REF edge.
      - serious
      - A stop timed from REF ends any conversion, flags saturation with the sign and realigns the rings. The TDC model does the same.
-     - tdc bench, held errors of +300 and -300 ps and whole ring periods at every corner (misread saturations: not yet measured in a CI run, see the README). The model relock rows are later work (pending).
+     - tdc bench, held errors of +300 and -300 ps and whole ring periods at every corner (misread saturations: not yet measured in a CI run, see the README). The model's TDC saturates and realigns the same way, and the model bench's relocks start out of range after every ratio write: the longest of eight phases was 0.79 to 1.11 us at the three corners (signoff sim runs of the model bench outside CI, doc/model.md).
    * - R6
      - Counting CKV resolves 1/M in M cycles, so a band decision needs about 220 cycles, and a wrong one ends at a fine rail and restarts the search.
      - serious
      - The band search counts DCO/4 in a Gray counter. Bands and fine array are sized in capacitance for at least 10% overlap. A fine word at a rail steps the band by one.
-     - dco bench (band_overlap). rtl/gray_counter.sv counts ckd4, and the band search and rail stepping lock in the logic bench's cold starts and ratio changes. The model's relock rows are not built (pending, model).
+     - dco bench (band_overlap). rtl/gray_counter.sv counts ckd4, and the band search and rail stepping lock in the logic bench's cold starts and ratio changes, and the model bench's relocks from 14 to 28 and back end within 1.11 us at every corner (signoff sim runs of the model bench outside CI, doc/model.md).
    * - R7
      - A top of 9.5 GHz at tt is 7.09 GHz at ss, and the search measures at mid-fine, so ratio 28 never locks at ss.
      - serious
      - The tt top is 10 GHz or more, the divide-by-2 works above the ff top, and the end check tries the fine rail before cal_fail.
-     - dco bench at ss (range_high). The logic bench's bands_too_slow case tries the fine rail, sets cal_fail and never asserts lock. The model's relock_up at ss is not built (pending, model).
+     - dco bench at ss (range_high). The logic bench's bands_too_slow case tries the fine rail, sets cal_fail and never asserts lock. The model bench's relock_up at ss is 1.024 us (signoff sim runs of the model bench outside CI, doc/model.md).
    * - R8
      - PI gains scaled by (N/N_cal)^2 run 8x too hot at N = 28 after a calibration at 14.
      - serious
      - The fine gain is estimated as K_cal (f/f_cal)^2 and the PI gains scale as f/K_fine.
-     - rtl/gain_scale.sv. The planted fault tests/faults/gain_ratio_inverted.patch takes the ratio the wrong way up, and the logic bench's ratio-change cases catch it (failures = 6). The model's bandwidth and peaking at ratios 14, 24 and 28 are not built (pending, model).
+     - rtl/gain_scale.sv. The planted fault tests/faults/gain_ratio_inverted.patch takes the ratio the wrong way up, and the logic bench's ratio-change cases catch it (failures = 6). The model bench reports bandwidth and peaking at ratios 14, 24 and 28 after the logic's own calibration: peaking at most 1.21 dB at every corner, bandwidth inside 6 to 10 MHz at ss and ff but 10.43 MHz at ratio 24 at tt, where the behavioural TDC's code jumps by 3 LSB after each step (pending, bandwidth) (signoff sim runs of the model bench outside CI, doc/model.md).
    * - R9
      - The code is valid at 1.8 ns and taken at 2.0 ns, leaving 0.2 ns for decode and filter, about -0.3 ns of setup slack.
      - moderate
      - The code is registered at REF's falling edge and the DCO word at the next one, 1.5 cycles of latency, and the gains are set with it.
-     - rtl/loop_filter.sv and the settle run, which closes the loop with that latency. flow_setup is later work (pending).
+     - rtl/loop_filter.sv and the settle run, which closes the loop with that latency. The flow (make flow, outside CI, doc/flow.md) shows that the fix is not yet whole: the decode lies between the code inputs and the flop at REF's fall, and misses setup by 1.40 ns at slow after global routing (pending, flow_setup).
    * - R10
      - From 50 ps at 8 MHz the error stays within 2 LSB only from cycle 29 to 49, so a 32-cycle detector asserts past a 60-cycle run.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The TDC bench was never costed and came to about two hours a corner.
      - serious
      - Benches are costed in device-cycles, the TDC bench runs its held errors in parallel workers and takes its spectrum at a small error, and planted faults aim at short benches.
-     - bench CPU times recorded in the README. The tdc bench takes not measured s of CPU at tt against a budget of 2,400 s (tdc_cost, pending).
+     - bench CPU times recorded in the README. The tdc bench does not end within CI and prints no CPU time; counted from its case list it needs about 230 CPU-minutes a corner against 40 (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The fault that moves a model row is not built yet (pending, fault_circuit_model), and the layout fault does not apply, because nothing analog is drawn on this kit.
    * - R13
      - Every logic output through a kit buffer is about 550 devices, more than the loop budget holds.
      - moderate
@@ -111,12 +111,12 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - Relock was measured from one phase at the end of the band search. Starting 2 ns away takes about 394 cycles against the 375 allowed.
      - serious
      - The relock rows take the longest relock over at least eight CKV phases spread over a reference period.
-     - Not built yet: the model bench (on the pending list, with this rule)
+     - model bench: relock_up and relock_down are the longest over eight CKV phases spread over a reference period, 0.79 to 1.11 us at the three corners (signoff sim runs of the model bench outside CI, doc/model.md)
    * - S4
      - A band search drives the tile's spine at up to 13 GHz through clkbuf, outbuf and the corrector, and a tile that polls lock can read the old lock after a ratio write.
      - serious
      - The spine clock is gated without glitches from a ratio write until lock, the corrector's integrator is held meanwhile, and the write clears lock.
-     - The logic clears lock at a ratio write (logic bench, change_14_to_28 and change_28_to_14). The corrector and the spine gating are not built yet (pending, dcc).
+     - The logic clears lock at a ratio write (logic bench, change_14_to_28 and change_28_to_14). The corrector's latch-based clock gate stops the spine low while the logic's lock is low and holds the integrator meanwhile, and the dcc bench checks that enabling it gives no runt pulse and a duty in range at once (doc/dcc.md).
    * - S5
      - In lock REF leads by about 20 ps inside the TDC. If CKV comes 18 ps early at the pins, REF leads by only 2 ps inside, the fast ring catches up on its first edge, and the plan flags saturation with the arbiter's sign, the wrong way for the loop, and discards the residue.
      - serious
@@ -206,7 +206,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - After the band search, phase acquisition alone takes longer than allotted.
      - moderate
      - After fine acquisition the divider is restarted from a REF edge.
-     - rasvel_ctrl asserts div_restart after frequency acquisition, and the logic bench's plant restarts CKV from the next REF edge (relocks 14 to 28 and 28 to 14 within 50 ppm after 219 and 231 cycles). divn has no restart input yet, and the model's relock rows are not built (pending, divider_restart and model).
+     - rasvel_ctrl asserts div_restart after frequency acquisition, and the logic bench's plant restarts CKV from the next REF edge (relocks 14 to 28 and 28 to 14 within 50 ppm after 219 and 231 cycles). The model bench's divider restarts on div_restart. divn has no restart input yet, so the restart does not act on transistors (pending, divider_restart and model).
    * - R29
      - Ring-period mode leaves the rings' lead arbitrary, so the first offset code can be far off.
      - moderate
@@ -216,4 +216,4 @@ The first loop was reviewed again once it had run. The findings below come from 
      - A binary band search comparing at mid-fine can end a whole band step from the target.
      - moderate
      - The last count picks the nearer of the two bracketing bands.
-     - rtl/band_search.sv ends on the nearer bracketing band from its 32-cycle count. Logic bench cold starts at ratios 14, 24 and 28 and both ratio changes lock. The model's relock rows are not built (pending, model).
+     - rtl/band_search.sv ends on the nearer bracketing band from its 32-cycle count. Logic bench cold starts at ratios 14, 24 and 28 and both ratio changes lock, and so do the model bench's sixteen relocks (signoff sim runs of the model bench outside CI, doc/model.md).

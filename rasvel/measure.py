@@ -650,6 +650,60 @@ def worst_runt(t, v, rises, falls, vdd, settle):
     return worst
 
 
+# DUTY CYCLE
+
+def cycle_duties(rises, falls):
+    """Start and duty of every whole cycle, from each rise to the next with one fall between.
+
+    Falls before the first rise or after the last are left out. Rises and falls that do not
+    alternate are an error.
+    """
+    rises = _edges("rises", rises, 2)
+    falls = _edges("falls", falls, 1)
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    slots = np.searchsorted(rises, falls)
+    if falls.size != rises.size - 1 or np.any(slots != np.arange(1, rises.size)):
+        raise MeasurementError(f"{rises.size} rises and {falls.size} falls between them do not alternate")
+    return rises[:-1], (falls - rises[:-1]) / np.diff(rises)
+
+
+def duty_cycle(rises, falls, start, stop):
+    """Time high over time run, for the whole cycles that start at or after start and end by stop."""
+    starts, duties = cycle_duties(rises, falls)
+    start, stop = _number("start", start), _number("stop", stop)
+    periods = np.diff(_vector("rises", rises))
+    inside = (starts >= start) & (starts + periods <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no whole cycle between {start:.6g} and {stop:.6g} s")
+    return float(np.sum(duties[inside] * periods[inside]) / np.sum(periods[inside]))
+
+
+def worst_duty(duties):
+    """The duty farthest from one half, with its sign kept."""
+    duties = _vector("duties", duties)
+    return float(duties[int(np.argmax(np.abs(duties - 0.5)))])
+
+
+def settled_after(duties, tolerance):
+    """Index of the first cycle from which every duty stays within tolerance of the last one."""
+    duties = _vector("duties", duties, 2)
+    tolerance = _positive("tolerance", tolerance)
+    outside = np.nonzero(np.abs(duties - duties[-1]) > tolerance)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def cycles_outside(duties, low, high):
+    """Cycles before the duty enters low to high and stays there. Ending outside is an error."""
+    duties = _vector("duties", duties)
+    low, high = _number("low", low), _number("high", high)
+    if not low < high:
+        raise MeasurementError(f"low {low} is not below high {high}")
+    outside = np.nonzero((duties < low) | (duties > high))[0]
+    if outside.size and outside[-1] == duties.size - 1:
+        raise MeasurementError(f"the last of {duties.size} duties ({duties[-1]:.4g}) is outside {low} to {high}")
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 # RETIME
 
 Margins = namedtuple("Margins", "setup_s hold_s delay_s")
@@ -748,3 +802,150 @@ def correction_ok(phase_errors, step_index, step_s, cycles=CORRECTION_CYCLES, sh
 
     pulled = (phase_errors[step_index] - phase_errors[last]) * sign
     return bool(pulled >= share * abs(step_s))
+
+
+# MODEL LOOP
+
+RESPONSE_DC_TOLERANCE = 0.2
+
+
+def cycle_counts(t, frequency_hz, times):
+    """Cycles an oscillator has run at each of times, integrating its frequency by the trapezoid rule."""
+    t = _vector("t", t, 2)
+    frequency_hz = _vector("frequency_hz", frequency_hz, 2)
+    _same_length(t=t, frequency_hz=frequency_hz)
+    _increasing("t", t)
+    times = _vector("times", times, 1)
+    _increasing("times", times)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasurementError(f"times run from {times[0]:.6g} to {times[-1]:.6g} s, outside the waveform "
+                               f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    total = np.concatenate([[0.0], np.cumsum(np.diff(t) * (frequency_hz[1:] + frequency_hz[:-1]) / 2)])
+    return np.interp(times, t, total)
+
+
+def window_frequencies(ref_edges, cycles, window=32):
+    """Frequency averaged over each run of window reference cycles, and the edge that ends it.
+
+    cycles holds the oscillator's count at each REF edge, so a window's mean is its count over its time.
+    """
+    ref_edges = _vector("ref_edges", ref_edges, 2)
+    cycles = _vector("cycles", cycles, 2)
+    _same_length(ref_edges=ref_edges, cycles=cycles)
+    _increasing("ref_edges", ref_edges)
+    window = _whole("window", window, 1)
+    if ref_edges.size <= window:
+        raise MeasurementError(f"{ref_edges.size} REF edges, no window of {window} cycles")
+    frequency = (cycles[window:] - cycles[:-window]) / (ref_edges[window:] - ref_edges[:-window])
+    return ref_edges[window:], frequency
+
+
+def settling_time(ends, frequencies, target_hz, start, stop=None, limit_ppm=50.0):
+    """Time from start to the end of the window after which every window up to stop is within limit_ppm.
+
+    ends and frequencies come from window_frequencies. Only windows that end after start count, so a
+    window that still holds cycles from before start can set the time. A record whose last window is
+    outside the limit has not settled, which is an error.
+    """
+    ends = _vector("ends", ends, 1)
+    frequencies = _vector("frequencies", frequencies, 1)
+    _same_length(ends=ends, frequencies=frequencies)
+    target_hz = _positive("target_hz", target_hz)
+    limit_ppm = _positive("limit_ppm", limit_ppm)
+    start = _number("start", start)
+    stop = ends[-1] if stop is None else _number("stop", stop)
+    inside = (ends > start) & (ends <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no window ends between {start:.6g} and {stop:.6g} s")
+    ends, errors = ends[inside], np.abs(frequencies[inside] / target_hz - 1) * 1e6
+    if errors[-1] > limit_ppm:
+        raise MeasurementError(f"the window ending at {ends[-1]:.6g} s is {errors[-1]:.4g} ppm off, "
+                               f"outside {limit_ppm:g} ppm")
+    outside = np.nonzero(errors > limit_ppm)[0]
+    settled = ends[outside[-1] + 1] if outside.size else ends[0]
+    return float(settled - start)
+
+
+def excess_phase(ref_edges, cycles, ratio, f_ref):
+    """Oscillator phase at each REF edge, as time gained on a clock at ratio times f_ref."""
+    ref_edges = _vector("ref_edges", ref_edges, 1)
+    cycles = _vector("cycles", cycles, 1)
+    _same_length(ref_edges=ref_edges, cycles=cycles)
+    return cycles / (_positive("ratio", ratio) * _positive("f_ref", f_ref)) - ref_edges
+
+
+def closed_loop_response(phase_s, step_indices, step_s, period_s, frequencies_hz, length):
+    """Closed-loop magnitude in dB from the oscillator's phase after steps in the reference phase.
+
+    phase_s holds one sample a reference cycle, and each of step_indices is the last sample that
+    its step does not reach. The transfer function is the transform of the response's
+    cycle-to-cycle change over length cycles, divided by the step, and the steps' transfer
+    functions are averaged before the magnitude is taken. Each response, from its last sample
+    before the step, must end within 20% of the step, with its sign, or it did not come from
+    that step.
+
+    No drift before a step is taken out. In a type-II loop it can only be the tail of an earlier
+    transient, and a line through it would be carried on long after the tail has gone.
+    """
+    phase_s = _vector("phase_s", phase_s, 2)
+    step_s = _number("step_s", step_s)
+    if step_s == 0:
+        raise MeasurementError("step_s must not be zero")
+    period_s = _positive("period_s", period_s)
+    frequencies_hz = _vector("frequencies_hz", frequencies_hz, 1)
+    indices = [step_indices] if np.isscalar(step_indices) else list(step_indices)
+    if not indices:
+        raise MeasurementError("no step to measure")
+    length = _whole("length", length, 2)
+    lags = np.arange(1, length + 1)
+    kernel = np.exp(-2j * np.pi * np.outer(frequencies_hz, lags) * period_s)
+
+    transfer = np.zeros(frequencies_hz.size, dtype=complex)
+    for step_index in indices:
+        step_index = _whole("step_index", step_index, 0)
+        if step_index + length >= phase_s.size:
+            raise MeasurementError(f"{phase_s.size} samples: a step at {step_index} needs {length} after it")
+        response = phase_s[step_index:step_index + length + 1] - phase_s[step_index]
+        if abs(response[-1] / step_s - 1) > RESPONSE_DC_TOLERANCE:
+            raise MeasurementError(f"the response to the step at {step_index} ends at {response[-1]:.4g} s for a "
+                                   f"step of {step_s:.4g} s")
+        transfer += kernel @ np.diff(response) / step_s
+    return 20 * np.log10(np.abs(transfer / len(indices)))
+
+
+def bandwidth_peaking(frequencies_hz, magnitude_db):
+    """-3 dB bandwidth (first fall through -3 dB above the peak, interpolated) and the peak in dB."""
+    frequencies_hz = _vector("frequencies_hz", frequencies_hz, 2)
+    magnitude_db = _vector("magnitude_db", magnitude_db, 2)
+    _same_length(frequencies_hz=frequencies_hz, magnitude_db=magnitude_db)
+    _increasing("frequencies_hz", frequencies_hz)
+    peak = int(np.argmax(magnitude_db))
+    below = np.nonzero(magnitude_db[peak:] < -3.0)[0]
+    if magnitude_db[0] < -3.0 or not below.size:
+        raise MeasurementError("the response does not fall through -3 dB within the frequencies given")
+    index = peak + below[0]
+    f0, f1, m0, m1 = frequencies_hz[index - 1], frequencies_hz[index], magnitude_db[index - 1], magnitude_db[index]
+    return float(f0 + (f1 - f0) * (-3.0 - m0) / (m1 - m0)), float(max(magnitude_db[peak], 0.0))
+
+
+def _figures(name, figures):
+    if not isinstance(figures, dict) or not figures:
+        raise MeasurementError(f"{name}: no figures to choose from")
+    return {key: _number(f"{name} {key}", value) for key, value in figures.items()}
+
+
+def worst_inside(figures, low, high):
+    """Key and value of the figure farthest outside low to high, or nearest an edge when all are inside."""
+    figures = _figures("figures", figures)
+    low, high = _number("low", low), _number("high", high)
+    if not low < high:
+        raise MeasurementError(f"low {low} is not below high {high}")
+    key = min(figures, key=lambda name: min(figures[name] - low, high - figures[name]))
+    return key, figures[key]
+
+
+def largest(figures):
+    """Key and value of the largest figure."""
+    figures = _figures("figures", figures)
+    key = max(figures, key=figures.get)
+    return key, figures[key]

@@ -72,9 +72,6 @@ Nnj8 j6 j1 vss vss nmos_rvt nfin=1 l=21n
 Cnsel nsel vss {cwire}
 Ccsel csel vss {cwire}
 Cd1 d1 vss {cwire}
-Cd2 d2 vss {cwire}
-Cfastb fastb vss {cwire}
-Ccal1b cal1b vss {cwire}
 Ck1 k1 vss {cwire}
 Ck2 k2 vss {cwire}
 Ck3 k3 vss {cwire}

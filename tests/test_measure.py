@@ -702,6 +702,113 @@ def test_runt_refuses_bad_records():
         measure.worst_runt(t, v, [99.5 * PS], [299.5 * PS], VDD, -SETTLE)
 
 
+# DUTY CYCLE
+
+def clock_edges(duty, periods=6, period=166.7 * PS, start=10 * PS):
+    rises = start + period * np.arange(periods + 1)
+    return rises, rises[:-1] + duty * period
+
+
+def test_duty_of_a_clock_from_its_crossings():
+    t = np.linspace(0, 1e-9, 20001)
+    v = 0.7 * ((t % 250e-12) < 100e-12)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    falls = measure.crossings(t, v, 0.35, "fall")
+    assert measure.duty_cycle(rises, falls, 0, 1e-9) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_cycle_duties_of_a_steady_clock():
+    rises, falls = clock_edges(0.4)
+    starts, duties = measure.cycle_duties(rises, falls)
+    assert starts == pytest.approx(rises[:-1])
+    assert duties == pytest.approx(np.full(6, 0.4))
+
+
+def test_swapped_edges_give_the_complement():
+    rises, falls = clock_edges(0.4)
+    assert measure.duty_cycle(falls, rises[1:], 0, 1e-9) == pytest.approx(0.6)
+
+
+def test_duty_over_a_window_weights_by_period():
+    rises = np.array([0.0, 100.0, 300.0, 400.0]) * PS
+    falls = np.array([50.0, 250.0, 390.0]) * PS
+    assert measure.duty_cycle(rises, falls, 0, 1e-9) == pytest.approx((50 + 150 + 90) / 400)
+    assert measure.duty_cycle(rises, falls, 100 * PS, 300 * PS) == pytest.approx(0.75)
+
+
+def test_duty_ignores_a_fall_outside_the_cycles():
+    rises, falls = clock_edges(0.45, periods=3)
+    falls = np.r_[rises[0] - 50 * PS, falls, rises[-1] + 50 * PS]
+    assert measure.duty_cycle(rises, falls, 0, 1e-9) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([0.0, 100e-12, 200e-12], [50e-12, 60e-12, 150e-12]),
+    ([0.0, 100e-12, 200e-12], [150e-12]),
+    ([0.0], [50e-12]),
+    ([0.0, 100e-12, np.nan], [50e-12, 150e-12]),
+    ([100e-12, 0.0, 200e-12], [50e-12, 150e-12]),
+    ("garbled", [50e-12]),
+])
+def test_cycle_duties_refuse_garbled_edges(rises, falls):
+    with pytest.raises(MeasurementError):
+        measure.cycle_duties(rises, falls)
+
+
+def test_duty_window_without_a_whole_cycle_fails():
+    rises, falls = clock_edges(0.5)
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(rises, falls, 2e-9, 3e-9)
+
+
+@pytest.mark.parametrize("duties, worst", [
+    ([0.49, 0.515, 0.50], 0.515),
+    ([0.515, 0.49, 0.50], 0.515),
+    ([0.51, 0.48, 0.50], 0.48),
+    ([0.48, 0.51, 0.50], 0.48),
+    ([0.505], 0.505),
+])
+def test_worst_duty_keeps_its_sign(duties, worst):
+    assert measure.worst_duty(duties) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("duties", [[], [0.5, np.nan], ["half"], [[0.5, 0.5]]])
+def test_worst_duty_refuses_bad_input(duties):
+    with pytest.raises(MeasurementError):
+        measure.worst_duty(duties)
+
+
+def test_settled_after_the_last_excursion():
+    duties = [0.40, 0.45, 0.52, 0.497, 0.503, 0.50, 0.501]
+    assert measure.settled_after(duties, 0.005) == 3
+    assert measure.settled_after(duties, 0.03) == 2
+    assert measure.settled_after([0.5, 0.5, 0.5], 0.001) == 0
+
+
+def test_settled_after_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.settled_after([0.5], 0.01)
+    with pytest.raises(MeasurementError):
+        measure.settled_after([0.5, 0.5], 0)
+    with pytest.raises(MeasurementError):
+        measure.settled_after([0.5, np.inf], 0.01)
+
+
+def test_cycles_outside_a_band():
+    assert measure.cycles_outside([0.3, 0.53, 0.49, 0.51], 0.475, 0.525) == 2
+    assert measure.cycles_outside([0.49, 0.51], 0.475, 0.525) == 0
+    assert measure.cycles_outside([0.49, 0.6, 0.51, 0.50], 0.475, 0.525) == 2
+
+
+def test_cycles_outside_fail_when_the_record_ends_outside():
+    with pytest.raises(MeasurementError):
+        measure.cycles_outside([0.5, 0.5, 0.53], 0.475, 0.525)
+    with pytest.raises(MeasurementError):
+        measure.cycles_outside([0.5], 0.525, 0.475)
+    with pytest.raises(MeasurementError):
+        measure.cycles_outside([], 0.475, 0.525)
+
+
 # RETIME
 
 CLOCK = 1e-9 + np.arange(30) * 100 * PS

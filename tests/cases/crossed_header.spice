@@ -1,0 +1,9 @@
+* ss temp=-40.0
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1 
+.temp -40.0
+.param vdd=0.665
+.param rscale=1.2
+.param cscale=1.2
+.param cwire=1.5e-16
+.param vtsigma=0.015

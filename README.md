@@ -8,7 +8,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
           ckv             ▼                                           ▼
  retime ◄──div_out── divn (÷7..14) ◄── div2 (÷2) ◄──┬── clkbuf ◄── DCO ring
     ▲                                  │            │
-    └──────────── ck ──────────────────┼────────────┴──► outbuf ──► corrector (not built) ──► spine
+    └──────────── ck ──────────────────┼────────────┴──► outbuf ──► dcc ──► spine (100 fF)
                                        └──► div2 (÷2) ──ckd4──► delta-sigma modulator
 ```
 
@@ -96,6 +96,7 @@ The whole .ci/run took 5756 s (about 96 minutes) of wall time. The tdc bench pri
 | dco | vdd_dco vss band[4:0] fine[62:0] frac out | three inverter stages of 96 fins at twice the minimum length, a dummy inverter on each stage as fixed load, five binary switched-capacitor bands, 63 thermometer fine loads and one more load toggled by the modulator |
 | clkbuf | vdd_dco vss in out | two-inverter buffer, the ring's only load, driving both div2, the retime flop and outbuf |
 | outbuf | vdd vss in out | two-inverter buffer from clkbuf to the corrector |
+| dcc | vdd vss in en out | duty-cycle corrector: a current-starved inverter stage whose strengths follow an integrator of the RC averages of the spine and its complement, behind a latch-based clock gate that stops the spine low and holds the integrator while en (the logic's lock) is low (doc/dcc.md) |
 | div2 | vdd vss ck out | TSPC divide-by-2, used for ckd2 and ckd4 |
 | divn | vdd vss ck mod[3:0] out | TSPC loadable down-counter, modulus 7 to 14, reloading at terminal count |
 | retime | vdd vss d ck q | TSPC flop on the DCO clock that turns div_out into CKV |
@@ -136,6 +137,23 @@ A transistor run of the whole loop from a phase error to lock would take far lon
 
 Logic outputs that change during the cycles run (the modulator bit and the fine bits within six codes of the preset) reach the DCO through kit buffer cells. Bits held for the whole run come from the bridge through 1 kohm, about a kit buffer's drive.
 
+## Model
+
+The model bench (benches/model_bench.py) runs the dco and divider block benches and the TDC's free-running rings at its corner, fits the Verilog-A DCO and divider to them, and runs rasvel_ctrl in Icarus around them in one ngspice run of about 8,200 reference cycles, so the trims, band search, fine-gain measurement and gain scaling are the logic's own. It gives the bandwidth and peaking at ratios 14, 24 and 28 from 80 ps phase steps, and the relocks from 14 to 28 and back at eight CKV phases spread over a reference period (doc/model.md). At tt it also runs the noise budget: the DCO's impulse sensitivity from charge kicks in a transient of the transistor ring, its device noise from .noise at bias points of the cycle, and the TDC, modulator and reference terms through the loop's transfer functions (doc/jitter.md). The kit's model cards carry no noise parameters, so BSIM-CMG's default noise sets the device terms, and the jitter is an estimate from simulated sensitivities, not a measured random jitter.
+
+The logic also goes through the kit's stock OpenROAD flow (`make flow`, doc/flow.md). Its detailed routing takes over an hour on two cores, so it runs outside CI, and the flow rows stand on the pending list.
+
+## Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and the named row must then fail.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| gain_ratio_inverted | rtl/gain_scale.sv scales the gains by the ratio the wrong way up | logic bench, logic_failures |
+| dcc_complement_from_driver | spice/dcc.sp takes the complement's average from the driver node instead of the complement | dcc bench at ss, duty |
+| a circuit fault that moves a model row | not built yet | pending, fault_circuit_model |
+| layout fault | not applicable: nothing analog is drawn on this kit, so there is no layout for a fault to act on | |
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the machine (`signoff help`). The project needs it: `signoff run signoff/rasvel.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in signoff/rasvel.limits.toml. Only SIGNOFF PASS on its last line is signed off. Until every row is met, the run ends SIGNOFF OPEN, and signoff/pending lists each unmet row and each part not built yet, with its reason.
@@ -147,6 +165,8 @@ On a fresh machine with the tools on the PATH (ngspice, OpenVAF, Icarus Verilog,
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: the loop bench at the typical corner (block benches, settling run and transistor cycles), then the plot of the settling run in doc/img/lock_tt.png |
+| `make flow` | the logic through the kit's stock OpenROAD flow at the slow and fast corners, outside CI (doc/flow.md) |
+| `make crossed` | the dco, divider and dcc benches once at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors), outside CI, into doc/crossed-corners.md |
 | `make check` | the tests: builds the Verilog-A models and the co-simulation images, runs the unit tests, then `signoff run` whole; .ci/run calls the same target |
 
 Both create a Python virtual environment (.venv) with NumPy, SciPy, Matplotlib and pytest. .ci/run also prints the machine's cores, each bench's CPU time and the wall time. A single bench can be run while designing with `signoff sim signoff/rasvel.toml BENCH --corner tt`.
@@ -159,7 +179,8 @@ Both create a Python virtual environment (.venv) with NumPy, SciPy, Matplotlib a
 | rtl/ | synthesisable SystemVerilog of the loop logic (top rasvel_ctrl) |
 | va/ | Verilog-A DCO and divider of the behavioural loop |
 | model/ | the behavioural loop and the settling run, with their co-simulation wrappers, and the logic bench's behavioural plant |
-| benches/ | the dco, divider, tdc, loop and logic benches that signoff runs, with the logic bench's and reset test's SystemVerilog testbenches |
-| rasvel/ | ngspice runs and the measurement code (edges, TIE, spur, phase, counts, TDC statistics, spectrum slope) |
+| benches/ | the dco, divider, tdc, loop, model, dcc and logic benches that signoff runs, the noise budget's simulations (jitter.py), the flow script and the plot scripts |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script |
+| rasvel/ | ngspice runs, the measurement code (edges, TIE, spur, phase, counts, TDC statistics, spectrum slope, duty, relock, closed-loop response) and the noise budget |
 | tests/ | unit tests of the measurement code, the tdc bench's timing and the logic, with their inputs in tests/cases/ |
 | doc/ | design review table, design notes and plots |

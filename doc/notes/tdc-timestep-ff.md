@@ -35,16 +35,16 @@ To measure that, we ran short decks of the whole TDC with a dummy breakpoint at 
 
 A 10 fF gate load on the bench's input drivers and a counter with its Schmitt feedback disconnected stopped at the same events.
 
-## Fix
+## A fix, tried and taken back
 
-- tdc_arbiter. Nnm1 and Nnm3, the pull-downs through which the reset forces the mutex outputs low, have two fins. refwon and ckvwon then fall before the delayed edges reach the routing, so at reset only one gate of each routing stack moves at a time. The other mutex devices are unchanged, so both halves stay alike.
-- tdc_ring. Every header and footer node carries 0.15 fF besides its wire. The free-running periods at the trimmed words moved by 0.2% and the step by 0.003 ps at ff.
-- tdc_calmux. fastb, cal1b and d2 had no wire load and now have one. They are static in every mode.
+- tdc_arbiter. Nnm1 and Nnm3, the pull-downs through which the reset forces the mutex outputs low, at two fins. refwon and ckvwon then fall before the delayed edges reach the routing, so at reset only one gate of each routing stack moves at a time.
+- tdc_ring. 0.15 fF on every header and footer node besides its wire. The free-running periods at the trimmed words moved by 0.2% and the step by 0.003 ps at ff.
+- tdc_calmux. A wire load on fastb, cal1b and d2, which had none. They are static in every mode.
 
-The TDC still has 722 devices.
+With these changes:
 
-## Runs after the fix
+- Spectrum records 0 and 1 of the tdc bench (64 codes each, ff, trim word 4, 4 ps) ran through without a stop, in decks built as the bench builds them but run outside sign-off. Every conversion advanced 8 to 13 positions, REF first and unflagged, within 0.29 to 0.51 ns, at about 1,550 s of CPU a record. Held errors of +30 and -300 ps (3 codes each, ff) ran through as well.
+- The loop bench at ff (`signoff sim`, schematic) ran its 96-cycle settling run to the end for the first time, with lock asserted at cycle 42, and its cycles run counted right, corrected with the right sign and read a spur of -54.5 dBc. The same bench at tt locked at cycle 72 and met every row.
+- At ss the settling run locked at cycle 41, but in the cycles run the eighth conversion read 109 with no flag, where its neighbours read about 4. That is 105 = 7 × 15 too much, a lap count one less modulo eight, as if the counter and the held phase were read on either side of a counter edge. The loop took the code, the fine word fell by 107/32, and the cycles before the step read a spur of -29.5 dBc and a drift of 17.5 ps, against -32 and 4 ps, both met before the change.
 
-- Spectrum records 0 and 1 of the tdc bench (64 codes each, ff, trim word 4, 4 ps) ran through without a stop, in decks built as the bench builds them but run outside sign-off. Every conversion advanced 8 to 13 positions, REF first and unflagged, within 0.29 to 0.51 ns, at about 1,550 s of CPU a record.
-- Held errors of +30 and -300 ps (3 codes each, ff) ran through as well.
-- The loop bench at ff (`signoff sim`, schematic) ran its 96-cycle settling run to the end for the first time, with lock asserted at cycle 42 and held. Before the fix it stopped at 226.6 ns. The same bench at tt locked at cycle 72 (73 before).
+The change was taken back, so the ff records and the ff settling run stop as before, and the ff loop rows stay on the pending list. The lap miscount is a hazard of the TDC itself that the change only uncovered at ss. It must be mended first (count and held phase taken consistently near a counter edge), and the three changes above then applied again. The missing wire loads in tdc_calmux go back in with them.
