@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -219,9 +218,6 @@ def run_all(folder, jobs, workers=WORKERS):
 # BENCH
 
 def main():
-    # The loop bench takes longest in CI, so this one yields to it and fills the cores it leaves.
-    os.nice(5)
-
     parser = argparse.ArgumentParser()
     parser.add_argument("--frequencies", action="store_true",
                         help="also run 3.5 and 7.0 GHz at 40% input without mismatch")

@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -320,9 +319,6 @@ def show(name, value):
 
 
 def main():
-    # The loop bench takes longest in CI, so this one yields to it and fills the cores it leaves.
-    os.nice(5)
-
     folder = spice.work_folder()
     build()
     vdd = spice.corner()["vdd"]
