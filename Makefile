@@ -45,8 +45,10 @@ build: setup $(OSDI) build/loop_cosim.vvp build/settle_cosim.vvp build/model_cos
 test: build
 	$(ACTIVATE) $(PYTHON) -m pytest -q tests
 
+# Twice as many runs as cores: the tdc bench's three runs yield the cores to the others but hold
+# their places for their whole limit, and the loop bench, which takes longest, must start at once.
 signoff: build
-	$(ACTIVATE) signoff run signoff/rasvel.toml
+	$(ACTIVATE) signoff run -j $$(( 2 * $$(nproc) )) signoff/rasvel.toml
 
 check: test signoff
 
