@@ -380,7 +380,7 @@ def main():
     for part, seconds in parts["cpu"].items():
         show(f"cpu_{part}_s", seconds)
     show("cpu_model_s", run["cpu_s"])
-    show("cpu_s", spice.cpu_seconds())
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "model.json").write_text(json.dumps({"blocks": {key: parts[key] for key in ("dco", "divider", "tdc")},
                                                    "responses": loop, "relocks": times}, indent=1, default=float))
     return 0

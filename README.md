@@ -14,9 +14,9 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from the schematic, with ideal passives spread by corner, in a `.ci/run` of commit 7448126 on a clean clone on a machine with 8 cores (it runs the tests and `signoff run signoff/rasvel.toml`). The logic rows come from the logic bench of the same run, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons. The dco, divider and loop figures are the same as in the CI run of commit 59e9b3d, which ran the same circuits and benches.
+Every figure below comes from a `.ci/run` of commit e37c480 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
-| Row | Limit | tt | ss | ff | Bench and run | Status |
+| Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 3.5 | 1.794 | 0.9992 | 3.33 | dco | met |
 | range_high (GHz) | at least 7.0 | 10.42 | 7.547 | 13.99 | dco | met |
@@ -28,19 +28,30 @@ Every figure below comes from the schematic, with ideal passives spread by corne
 | tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | pending |
 | tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | pending |
 | tdc_step (ps), stretch at ss | at most 2 | | not measured | | tdc | stretch, gates nothing |
+| bandwidth (MHz) | 6 to 10 | 11.45 | 6.426 | 8.638 | model | pending (tt) |
+| peaking (dB) | at most 2 | 0.9583 | 1.159 | 0.9577 | model | met |
+| relock_up (us) | at most 1.5 | 0.78 | 0.992 | 0.872 | model | met |
+| relock_down (us) | at most 1.5 | 1.128 | 1.136 | 0.924 | model | met |
+| jitter (ps rms), at tt | at most 5 | 0.7449 | | | model, estimate | met |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7449 | | | model, estimate | stretch, met |
 | lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | met at tt and ss, pending at ff |
-| count_tt, count (count errors) | 0 | 0 | 0 | 0, voided | loop, cycles | met at tt and ss, pending at ff |
-| correction_tt, correction | right sign (1) | 1 | 1 | 1, voided | loop, cycles | met at tt and ss, pending at ff |
-| spur (dBc) | at most -32 | -51.24 | -43.96 | -54.71, voided | loop, cycles | met at tt and ss, pending at ff |
+| count_tt, count (count errors) | 0 | 0 | 0 | voided | loop, cycles | met at tt and ss, pending at ff |
+| correction_tt, correction | right sign (1) | 1 | 1 | voided | loop, cycles | met at tt and ss, pending at ff |
+| spur (dBc) | at most -32 | -51.24 | -43.96 | voided | loop, cycles | met at tt and ss, pending at ff |
 | phase_error (ps), at ss | at most 8 | | 2.058 | | loop, cycles | met |
 | phase_drift (ps), own row at ss | at most 4 | | 0.5376 | | loop, cycles | met |
+| power (mW), at tt | at most 32 | 1.587 | | | loop, cycles run plus corrector | met |
+| duty (%), at ss | 47.5 to 52.5 | | 51.55 | | dcc, five seeds | met |
 | logic_failures | 0 | 0 | | | logic, no corner | met |
 | logic_cases | at least 6 | 10 | | | logic, no corner | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
+| agreement (%) | at most 20 | not measured | not measured | not measured | loop | pending |
+| tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
+| flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small", and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md).
+"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small" at 226.6 ns, and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md). The cycles run's own log at ff reads 0 count errors, a correction of the right sign and a spur of -54.71 dBc. A TDC change that lets the ff settling run lock was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
 
-Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them, and the loop figures at ff in the voided run.
+Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -49,31 +60,29 @@ Other figures of the same run. The tdc figures were printed in the tdc bench's l
 | largest local-step spread (ps) | 0.056 | 0.39 | 0.302 | tdc |
 | held lead, lead mode (LSB) | 7.125 | 9.375 | 5.625 | tdc |
 | zero-input code less the lead (LSB) | 3.5 | 3.75 | 2.875 | tdc |
-| step from ring-period mode, 4 windows (ps) | 2.97 | 3.021 | 2.867 | tdc |
-| catch-position spread over a held error (LSB) | not measured | not measured | not measured | tdc |
-| flagged codes inside the range | not measured | not measured | not measured | tdc |
-| saturating cases misread | not measured | not measured | not measured | tdc |
+| step from ring-period mode, 4 windows (ps) | 2.971 | 3.021 | not printed | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
-| loop power, no corrector (mW) | 1.019 | 0.635 | 1.709 | loop |
+| loop power, cycles run (mW) | 1.019 | 0.635 | 1.709 | loop |
+| corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.5687 | 0.5417 | 0.6059 | loop |
 | settling run: lock cycle | 73 | 42 | not measured | loop |
 | settling run: CKV - REF over its last 32 cycles (ps) | -1.6 | -0.42 | not measured | loop |
-| pre-roll: DCO creep (ppm) | -208.9 | -687.5 | -52.14 | loop |
-| cycles run: expected frequency error (ppm) | -13.8 | 25.7 | 20.9 | loop |
-| devices: TDC | 722 | 722 | 722 | tdc |
-| devices: DCO and clkbuf | 95 | 95 | 95 | dco |
-| devices: cycles run | 1061 | 1061 | 1061 | loop |
+| model: bandwidth at ratios 14, 24, 28 (MHz) | 8.39, 11.45, 8.73 | 9.17, 7.91, 6.43 | 8.64, 7.44, 8.12 | model |
+| model: trim word the logic found | 8 | 12 | 4 | model |
+| jitter by source at tt: DCO, modulator, reference, TDC (ps rms) | 0.721, 0.129, 0.102, 0.093 | | | model |
+| duty, five seeds at 40, 50 and 60% input (%) | | 49.01 to 51.55 | | dcc |
+| devices: TDC, DCO and clkbuf, corrector, cycles run | 722, 95, 54, 1061 | | | tdc, dco, dcc, loop |
 
-The settling runs at tt and ss pull the 30 ps start error in and assert lock at cycles 73 and 42, with no code dropped after the first conversion (doc/img/lock_tt.png). At ff the settling run stops with "timestep too small" at both step limits it may use, so lock is not measured there (doc/notes/loop-settle-timestep-ff.md). The cycles runs on rasvel_core count right, correct with the right sign and rest within 2.06 ps of REF at every corner, though at ff signoff does not judge them, as said above.
+The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1592 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 219 and 231 cycles after the write. Both planted faults were caught (faults check, 325 s).
 
-The tdc bench did not end in this run. As it stands it needs several CPU-hours a corner, so in CI its simulations run at a lower priority than the loop bench and it stops at its 95-minute limit during the spectrum records, at tt and ss (pending, tdc_cost). At ff it ends at its first record that stops with "timestep too small". The ngspice logs name a different node each time (the bench's REF driver, a trim bridge), always about 0.12 ns after a REF rise, when the fast ring catches the slow one. The tdc rows are therefore not measured, and stand on the pending list. A tdc bench run at tt with two codes a held error (schematic, before the stop-timer change) read a linearity of 1.55 LSB, with the mean code's gain about 3% off the free-running step, and a longest conversion of 1.41 ns. Held runs at every corner are in doc/notes/tdc-stop-at-ss.md, where +100 ps at ss catches after the stop timer and reads saturated.
-
-The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1592 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 219 and 231 cycles after the write.
+The model's bandwidth at tt and ratio 24 is 11.45 MHz where the sampled-loop equations with the same gains give 9.30 MHz: the modulator takes the fine fraction about 1.5 reference cycles after the thermometer takes the integer, so every integer crossing of the fine word moves CKV by up to about 8 ps (doc/notes/logic-fraction-lag.md). The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise (the kit's cards carry no noise parameters), not a measured random jitter (doc/jitter.md).
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 ![Settling run at tt](doc/img/lock_tt.png)
 
-Both plots are drawn from the tables at tt of the CI run of commit 59e9b3d (benches/plot_dco.py and benches/plot_lock.py), whose dco and loop figures this run repeats.
+![Phase noise by source at tt](doc/img/phase_noise_tt.png)
+
+The tuning and lock plots are drawn from the tables at tt of the CI run of commit 59e9b3d (benches/plot_dco.py and benches/plot_lock.py), whose dco and loop figures this run repeats. The phase noise plot comes from a stand-alone run of benches/jitter.py at tt on the schematic (benches/plot_noise.py), with gains a little different from the model bench's, which gave 0.774 ps.
 
 ### Cost
 
@@ -81,13 +90,15 @@ CPU time of each bench in the same run (ngspice and Icarus runs included), on a 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 253 s | 370 s | 304 s |
-| divider | 162 s | 227 s | 185 s |
+| dco | 315 s | 459 s | 375 s |
+| divider | 200 s | 268 s | 226 s |
 | tdc | not printed | not printed | not printed |
-| loop | 6027 s | 6067 s | 5766 s |
-| logic (no corner) | 22 s | | |
+| loop | 6881 s | 6796 s | 6572 s |
+| model | 1506 s | 1283 s | 1183 s |
+| dcc (ss only) | | 736 s | |
+| logic (no corner) | 25 s | | |
 
-The whole .ci/run took 5756 s (about 96 minutes) of wall time. The tdc bench prints its CPU time only when it ends, and it ended neither at tt and ss, where it stopped at its 95-minute limit, nor at ff, where it stopped at its first failed record. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, ci_time). On a machine with 2 cores this CI would take several hours.
+The whole .ci/run took 4732 s (about 79 minutes) of wall time, the sign-off's benches 4354 s of it and the planted faults 325 s. The tdc bench prints its CPU time only when it ends, and it stopped at its 60-minute limit at every corner. The model bench printed its CPU time with decimals, which .ci/run did not read, so .ci/run's total of 22,853 s leaves it out (the figures above are from its log). The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). Sign-off runs twice as many benches as the machine has cores, because the tdc bench's three runs hold their places for their whole limit at a lower priority. On a machine with 2 cores this CI would take several hours.
 
 ## Design
 

@@ -1,4 +1,4 @@
-# Rasvel datasheet (draft)
+# Rasvel datasheet
 
 Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is an all-digital PLL that multiplies a 250 MHz reference by an even ratio from 14 to 28, which gives 3.5 to 7.0 GHz in 500 MHz steps (6.0 GHz at ratio 24), and drives the tile's 100 fF clock spine through a duty-cycle corrector. It is designed for tiles that retune often for voltage and frequency scaling.
 
@@ -79,7 +79,7 @@ The analog blocks are joined in the subcircuit rasvel_core. The corrector (dcc) 
 | mod[3:0] | out | divn modulus |
 | trim[4:0], cal[2:0], realign | out | TDC trim, mode and realignment |
 | div_restart | out | high for one cycle to restart the divider from the next REF edge |
-| lock | out | lock flag, also the corrector's enable |
+| lock | locked | 1 (cycle 73) | 1 (cycle 42) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
 
 Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only.
 
@@ -143,9 +143,7 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit 7448126 on a clean clone, schematic, judged by signoff |
-| sim | `signoff sim signoff/rasvel.toml BENCH --corner C` on the schematic of the tree after commit d4484ed (TDC start and reset fix), outside CI |
-| model sim | `signoff sim` of the model bench at the corner, outside CI. Behavioural loop with rasvel_ctrl in Icarus, its parameters from schematic block benches at the same corner |
+| CI | `.ci/run` of commit e37c480 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 
@@ -158,20 +156,20 @@ The loop figures come from two runs that together stand in for one transistor ru
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | 5.14 points (ff) | schematic, dco bench | CI |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | 11.8 GHz (ss) | schematic, divider bench | CI |
 | retime_margin (ps) | at least 10 | 56.95 | 39.58 | 42.94 | 29.6 ps (ss) | schematic, divider bench | CI |
-| spur (dBc) | at most -32 | -63.94 | -29.55 | -54.46 | missed by 2.45 dB (ss) | schematic, loop bench, cycles | sim |
-| phase_error (ps), at ss | at most 8 | 0.818 | 6.001 | 0.984 | 2.0 ps (ss) | schematic, loop bench, cycles | sim |
-| phase_drift (ps), at ss | at most 4 | 0.654 | 17.48 | 0.0879 | missed by 13.5 ps (ss) | schematic, loop bench, cycles | sim |
-| lock | locked | 1 (cycle 72) | 1 (cycle 41) | 1 (cycle 42) | met | schematic TDC, behavioural DCO, loop bench, settling | sim |
-| count (errors) | 0 | 0 | 0 | 0 | met | schematic, loop bench, cycles | sim |
-| correction | right sign | 1 | 1 | 1 | met | schematic, loop bench, cycles | sim |
-| power (mW), at tt | at most 32 | 1.585 | | | 30.4 mW | schematic, loop bench cycles plus corrector | sim |
-| duty (%), at ss | 47.5 to 52.5 | 48.427 | 51.547 | 47.858 | 0.95 points (ss) | schematic, dcc bench, 5 seeds | sim |
-| bandwidth (MHz) | 6 to 10 | 10.43 | 9.59 | 8.76 | missed by 0.43 MHz (tt) | model | model sim |
-| peaking (dB) | at most 2 | 1.08 | 1.21 | 0.96 | 0.79 dB (ss) | model | model sim |
-| relock_up (µs) | at most 1.5 | 0.792 | 1.024 | 0.972 | 0.48 µs (ss) | model | model sim |
-| relock_down (µs) | at most 1.5 | 1.076 | 1.108 | 0.868 | 0.39 µs (ss) | model | model sim |
-| jitter (ps rms), at tt | at most 5 | 0.755 | | | 4.2 ps | estimate, model loop with schematic DCO sensitivity and .noise | model sim |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.755 | | | 3.2 ps | estimate, as above | model sim |
+| spur (dBc) | at most -32 | -51.24 | -43.96 | voided (-54.71 in the log) | 11.96 dB (ss) | schematic, loop bench, cycles | CI |
+| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | 0.7864 | 5.94 ps (ss) | schematic, loop bench, cycles | CI |
+| phase_drift (ps), at ss | at most 4 | 1.193 | 0.5376 | 0.9889 | 3.46 ps (ss) | schematic, loop bench, cycles | CI |
+| lock | locked | 1 (cycle 73) | 1 (cycle 42) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| count (errors) | 0 | 0 | 0 | voided (0 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
+| correction | right sign | 1 | 1 | voided (1 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
+| power (mW), at tt | at most 32 | 1.587 | 1.177 | 2.315 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
+| duty (%), at ss | 47.5 to 52.5 | | 51.55 | | 0.95 points (ss) | schematic, dcc bench, 5 seeds | CI |
+| bandwidth (MHz) | 6 to 10 | 11.45 | 6.426 | 8.638 | missed by 1.45 MHz (tt) | model | CI |
+| peaking (dB) | at most 2 | 0.9583 | 1.159 | 0.9577 | 0.84 dB (ss) | model | CI |
+| relock_up (µs) | at most 1.5 | 0.78 | 0.992 | 0.872 | 0.51 µs (ss) | model | CI |
+| relock_down (µs) | at most 1.5 | 1.128 | 1.136 | 0.924 | 0.36 µs (ss) | model | CI |
+| jitter (ps rms), at tt | at most 5 | 0.7449 | | | 4.26 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7449 | | | 3.26 ps | estimate, as above | CI |
 | agreement (%) | at most 20 | not measured | not measured | not measured | | model against settling run | |
 | tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | | schematic, tdc bench | CI |
 | tdc_range (ps) | at least 100 | not measured | not measured | not measured | | schematic, tdc bench | CI |
@@ -187,19 +185,19 @@ The loop figures come from two runs that together stand in for one transistor ru
 | flow_hold (ns), slow and fast | at least 0 | 0.060 (slow), 0.022 (fast) | | | 0.022 ns, not routed | OpenROAD flow, after global routing | flow |
 | flow_derate (%) | at least 5 | 5 | | | met | flow constraints | flow |
 
-Rows judged at one corner hold the other corners' figures for reference only. In CI the loop bench's run at ff was voided, because its settling run stopped with "timestep too small" before the TDC fix. The ff loop figures above come from the first sim run after that fix, which ran the settling run to the end.
+Rows judged at one corner hold the other corners' figures for reference only. In CI the loop bench's run at ff is voided, because its settling run stops with "timestep too small" at 226.6 ns, so lock, count, correction and spur are not judged there. A TDC change that cures the stop was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
 
-### Rows not met or not measured
+### Notes on the rows
 
-- spur and phase_drift at ss. The cycles run at ss drifted by 17.48 ps over its six cycles before the step, about 730 ppm of frequency error, and its spur read -29.55 dBc. The pre-roll read 527 ppm low before its correction and 714 ppm high after it, with a DCO creep of -687.5 ppm, and the bench expected 27 ppm for the cycles run. The cycles run therefore started about 700 ppm off, and the cause is not traced. The CI run of commit 7448126, before the TDC fix, read -43.96 dBc, 2.058 ps of phase error and 0.5376 ps of drift at ss.
-- bandwidth. At tt and ratio 24 the model reads 10.43 MHz, where the sampled-loop equations with the logic's own gains give 8.78 MHz. About 20 cycles after each phase step the behavioural TDC's code error jumps by 3 LSB in one cycle and the loop rings on it. The cause is not traced (Behavioural model, section Results).
-- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench needs several CPU-hours a corner and stops at its limit in CI before its held errors end, so no TDC row is measured there. Outside CI, a short run at tt with two codes a held error (before the stop-timer change) read 1.55 LSB of linearity and a longest conversion of 1.41 ns. At ss a +100 ps error catches after the stop timer and reads saturated. Two 64-code spectrum records at ff ran through after the TDC fix, with conversions of 0.29 to 0.51 ns, but no full spectrum has been read.
+- lock, count, correction and spur at ff. The loop bench's run at ff is voided by the settling run's stop with "timestep too small", so these rows are not judged at ff. The cycles run's own log at ff reads 0 count errors, a correction of the right sign and -54.71 dBc.
+- bandwidth. At tt and ratio 24 the model reads 11.45 MHz, where the sampled-loop equations with the logic's own gains give 9.30 MHz. The modulator takes the fine fraction about 1.5 reference cycles after the thermometer takes the integer, so each integer crossing of the fine word moves CKV by up to about 8 ps and the loop rings on it (doc/notes/logic-fraction-lag.md). The logic needs a change of its modulator path.
+- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench needs several CPU-hours a corner and stops at its limit in CI before its held errors end, so no TDC row is measured there. Outside CI, a short run at tt with two codes a held error (before the stop-timer change) read 1.55 LSB of linearity and a longest conversion of 1.41 ns. At ss a +100 ps error catches after the stop timer and reads saturated. Two 64-code spectrum records at ff ran through with a TDC change since taken back (doc/notes/tdc-timestep-ff.md), with conversions of 0.29 to 0.51 ns, but no full spectrum has been read.
 - tdc_mismatch. The five-seed bench at ss is not built yet.
 - tdc_step (stretch). The tdc bench's log in CI gave a step of 3.067 ps at ss from the free-running rings, close to the design's 3.0 ps target and above the 2 ps stretch. The bench did not end, so signoff did not judge it.
-- jitter. The model bench runs the noise budget at tt with its own gains (kp 61, ki 18 at ratio 24), but it has not yet been judged in a CI run. The stand-alone run behind the phase noise plot gave 0.774 ps with slightly different gains. The 0.755 ps is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters. It is not a measured random jitter (Jitter estimate).
+- jitter. Met at 0.745 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).
 - agreement. The loop bench does not yet run the model and the settling run on the same 20 ps phase step.
-- power. The figure is the sum of the loop bench's cycles run at tt (1.016 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) and the corrector with its spine driven by outbuf at tt (0.569 mW). The two came from separate runs, and the loop bench now prints their sum as one figure, which has not been through CI yet.
-- duty. The figure comes from a sim run of the dcc bench at ss and has not been through CI yet. The row is judged at ss, but note that at ff seed 505 at 40% input reads 47.858%, within 0.36 points of the lower limit.
+- power. Met at 1.587 mW at tt: the loop bench's cycles run (1.019 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.569 mW). The logic's power is not included.
+- duty. Met at 51.55% at ss over five seeds. The crossed corners put the corrector outside the row at fast, hot and low supply (47.31%), see doc/crossed-corners.md.
 - flow_violations, flow_setup, flow_hold. The detailed routing of about 18,300 cells did not end within 71 minutes on 2 cores, so the flow is not in CI and no routed figure has been read. Setup fails in the RTL itself: the TDC decode lies between the code inputs, valid 1.8 ns after REF rises, and the code flop at REF's fall (Logic through the stock flow, section Failing paths).
 
 ## Power
@@ -209,11 +207,11 @@ Supply power at 6.0 GHz, at each corner's supply.
 | Block | tt (mW) | ss (mW) | ff (mW) | Run |
 |---|---|---|---|---|
 | DCO and clkbuf (vdd_dco) | 0.8737 | 0.5349 | 1.495 | dco bench, CI |
-| rasvel_core, every analog block, with the kit buffers of the changing DCO bits | 1.016 | 0.6353 | 1.706 | loop bench, cycles run, sim |
-| TDC, dividers, retime, outbuf and those buffers (by difference of the two rows above) | 0.142 | 0.100 | 0.211 | as above |
-| corrector and 100 fF spine | 0.569 | 0.5394 | 0.6017 | tt: loop bench's corrector run, sim. ss, ff: dcc bench mean over seeds, sim |
+| rasvel_core, every analog block, with the kit buffers of the changing DCO bits | 1.019 | 0.635 | 1.709 | loop bench, cycles run, CI |
+| TDC, dividers, retime, outbuf and those buffers (by difference of the two rows above) | 0.145 | 0.100 | 0.214 | as above |
+| corrector and 100 fF spine | 0.5687 | 0.5417 | 0.6059 | loop bench's corrector run, CI |
 | logic | not estimated | | | |
-| total without the logic | 1.585 | 1.175 | 2.308 | rasvel_core plus corrector |
+| total without the logic | 1.587 | 1.177 | 2.315 | rasvel_core plus corrector (cycles_power_mw) |
 
 The corrector and spine draw 0.323 mW at 3.5 GHz and 0.61 mW at 7.0 GHz at ss (dcc bench cases without mismatch, outside sign-off). The logic's power has not been estimated, because the flow has not been routed and no power analysis was run.
 
