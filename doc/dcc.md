@@ -60,7 +60,7 @@ power_run(folder, vdd) runs the corrector enabled at 6.0 GHz and 50% source duty
 
 ## Results
 
-All figures are from the schematic with ideal passives spread by corner, run by `signoff sim signoff/rasvel.toml dcc` at the corner named. The tt run used the same circuit and a bench that differed only in how it reports an unsettled case and a failed enable. The ff corner was not run.
+All figures are from the schematic with ideal passives spread by corner, run by `signoff sim signoff/rasvel.toml dcc` at the corner named. The tt run used the same circuit and a bench that differed only in how it reports an unsettled case and a failed enable. At ff the same bench read a worst duty of 47.86% (seed 505, 40% input), 0.60 mW and 53 settling cycles, outside CI, where the row is not judged. The .ci/run of commit e37c480 ran the bench at ss only, where the row stands, and read 51.547% as above.
 
 | Figure | ss | tt |
 |---|---|---|

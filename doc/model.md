@@ -45,7 +45,21 @@ Step-backs that ngspice asks of Icarus are accepted only at the logic's clock ed
 
 ## Results
 
-Figures of the model (schematic block benches, behavioural loop), each from one `signoff sim signoff/rasvel.toml model` run at the corner named, with the bench as it stands.
+Figures of the model (schematic block benches, behavioural loop). The rows were judged in the .ci/run of commit e37c480 on a clean clone:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth (MHz), worst ratio | 6 to 10 | 11.45 (ratio 24) | 6.43 (ratio 28) | 8.64 (ratio 14) |
+| bandwidth at 14, 24, 28 (MHz) | | 8.39, 11.45, 8.73 | 9.17, 7.91, 6.43 | 8.64, 7.44, 8.12 |
+| sampled-loop bandwidth at ratio 24 (MHz) | | 9.30 | 8.64 | 7.95 |
+| peaking (dB), largest | at most 2 | 0.96 | 1.16 | 0.96 |
+| relock_up (us), longest of 8 | at most 1.5 | 0.78 | 0.992 | 0.872 |
+| relock_down (us), longest of 8 | at most 1.5 | 1.128 | 1.136 | 0.924 |
+| jitter (ps rms), estimate | at most 5 | 0.745 | | |
+| trimmed word found by the logic | | 8 | 12 | 4 |
+| CPU, whole bench (s) | | 1506 | 1283 | 1183 |
+
+The tables below come from earlier `signoff sim signoff/rasvel.toml model` runs at each corner, outside CI, with a TDC change that was later taken back (doc/notes/tdc-timestep-ff.md) and before the noise budget was added. At tt the logic then found trim word 7 instead of 8, which moves the bandwidths by up to 1 MHz. The cause traced below holds in both.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
