@@ -4,18 +4,21 @@
 module dsm (
     input  logic       clk,         // inverted reference
     input  logic       rst_n,
-    input  logic [4:0] fraction,    // changes on clk
+    input  logic [4:0] fraction,    // the fraction that the next rising clk edge puts on the DCO
     input  logic       ckd4,
     output logic       frac
 );
 
     // REFERENCE SIDE
-    // The word is copied once a reference cycle and a toggle announces it. The copy then holds
-    // for a whole reference period, far longer than the three ckd4 cycles the other side needs.
+    // The word is copied at REF's rise, half a period before the thermometer takes the integer on
+    // the rising clk edge. The two or three ckd4 cycles of the toggle synchronizer then land the
+    // fraction near that edge, so the integer and the fraction reach the DCO together. A copy taken
+    // on the rising clk edge from the current word lags the integer by a whole period and throws
+    // CKV by up to a fine LSB of period for each integer the word crosses.
     logic [4:0] held;
     logic       toggle;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             held <= '0;
             toggle <= 1'b0;

@@ -418,7 +418,7 @@ module rasvel_ctrl (
     dsm u_dsm (
         .clk      (clk),
         .rst_n    (rst_sync_n),
-        .fraction (fine_word[4:0]),
+        .fraction (fine_next[4:0]),
         .ckd4     (ckd4),
         .frac     (frac)
     );

@@ -81,7 +81,7 @@ module rasvel_loop (
 
     // LOOP FILTER
     logic signed [16:0] error;
-    logic [10:0]        fine_word;
+    logic [10:0]        fine_word, fine_next;
 
     loop_filter u_filter (
         .clk         (clk),
@@ -96,7 +96,8 @@ module rasvel_loop (
         .fine_preset (fine_preset),
         .error       (error),
         .band        (band),
-        .fine_word   (fine_word)
+        .fine_word   (fine_word),
+        .fine_next   (fine_next)
     );
 
     // FINE THERMOMETER
@@ -112,7 +113,7 @@ module rasvel_loop (
     dsm u_dsm (
         .clk      (clk),
         .rst_n    (rst_sync_n),
-        .fraction (fine_word[4:0]),
+        .fraction (fine_next[4:0]),
         .ckd4     (ckd4),
         .frac     (frac)
     );
