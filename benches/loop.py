@@ -43,6 +43,10 @@ EDGE = 15e-12            # source edge, 0 to 100 percent
 TDC_CLEAR = 0.1e-9       # REF's first fall, before the logic leaves reset at 0.5 ns
 WINDOW_BITS = 6          # fine bits each side of the preset that can move in twelve cycles
 
+# SETTLING RUN AND ITS MODEL
+SETTLE_CYCLES = 96       # lock is judged on these
+RESPONSE_CYCLES = 12     # after the phase step, compared with the model
+
 # The rings and the TSPC flops have no DC solution, so the run starts with uic from held ring
 # states and from levels that give no flop a false clock edge.
 START = {"xcore.xdco.p0": 1, "xcore.xdco.p1": 0, "xcore.dco_out": 0, "xcore.xclkbuf.mid": 1, "xcore.ck": 0,
@@ -323,10 +327,33 @@ def timed(function, *args, **kwargs):
 
 
 def settle_part(folder, fit, div_figures, trim):
-    """The settling run. One that fails leaves its rows unmeasured and the cycles run goes on."""
+    """The settling run, with the phase step after its lock cycles. One that fails leaves its rows
+    unmeasured and the cycles run goes on."""
     try:
-        settle, _ = model_loop.run_settle(folder, dco=dco_params(fit), divider=divider_params(div_figures), tdc=trim)
+        settle, table = model_loop.run_settle(folder, dco=dco_params(fit), divider=divider_params(div_figures),
+                                              tdc=trim, cycles=SETTLE_CYCLES + RESPONSE_CYCLES,
+                                              step=(SETTLE_CYCLES, PHASE_STEP))
+        settle["phases_ps"] = table["phase_error_ps"].tolist()
         return settle
+    except spice.SimulationError as error:
+        return {"failed": str(error)}
+
+
+def model_part(folder, fit, div_figures, trim):
+    """The same settling run and phase step with the TDC model in place of the transistor TDC.
+
+    The model's slow-ring step and stop timer keep their plan values, since a 20 ps step in lock
+    reaches neither the wrap nor saturation.
+    """
+    step_ps = trim["step_s"] * 1e12
+    tdc_model = dict(model_loop.default_tdc(), step=step_ps, skew=trim["offset_code"] * step_ps, lead=trim["lead"])
+    try:
+        result, table = model_loop.run_behavioural(folder, cycles=SETTLE_CYCLES + RESPONSE_CYCLES,
+                                                   dco=dco_params(fit), divider=divider_params(div_figures),
+                                                   tdc=tdc_model, vdd=spice.corner()["vdd"],
+                                                   step=(SETTLE_CYCLES, PHASE_STEP))
+        result["phases_ps"] = table["phase_error_ps"].tolist()
+        return result
     except spice.SimulationError as error:
         return {"failed": str(error)}
 
@@ -386,10 +413,10 @@ def main():
     model_loop.build()
     cpu = {}
 
-    # The TDC trim (two ngspice runs at a time), the DCO bands and the divider go side by side, then
-    # the settling run beside the cycles run's chain. Parts that run side by side each take a
+    # The TDC trim (two ngspice runs at a time), the DCO bands, the divider and the corrector go side
+    # by side, then the settling run and its model beside the cycles run's chain. Parts that run side by side each take a
     # process of their own, so that each one's CPU time can be read apart.
-    with ProcessPoolExecutor(3, mp_context=multiprocessing.get_context("spawn")) as pool:
+    with ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("spawn")) as pool:
 
         # BLOCK BENCHES AT THE CORNER
         trimming = pool.submit(timed, tdc.trim, folder / "tdc")
@@ -400,10 +427,12 @@ def main():
         trim, cpu["tdc_trim"] = trimming.result()
         fit, cpu["dco_fit"] = timed(dco.fit, table, folder / "dco")
 
-        # SETTLING RUN BESIDE THE CYCLES RUN
+        # SETTLING RUN AND ITS MODEL BESIDE THE CYCLES RUN
         settling = pool.submit(timed, settle_part, folder / "settle", fit, div_figures, trim)
+        modelling = pool.submit(timed, model_part, folder / "model", fit, div_figures, trim)
         loop = cycles_part(folder, table, fit, trim, cpu)
         settle, cpu["settle"] = settling.result()
+        model, cpu["model"] = modelling.result()
         corrector_mw, cpu["corrector"] = corrector.result()
 
     if "failed" in settle:
@@ -412,6 +441,18 @@ def main():
         print(f"settle_locked = {settle['locked']}")
         print(f"settle_lock_cycle = {settle['lock_cycle']}")
         print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
+
+    # MODEL AGAINST SETTLING RUN
+    if "failed" in model:
+        print(f"model run failed: {model['failed']}", file=sys.stderr)
+    elif "failed" not in settle:
+        try:
+            gap = measure.step_response_gap(settle["phases_ps"], model["phases_ps"], SETTLE_CYCLES, PHASE_STEP * 1e12,
+                                            after=RESPONSE_CYCLES)
+            print(f"model_lock_cycle = {model['lock_cycle']}")
+            print(f"settle_step_error_pct = {gap:.4g}")
+        except measure.MeasurementError as error:
+            print(f"settle_step_error_pct not measured: {error}", file=sys.stderr)
 
     presets, corrected = loop["presets"], loop["corrected"]
     print(f"preroll codes {presets['band']}/{presets['fine']}+{presets['fraction']}/32, "
@@ -432,8 +473,8 @@ def main():
     for part, seconds in cpu.items():
         print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
-    (folder / "loop.json").write_text(json.dumps({"settle": settle, "trim": trim, "cpu_s": cpu, **loop}, indent=1,
-                                                 default=float))
+    record = {"settle": settle, "model": model, "trim": trim, "cpu_s": cpu, **loop}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1, default=float))
     return 0
 
 

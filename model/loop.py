@@ -134,12 +134,15 @@ def instance_params(params):
     return " ".join(f"{key}={value:.9g}" for key, value in params.items())
 
 
-def ref_source(vdd, cycles, stop):
-    """REF as a PWL with a corner at each mid-swing crossing, so the bridge sees the edge exactly."""
+def ref_source(vdd, cycles, stop, step=None):
+    """REF as a PWL with a corner at each mid-swing crossing, so the bridge sees the edge exactly.
+
+    step = (cycle, seconds) moves REF late from that cycle's rise on.
+    """
     half = REF_EDGE / 2
     points = [(0.0, vdd), (0.5e-9 - half, vdd), (0.5e-9, vdd / 2), (0.5e-9 + half, 0.0)]
     for cycle in range(cycles + 1):
-        rise = FIRST_EDGE + cycle * REF_PERIOD
+        rise = FIRST_EDGE + cycle * REF_PERIOD + (step[1] if step and cycle >= step[0] else 0.0)
         fall = rise + REF_PERIOD / 2
         points += [(rise - half, 0.0), (rise, vdd / 2), (rise + half, vdd),
                    (fall - half, vdd), (fall, vdd / 2), (fall + half, 0.0)]
@@ -244,7 +247,7 @@ def control_lines(stop, wave, max_step, uic=False):
 
 
 # BEHAVIOURAL LOOP
-def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s, max_step=1e-12):
+def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s, max_step=1e-12, step=None):
     stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
     dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
@@ -253,7 +256,7 @@ def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_erro
     lines = [
         "* Rasvel behavioural loop",
         f"Vdd vdd 0 {vdd:.4f}",
-        ref_source(vdd, cycles, stop),
+        ref_source(vdd, cycles, stop, step),
         f"Vrst rst 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {vdd:.4f})",
         "",
         *oscillator_lines(dco, divider, dco_phase, divider_phase),
@@ -275,7 +278,8 @@ def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_erro
 
 
 # SETTLE RUN
-def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s, max_step=5e-12):
+def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s, max_step=5e-12,
+                step=None):
     """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers."""
     stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
@@ -302,7 +306,7 @@ def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, pha
         "",
         "* REFERENCE",
         "* Two kit inverters give REF a real edge and source impedance at the TDC.",
-        ref_source(vdd, cycles, stop).replace("Vref ref ", "Vref ref_src "),
+        ref_source(vdd, cycles, stop, step).replace("Vref ref ", "Vref ref_src "),
         "Npr1 ref_m ref_src vdd vdd pmos_rvt nfin=2 l=21n",
         "Nnr1 ref_m ref_src 0 0 nmos_rvt nfin=2 l=21n",
         "Npr2 ref ref_m vdd vdd pmos_rvt nfin=2 l=21n",
@@ -421,6 +425,13 @@ def judge(table):
     }
 
 
+def before_step(table, step):
+    """The cycles ahead of a phase step, on which the lock is judged."""
+    if step is None:
+        return table
+    return {name: values[:step[0]] for name, values in table.items()}
+
+
 def analysis_time(log):
     """CPU seconds of the transient, as ngspice reports it."""
     found = re.search(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", log)
@@ -456,7 +467,9 @@ def build():
 
 
 def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, dco=None, divider=None,
-                    tdc=None, vdd=None):
+                    tdc=None, vdd=None, step=None):
+    """Behavioural loop with the TDC model. step = (cycle, seconds) moves REF late from that cycle on,
+    and the lock is then judged on the cycles before it."""
     dco = dco or default_dco()
     divider = divider or default_divider()
     tdc = tdc or default_tdc()
@@ -472,12 +485,12 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
     presets = {"band": band, "fine": fine_code, "mod": ratio // 2, "trim": 0, "lead": int(tdc["lead"]),
                "offset": offset, "kp": gains["kp"], "ki": gains["ki"]}
 
-    deck, stop = behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s)
+    deck, stop = behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_error_s, step=step)
     (folder / "cycles.txt").unlink(missing_ok=True)
     log = spice.run(deck, folder, "behavioural")
     table = cycle_table(folder, stop, vdd, cycles)
     write_table(folder / "behavioural_cycles.txt", table)
-    result = judge(table)
+    result = judge(before_step(table, step))
     result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "offset_lsb": offset / 32,
@@ -486,12 +499,14 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
     return result, table
 
 
-def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=None):
+def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=None,
+               step=None):
     """Settle run at the corner of the environment.
 
     dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc what the TDC
     bench found: trim (word 0 to 31), step_s (trimmed step), offset_code (mean zero-input code as
-    the decode gives it, LSB) and lead (steps the decode subtracts).
+    the decode gives it, LSB) and lead (steps the decode subtracts). step = (cycle, seconds) moves
+    REF late from that cycle on, and the lock is then judged on the cycles before it.
     Writes settle_cycles.txt and returns the judgement and the per-cycle table.
     """
     header, netlist = spice.signoff_files()
@@ -515,14 +530,15 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     for name, length in (("settle_start", 1), ("settle", cycles)):
         def make_deck(limit):
             (folder / "cycles.txt").unlink(missing_ok=True)
-            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit)[0]
+            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit,
+                               step if length > 1 else None)[0]
 
         log, _ = spice.run_ladder(make_deck, folder, name, limits)
         cpu += analysis_time(log)
         table = cycle_table(folder, run_stop(length), vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
     write_table(folder / "settle_cycles.txt", table)
-    result = judge(table)
+    result = judge(before_step(table, step))
     result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "initial_phase_error_ps": float(table["phase_error_ps"][0]),

@@ -804,6 +804,30 @@ def correction_ok(phase_errors, step_index, step_s, cycles=CORRECTION_CYCLES, sh
     return bool(pulled >= share * abs(step_s))
 
 
+def step_response_gap(first, second, step_index, step_s, before=8, after=12):
+    """Largest gap between two runs' responses to the same phase step, as a share of the step in percent.
+
+    Each run holds one phase error a reference cycle, and step_index is the first cycle that sees
+    the step. Each response is taken against the mean of its own before cycles ahead of the step,
+    so the two runs' static errors drop out. Both runs must show the step with its own sign and
+    at least half its size.
+    """
+    step_s = _number("step_s", step_s)
+    if step_s == 0:
+        raise MeasurementError("step_s must not be zero")
+    before = _whole("before", before, 1)
+    after = _whole("after", after, 1)
+    step_index = _whole("step_index", step_index, before)
+    responses = []
+    for name, phases in (("first", first), ("second", second)):
+        phases = _vector(name, phases, step_index + after)
+        response = phases[step_index:step_index + after] - np.mean(phases[step_index - before:step_index])
+        if response[0] * np.sign(step_s) < abs(step_s) / 2:
+            raise MeasurementError(f"{name}: the step of {step_s:.4g} shows as {response[0]:.4g} at sample {step_index}")
+        responses.append(response)
+    return float(np.max(np.abs(responses[0] - responses[1])) / abs(step_s) * 100)
+
+
 # MODEL LOOP
 
 RESPONSE_DC_TOLERANCE = 0.2

@@ -1125,3 +1125,46 @@ def test_held_lead_refuses_bad_input(slow, period, step):
         measure.held_lead(slow, stopped_ring(4.9), VDD, period, step)
     with pytest.raises(MeasurementError):
         measure.held_lead(stopped_ring(4.9), slow, VDD, period, step)
+
+
+# MODEL AGAINST SETTLING RUN
+
+def step_run(step, decay=0.7, offset=0.0, cycles=24, index=10):
+    """Phase errors of a first-order loop: a static offset, then a step at index that decays by decay a cycle."""
+    k = np.arange(cycles) - index
+    return offset + np.where(k >= 0, step * decay ** np.clip(k, 0, None), 0.0)
+
+
+@pytest.mark.parametrize("step", [20 * PS, -20 * PS])
+def test_step_gap_known_answer(step):
+    # 0.7^k - 0.5^k peaks at k = 2, 0.24 of the step
+    gap = measure.step_response_gap(step_run(step, 0.7), step_run(step, 0.5), 10, step)
+    assert gap == pytest.approx(24.0, abs=1e-9)
+    assert measure.step_response_gap(step_run(step, 0.5), step_run(step, 0.7), 10, step) == pytest.approx(gap)
+
+
+def test_step_gap_ignores_static_offsets_and_scales_with_the_step():
+    same = measure.step_response_gap(step_run(20 * PS, offset=3 * PS), step_run(20 * PS, offset=-4 * PS), 10, 20 * PS)
+    assert same == pytest.approx(0.0, abs=1e-9)
+    half = measure.step_response_gap(step_run(20 * PS, 0.7), step_run(20 * PS, 0.5), 10, 40 * PS)
+    assert half == pytest.approx(12.0, abs=1e-9)
+
+
+def test_step_gap_reads_a_late_cycle_gap():
+    late = step_run(20 * PS, 0.7)
+    late[18] += 5 * PS
+    assert measure.step_response_gap(late, step_run(20 * PS, 0.7), 10, 20 * PS) == pytest.approx(25.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, index, step", [
+    (step_run(20 * PS), step_run(-20 * PS), 10, 20 * PS),
+    (step_run(20 * PS), step_run(20 * PS), 10, -20 * PS),
+    (step_run(20 * PS)[:21], step_run(20 * PS), 10, 20 * PS),
+    (step_run(20 * PS), step_run(20 * PS), 4, 20 * PS),
+    (step_run(20 * PS), step_run(20 * PS), 10, 0.0),
+    (np.r_[step_run(20 * PS)[:-1], np.nan], step_run(20 * PS), 10, 20 * PS),
+    ("garbled", step_run(20 * PS), 10, 20 * PS),
+])
+def test_step_gap_refuses_bad_input(first, second, index, step):
+    with pytest.raises(MeasurementError):
+        measure.step_response_gap(first, second, index, step)

@@ -143,7 +143,8 @@ The registers are listed in doc/logic.md. Every word to the circuits leaves from
 
 A transistor run of the whole loop from a phase error to lock would take far longer than 30 minutes a corner, so two runs stand in for it, and every loop figure names its run:
 
-- settle: the transistor TDC and retime flop with the logic in Icarus, around the Verilog-A DCO and divider fitted at the corner to the dco and divider benches, 96 reference cycles from a 30 ps phase error. The presets (band and fine word for 6.0 GHz, the TDC's trim word, lead and zero-input code, and the PI gains) come from the block benches at the same corner. Locked means the lock flag is asserted and held, the code error stays within 2 LSB and no code is dropped over the last 32 cycles.
+- settle: the transistor TDC and retime flop with the logic in Icarus, around the Verilog-A DCO and divider fitted at the corner to the dco and divider benches, 96 reference cycles from a 30 ps phase error, then a 20 ps phase step (REF moved late) and 12 cycles more. The presets (band and fine word for 6.0 GHz, the TDC's trim word, lead and zero-input code, and the PI gains) come from the block benches at the same corner. Locked means the lock flag is asserted and held, the code error stays within 2 LSB and no code is dropped over the last 32 of the 96 cycles before the step.
+- model: the same run with the TDC model (model/tdc_model.sv) in place of the transistor TDC, with the step, zero-input code and lead that the TDC trim measured. The agreement row is the largest gap between its response to the phase step and the settling run's over the 12 cycles after the step, each run taken against its own mean over the 8 cycles before it, as a share of the step.
 - cycles: rasvel_core on transistors with the logic in Icarus, started in lock from the transistor DCO's own codes for 6.0 GHz. The codes are found to 0.3 MHz with short DCO runs and then corrected from the frequency of the run's own pre-roll and from the DCO's slow creep (doc/notes/dco-leg-creep.md). Three reference cycles prime the logic's reset synchronizer, the decode's dropped first code and the modulator (doc/notes/loop-modulator-start.md), and the next REF edges are placed on CKV at the TDC's pins, the phase that the zero-input code implies. Twelve cycles are then measured: the first six give the count, the static phase error, its drift and the spur, and a 20 ps phase step follows, after which six cycles give the correction and its sign.
 
 Logic outputs that change during the cycles run (the modulator bit and the fine bits within six codes of the preset) reach the DCO through kit buffer cells. Bits held for the whole run come from the bridge through 1 kohm, about a kit buffer's drive.
