@@ -30,6 +30,10 @@ START = {"xdco.p0": 0, "xdco.p1": 1, "ring": 0, "xbuf.mid": 1, "ck": 0, "xoutbuf
 for flop in ("xdiv2", "xdiv4", "xretime"):
     START.update({f"{flop}.a": 1, f"{flop}.b": 1, f"{flop}.s1": 1, f"{flop}.s3": 0, f"{flop}.qb": 1})
 
+# The dummy loads' outputs are held too. Left free at ss, 0.665 V and -40 C, two of them stopped
+# at 50 mV in an operating point that passed with 90 MA in vdd_dco, and the first step failed.
+START.update({"xdco.dummy0": 1, "xdco.dummy1": 0, "xdco.dummy2": 1})
+
 # Longer steps often end in "timestep too small" at a band gate. A run that fails so is
 # repeated at half the step.
 MAX_STEP = 4e-12

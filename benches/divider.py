@@ -35,10 +35,33 @@ PRESET = {"xdivn.q0b": 0, "xdivn.q1b": 0, "xdivn.q2b": 1, "xdivn.q3b": 1, "xdivn
           "xdivn.load": 0, "xdivn.loadb": 1, "divout": 0}
 FIRST_RISE_EDGE = 2
 
-# Runs start from zero (uic), and an inverter whose output starts low pulses its load once.
-# These nodes start at their level for a low clock, so no flop sees a false clock edge.
-QUIET = {"ckm": 1, "ck": 0, "obm": 1, "xd2a.qb": 1, "ckd2": 0, "xd2b.qb": 1, "ckd4": 0, "ckd4b": 1,
-         "xdivn.ckb": 1, "xdivn.cki": 0, "xret.qb": 1, "ckv": 0, "ckvb": 1}
+# Levels of the clock nets and flop outputs with the clock low, held for the operating point
+QUIET = {"ckm": 1, "ck": 0, "obm": 1, "xd2a.q": 0, "xd2a.qb": 1, "ckd2": 0, "xd2b.q": 0, "xd2b.qb": 1, "ckd4": 0,
+         "ckd4b": 1, "xdivn.ckb": 1, "xdivn.cki": 0, "xret.qb": 1, "ckv": 0, "ckvb": 1}
+
+# Data input of each TSPC flop in the preset state. The counter flops see state 2, the next after 3.
+FLOP_DATA = {"xd2a": 0, "xd2b": 0, "xret": 0, "xdivn.x0": 0, "xdivn.x1": 1, "xdivn.x2": 0, "xdivn.x3": 0,
+             "xdivn.x4": 0}
+
+
+def flop_levels(flop, data):
+    """Inner nodes of a TSPC flop with its clock low: stage 1 follows the data, stage 2 is precharged."""
+    first = 1 - data
+    return {f"{flop}.s1": first, f"{flop}.a": first, f"{flop}.s2": first, f"{flop}.b": 1, f"{flop}.s3": 0}
+
+
+# The chain starts from an operating point with these nodes held, not with uic. Under uic a flop's
+# b node starts at 0 V, so stage 3 pulls the held output up until b is precharged, and the models'
+# internal nodes start at 0 V, so the first step kicks every net. At ff, 125 C and 0.665 V the
+# counter then left its preset before the first clock edge. A TSPC flop has no operating point of
+# its own, so its inner nodes are held as well.
+START = {**QUIET, **PRESET}
+for flop, data in FLOP_DATA.items():
+    START.update(flop_levels(flop, data))
+
+# At ff the operating point stays singular at the models' thermal nodes, and gmin and source
+# stepping both fail. A 1 Gohm shunt on every node lets it converge and leaks under 1 nA.
+SHUNT = 1e9
 
 
 class BenchError(RuntimeError):
@@ -83,7 +106,7 @@ def mod_lines(schedule, vdd):
 
 def chain_deck(title, period, stop, schedule, vdd, probes):
     header, netlist = spice.signoff_files()
-    preset = " ".join(f"v({node})={level * vdd:.4g}" for node, level in {**QUIET, **PRESET}.items())
+    preset = " ".join(f"v({node})={level * vdd:.4g}" for node, level in START.items())
     lines = [
         f"divider {title}",
         f'.include "{header}"',
@@ -114,11 +137,12 @@ def chain_deck(title, period, stop, schedule, vdd, probes):
         "Cw_ckvb ckvb 0 {cwire}",
         "",
         f".ic {preset}",
+        f".option rshunt={SHUNT:g}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop:.9g} 0 {MAX_STEP:.3g} uic",
+        f"tran 1p {stop:.9g} 0 {MAX_STEP:.3g}",
         f"wrdata {title}.dat {' '.join(probes)}",
         ".endc",
         ".end",

@@ -447,7 +447,7 @@ def main():
         print(f"model run failed: {model['failed']}", file=sys.stderr)
     elif "failed" not in settle:
         try:
-            gap = measure.step_response_gap(settle["phases_ps"], model["phases_ps"], SETTLE_CYCLES, PHASE_STEP * 1e12,
+            gap = measure.step_response_gap(settle["phases_ps"], model["phases_ps"], SETTLE_CYCLES, -PHASE_STEP * 1e12,
                                             after=RESPONSE_CYCLES)
             print(f"model_lock_cycle = {model['lock_cycle']}")
             print(f"settle_step_error_pct = {gap:.4g}")

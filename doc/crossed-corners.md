@@ -25,20 +25,22 @@ The TDC has no short bench. Its bench needs several CPU-hours a corner, so it wa
 
 The table is written by benches/crossed.py from the runs of `make crossed` on the schematic. A figure that a bench did not print is marked as not measured.
 
+The dco run at slow and cold and the divider runs at slow and cold and at fast and hot with low supply were repeated with the same `signoff sim` command after the changes to the benches' start described below. The other runs are from before those changes. The dco change leaves the operating point unchanged wherever the old start converged, and the dco bench gave the same figures at tt, ss and ff as before it. The divider change does not touch the retime window decks in which the divider runs at the two other crossings stopped.
+
 <!-- crossed results begin -->
 | Crossing | Row | Figure | Value | Limit | Unit | Status |
 |---|---|---|---|---|---|---|
-| Slow and cold | range_low | dco.fmin_ghz | none | at most 3.5 | GHz | **not measured** |
-| Slow and cold | range_high | dco.fmax_ghz | none | at least 7 | GHz | **not measured** |
-| Slow and cold | band_overlap | dco.overlap_pct | none | at least 10 | % | **not measured** |
+| Slow and cold | range_low | dco.fmin_ghz | 1.1799 | at most 3.5 | GHz | met |
+| Slow and cold | range_high | dco.fmax_ghz | 9.3286 | at least 7 | GHz | met |
+| Slow and cold | band_overlap | dco.overlap_pct | 18.2 | at least 10 | % | met |
 | Slow and cold | divider_fmax | divider.fmax_ghz | 23 | at least 7.7 | GHz | met |
-| Slow and cold | retime_margin | divider.retime_margin_ps | 54.37 | at least 10 | ps | met |
+| Slow and cold | retime_margin | divider.retime_margin_ps | 54.38 | at least 10 | ps | met |
 | Slow and cold | duty | dcc.duty_pct | none | 47.5 to 52.5 | % | **not measured** |
 | Fast and hot, low supply | range_low | dco.fmin_ghz | 2.3019 | at most 3.5 | GHz | met |
 | Fast and hot, low supply | range_high | dco.fmax_ghz | 9.7829 | at least 7 | GHz | met |
 | Fast and hot, low supply | band_overlap | dco.overlap_pct | 15.94 | at least 10 | % | met |
-| Fast and hot, low supply | divider_fmax | divider.fmax_ghz | none | at least 7.7 | GHz | **not measured** |
-| Fast and hot, low supply | retime_margin | divider.retime_margin_ps | none | at least 10 | ps | **not measured** |
+| Fast and hot, low supply | divider_fmax | divider.fmax_ghz | 28 | at least 7.7 | GHz | met |
+| Fast and hot, low supply | retime_margin | divider.retime_margin_ps | 56.18 | at least 10 | ps | met |
 | Fast and hot, low supply | duty | dcc.duty_pct | 47.305 | 47.5 to 52.5 | % | **outside** |
 | Fast, passives +20% | range_low | dco.fmin_ghz | 2.3866 | at most 3.5 | GHz | met |
 | Fast, passives +20% | range_high | dco.fmax_ghz | 13.926 | at least 7 | GHz | met |
@@ -58,17 +60,22 @@ The table is written by benches/crossed.py from the runs of `make crossed` on th
 | Slow, passives -20% | tdc rows | tdc.* | not run | | | not run |
 <!-- crossed results end -->
 
-The six runs that ended printed 245 to 351 s of CPU for dco and divider and 640 to 700 s for dcc. A run that stopped prints no CPU time.
+The eight runs that ended printed 140 to 351 s of CPU for dco and divider and 640 to 700 s for dcc. A run that stopped prints no CPU time.
+
+## Runs mended in the bench's start
+
+Two runs first stopped at their start because of the way their bench started its decks, not because of the block. Both benches were mended in their start only, and the runs were repeated.
+
+- Slow and cold, dco. The operating point that starts each run converged falsely on the ss models at -40 C, with two of the DCO's dummy load outputs at 50 mV and 90 MA in the DCO supply, and the first step failed at every step limit. The bench now holds the dummy outputs for the operating point as well (see the note on the DCO bench's false operating point when slow and cold).
+- Fast and hot with low supply, divider. The count decks started with uic, which left the flops' inner nodes and the models' internal nodes at 0 V. The counter left its preset state before the first clock edge and lost its first count at every frequency. The chain decks now start from an operating point with every flop node held and a 1 Gohm shunt on every node (see the note on the divider chain upset by its uic start).
 
 ## Figures outside and runs that stopped
 
 We did not mend any block here. Each item below stands on the pending list as its own entry.
 
-- Slow and cold, dco. ngspice stops at the initial time point of the first band run (band 0, fine 0) with "Timestep too small, trouble with node band0", at every step limit that the bench tries, so no band is measured. The last iterate printed in the ngspice log carries about 90 MA in the DCO supply source (vdco#branch), so the operating point on the ss models at -40 C does not converge. The cause is not traced. The message is the one that the bench already works around by halving the step, but here no step helps.
 - Slow and cold, dcc. Case s404_d40 (seed 404, 40% input) settles only 18.98 ns after the start, inside the 30 measured cycles that follow the 90 settling cycles (15 ns at 6 GHz), and still moves by more than 0.5% there. The bench does not judge a moving case that reads inside the row (50.26% here), so the duty row is not measured. The other 14 cases settle within 11.5 ns and read 49.13 to 51.22%.
 - Fast and hot with low supply, dcc. The duty reads 47.305% for seed 505 at 40% input, 0.2 points below the row. At this crossing the spine's duty follows the input duty more than elsewhere (48.6 to 51.9% over 40 to 60% input at seed 101, against 49.0 to 51.4% at slow with passives -20%), and seed 505 reads about 1.4 points below the other seeds at each input. The hold drift of vctl is 42.8 mV/us, twice the 20.4 mV/us at slow with passives -20% (also at 125 C). The cause is not traced.
 - Fast with passives +20%, dcc. Case s505_d40 settles 15.16 ns after the start and still moves in its measured cycles, reading 48.37%, so the bench stops as above and the duty row is not measured. Note that the averages and the integrator run with R times C at 1.44 times nominal here, which slows the loop.
-- Fast and hot with low supply, divider. No ratio counts right at any frequency tried, from the 20 GHz of the first bisection step down to 2.5 GHz. div_out has one rising edge fewer than expected in every count run. In each of them ckd4 rises about 100 ps after the start whatever the input frequency, before ckd2 has risen at 4.5 and 12 GHz, where at slow and cold ckd4 first rises after ckd2. The first count is thus lost to a false edge at the start, as in the note on the divider's start from zero, where the bench presets the clock nets and counter state to avoid a false edge. At this crossing the presets do not hold the start quiet. Whether the circuit or the preset is at fault is not traced. The retime windows at 3.5 and 7.0 GHz did end, but the bench prints no figure when its search fails.
 - Fast with passives +20%, divider. In the fine retime window at 7.0 GHz a data fall arrives 5.4 ps before a clock edge. CKV then falls 75 ps after that edge, and at the next clock edge it shows a 5.4 ps pulse to 0.57 V. The bench counts 10 CKV edges against 9 data steps and stops, so neither divider row is measured.
 - Slow with passives -20%, divider. In the fine retime window at 3.5 GHz a data rise arrives 4.4 ps after a clock edge, and CKV shows a 17 ps runt to 0.34 V (just above half the supply) about 30 ps later, before its real rise at the next clock edge. The bench stops on the extra edge as above.
 

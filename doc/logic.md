@@ -105,7 +105,7 @@ A BAND write that sets or clears the override, or changes the band under it, rel
 
 ## Glitch-free words
 
-Every output leaves from a flop on clk, so band, fine, mod, trim, cal, realign, div_restart and lock change once a cycle, 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4.
+Every output leaves from a flop on clk, so band, fine, mod, trim, cal, realign, div_restart and lock change once a cycle, 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. The modulator copies the loop filter's next fraction at REF's rise, and its toggle synchronizer takes two or three ckd4 cycles, so the new fraction reaches the DCO near the clk rise that loads the thermometer's integer (doc/notes/logic-fraction-lag.md).
 
 - The fine thermometer is itself 63 flops, loaded from the loop filter's next word, so no decoding follows the flops and the word still changes on the edge after the code.
 - The band is binary and only changes while the loop is open: during the band search, the fine-gain measurement and frequency acquisition, or as the single registered step of a rail recovery, which leaves lock first.

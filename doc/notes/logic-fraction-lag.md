@@ -10,4 +10,14 @@ Ratio 24 locks at a word just above an integer, so its responses cross integers 
 
 ## Fix
 
-Not made yet. The integer and the fraction must reach the DCO together without adding latency, for example by starting the modulator's handshake with fine_next[4:0] at REF's rise, so that ckd4 loads the fraction near the edge where the thermometer changes. Loading the fraction directly (without the held copy) still left ±3 ps of ringing, and moving the thermometer to ckd4 as well removed the jumps but added half a cycle of latency (10.72, 10.48 and 9.36 MHz at ratios 14, 24 and 28), so neither is the fix. The logic bench, the model bench and the loop bench must be rerun with the change. The figures come from patched copies of rtl/ run in the tt model deck.
+The modulator now copies the loop filter's next fraction (fine_next[4:0]) at REF's rise, half a period before the clk rise that loads the thermometer with the same word's integer. Its toggle synchronizer takes two or three ckd4 cycles, 1.3 to 2.0 ns at 6.0 GHz, so the fraction reaches the DCO within about 0.7 ns of the integer instead of a reference cycle plus 2 ns later. rasvel_loop takes the same change. Neither the loop latency nor the gains change.
+
+Loading the fraction directly (without the held copy) still left about 3 ps of ringing, and moving the thermometer to ckd4 as well removed the jumps but added half a cycle of latency (10.72, 10.48 and 9.36 MHz at ratios 14, 24 and 28). Both were tried on patched copies of rtl/ in the tt model deck and dropped.
+
+| Ratio | Before (CI run of commit e37c480) | After | Sampled-loop equations |
+|---|---|---|---|
+| 14 | 8.39 MHz | 9.54 MHz | 9.62 MHz |
+| 24 | 11.45 MHz | 8.81 MHz | 9.30 MHz |
+| 28 | 8.73 MHz | 8.99 MHz | 9.00 MHz |
+
+The "after" figures are from the model bench at tt (`signoff sim signoff/rasvel.toml model --corner tt`, commit 5b543a5), outside CI. The logic bench still passes every case, with the relocks 14 to 28 and back ending within 50 ppm 208 and 226 cycles after the write.
