@@ -176,7 +176,7 @@ def jitter_part(folder, step_s, kp, ki, gain, f_hz=6.0e9, codes=None):
     data, times, step = run_kicks(folder / "kicks", band, fine, 1 / f_hz)
     time, ring, inner = data["time"], data["v(ring)"], data["v(xdco.p1)"]
     try:
-        edges = crossings(time, ring, vdd / 2, "rise", minimum=KICKS * SPACING)
+        edges = crossings(time, ring, vdd / 2, "rise", minimum=KICKS * SPACING, rearm=vdd / 4)
     except MeasurementError as error:
         raise spice.SimulationError(f"kick run: {error}") from None
     quiet = edges[(edges > WARM_UP) & (edges < times[0])]

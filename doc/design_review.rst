@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The TDC bench was never costed and came to about two hours a corner.
      - serious
      - Benches are costed in device-cycles, the TDC bench runs its held errors in parallel workers and takes its spectrum at a small error, and planted faults aim at short benches.
-     - bench CPU times recorded in the README. The tdc bench does not end within CI and prints no CPU time; counted from its case list it needs about 230 CPU-minutes a corner against 40 (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The fault that moves a model row is not built yet (pending, fault_circuit_model), and the layout fault does not apply, because nothing analog is drawn on this kit.
+     - bench CPU times recorded in the README. The tdc bench does not end within CI and prints no CPU time; counted from its case list it needs about 230 CPU-minutes a corner against 40 (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The circuit fault frac_leg_three_units (the DCO's modulator leg drawn with three fine units) moves the model's bandwidth out of its row at every corner (12.84, 24.41 and 12.13 MHz at tt, ss and ff in signoff sim runs of the model bench on a patched copy, outside CI), and the layout fault does not apply, because nothing analog is drawn on this kit.
    * - R13
      - Every logic output through a kit buffer is about 550 devices, more than the loop budget holds.
      - moderate

@@ -63,11 +63,13 @@ def _whole(name, value, least):
 
 # EDGES
 
-def crossings(t, v, level, edge="rise", minimum=1):
+def crossings(t, v, level, edge="rise", minimum=1, rearm=None):
     """Times at which v crosses level, interpolated linearly between samples.
 
     A rising crossing goes from below level to at or above it, a falling one the reverse.
-    Fewer than minimum crossings is an error.
+    With rearm, a rising crossing counts only when v has been below rearm since the last one
+    counted (above it for a falling crossing), so a node pushed back over the level on its way
+    down gives no extra edge. Fewer than minimum crossings is an error.
     """
     t = _vector("t", t, 2)
     v = _vector("v", v, 2)
@@ -82,6 +84,18 @@ def crossings(t, v, level, edge="rise", minimum=1):
     falling = ~below[:-1] & below[1:]
     chosen = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
     index = np.nonzero(chosen)[0]
+    if rearm is not None:
+        rearm = _number("rearm", rearm)
+        if edge == "both" or (edge == "rise") != (rearm < level):
+            raise MeasurementError(f"rearm {rearm:g} must lie below level {level:g} for rising crossings "
+                                   "and above it for falling ones")
+        armed = (v < rearm) if edge == "rise" else (v > rearm)
+        kept, since = [], 0
+        for candidate in index:
+            if np.any(armed[since:candidate + 1]):
+                kept.append(candidate)
+                since = candidate + 1
+        index = np.array(kept, dtype=int)
     if index.size < minimum:
         raise MeasurementError(f"{index.size} {edge} crossings of {level:g}, at least {minimum} needed")
 

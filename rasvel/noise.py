@@ -221,6 +221,9 @@ def isf_terms(phases, sensitivity, qmax, period):
 
 # KICK MEASUREMENT
 
+EDGE_SPACING_TOLERANCE = 0.25
+
+
 def kick_shifts(edges, kicks, settle=2, fit=4):
     """Phase of each kick in the period and the edge shift it leaves (s, later is positive).
 
@@ -248,6 +251,12 @@ def kick_shifts(edges, kicks, settle=2, fit=4):
                              f"({first - earliest} before, {latest - first - settle} after, {fit} needed each side)")
         slope_before, start_before = np.polyfit(before, edges[before], 1)
         slope_after, start_after = np.polyfit(after, edges[after], 1)
+
+        # An extra or a lost edge near the kick would read as a shift of a whole period
+        spacing = np.diff(edges[first - fit:first + settle + fit])
+        if np.any(np.abs(spacing / slope_before - 1) > EDGE_SPACING_TOLERANCE):
+            raise NoiseError(f"kick {number} at {kicks[number]:.6g} s: edge spacings from "
+                             f"{spacing.min():.4g} to {spacing.max():.4g} s around a period of {slope_before:.4g} s")
         shifts.append((start_after + slope_after * first) - (start_before + slope_before * first))
         phases.append(((kicks[number] - edges[first - 1]) / slope_before) % 1.0)
     return np.array(phases), np.array(shifts)

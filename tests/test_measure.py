@@ -1168,3 +1168,39 @@ def test_step_gap_reads_a_late_cycle_gap():
 def test_step_gap_refuses_bad_input(first, second, index, step):
     with pytest.raises(MeasurementError):
         measure.step_response_gap(first, second, index, step)
+
+
+# CROSSINGS WITH REARM
+
+def glitched_wave():
+    """Two rising edges at 1 and 3 ns; the fall at 2 ns is pushed back over the level once."""
+    t = np.array([0.0, 0.9, 1.1, 1.9, 2.0, 2.05, 2.1, 2.3, 2.9, 3.1, 3.5]) * 1e-9
+    v = np.array([0.0, 0.0, 0.7, 0.7, 0.34, 0.374, 0.30, 0.0, 0.0, 0.7, 0.7])
+    return t, v
+
+
+def test_rearm_drops_the_glitch_edge():
+    t, v = glitched_wave()
+    assert measure.crossings(t, v, 0.35).size == 3
+    edges = measure.crossings(t, v, 0.35, rearm=0.21)
+    assert edges == pytest.approx([1.0e-9, 3.0e-9], abs=1e-13)
+
+
+def test_rearm_on_falling_edges():
+    t, v = glitched_wave()
+    flipped = 0.7 - v
+    assert measure.crossings(t, flipped, 0.35, "fall").size == 3
+    assert measure.crossings(t, flipped, 0.35, "fall", rearm=0.49) == pytest.approx([1.0e-9, 3.0e-9], abs=1e-13)
+
+
+@pytest.mark.parametrize("edge, rearm", [("rise", 0.5), ("fall", 0.2), ("both", 0.2), ("rise", "low")])
+def test_rearm_on_the_wrong_side_fails(edge, rearm):
+    t, v = glitched_wave()
+    with pytest.raises(MeasurementError):
+        measure.crossings(t, v, 0.35, edge, rearm=rearm)
+
+
+def test_rearm_counts_against_minimum():
+    t, v = glitched_wave()
+    with pytest.raises(MeasurementError):
+        measure.crossings(t, v, 0.35, minimum=3, rearm=0.21)

@@ -263,6 +263,16 @@ def test_swapped_edges_fail():
         noise.kick_shifts(edges, KICKS)
 
 
+@pytest.mark.parametrize("where", [-2, 0, 3])
+def test_an_extra_edge_near_a_kick_fails(where):
+    t, v = square(PERIOD, KICKS, DELAYS)
+    edges = measure.crossings(t, v, 0.5, "rise")
+    first = int(np.searchsorted(edges, KICKS[1]))
+    extra = np.sort(np.r_[edges, edges[first + where] + 0.5 * PERIOD])
+    with pytest.raises(NoiseError):
+        noise.kick_shifts(extra, KICKS)
+
+
 @pytest.mark.parametrize("change", ["empty", "short", "nan", "crowded", "kicks"])
 def test_missing_kick_data_fails(change):
     t, v = square(PERIOD, KICKS, DELAYS)

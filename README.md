@@ -163,7 +163,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 |---|---|---|
 | gain_ratio_inverted | rtl/gain_scale.sv scales the gains by the ratio the wrong way up | logic bench, logic_failures |
 | dcc_complement_from_driver | spice/dcc.sp takes the complement's average from the driver node instead of the complement | dcc bench at ss, duty |
-| a circuit fault that moves a model row | not built yet | pending, fault_circuit_model |
+| frac_leg_three_units | spice/dco.sp draws the modulator's leg like a band leg, with a fine unit on each of the three stages, so the toggled bit carries three fine units; the fine-gain measurement counts at whole words and never sees it | model bench at tt, ss and ff, bandwidth |
 | layout fault | not applicable: nothing analog is drawn on this kit, so there is no layout for a fault to act on | |
 
 ## Sign-off
