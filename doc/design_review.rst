@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - PI gains scaled by (N/N_cal)^2 run 8x too hot at N = 28 after a calibration at 14.
      - serious
      - The fine gain is estimated as K_cal (f/f_cal)^2 and the PI gains scale as f/K_fine.
-     - rtl/gain_scale.sv. The planted fault tests/faults/gain_ratio_inverted.patch takes the ratio the wrong way up, and the logic bench's ratio-change cases catch it (failures = 6). The model bench reports bandwidth and peaking at ratios 14, 24 and 28 after the logic's own calibration: peaking at most 1.21 dB at every corner, bandwidth inside 6 to 10 MHz at ss and ff but 10.43 MHz at ratio 24 at tt, where the behavioural TDC's code jumps by 3 LSB after each step (pending, bandwidth) (signoff sim runs of the model bench outside CI, doc/model.md).
+     - rtl/gain_scale.sv. The planted fault tests/faults/gain_ratio_inverted.patch takes the ratio the wrong way up, and the logic bench's ratio-change cases catch it (failures = 6). The model bench reports bandwidth and peaking at ratios 14, 24 and 28 after the logic's own calibration: bandwidth 9.54, 9.60 and 8.32 MHz and peaking 0.90, 1.15 and 0.97 dB at tt, ss and ff, the worst over the three ratios, after the modulator was made to take the fine fraction with the integer (signoff sim runs of the model bench at commit 5b543a5, outside CI, doc/notes/logic-fraction-lag.md).
    * - R9
      - The code is valid at 1.8 ns and taken at 2.0 ns, leaving 0.2 ns for decode and filter, about -0.3 ns of setup slack.
      - moderate
