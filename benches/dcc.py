@@ -71,7 +71,7 @@ def enable_source(events, vdd):
     return "Ven en_drive 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(title, frequency, source_duty, stop, vdd, seed=None, events=()):
+def deck(title, frequency, source_duty, stop, vdd, seed=None, events=(), gmin_stepping=True):
     header, netlist = spice.signoff_files()
     corner = spice.corner()
     period = 1 / frequency
@@ -110,7 +110,7 @@ def deck(title, frequency, source_duty, stop, vdd, seed=None, events=()):
         "",
         ".ic " + " ".join(f"v(xdcc.{node})={share * vdd:.6g}" for node, share in START.items())
         + f" v(xdcc.held)={vdd:.6g} v(xdcc.heldb)=0",
-        ".options method=trap",
+        ".options method=trap" + ("" if gmin_stepping else " gminsteps=0"),
         f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         ".control",
         "set wr_singlescale",
@@ -132,7 +132,15 @@ def simulate(folder, title, frequency=FREQUENCY, source_duty=0.5, seed=None, eve
     cycles = cycles or SETTLE_CYCLES + MEASURE_CYCLES
     stop = cycles * period
     vdd = spice.corner()["vdd"] if vdd is None else vdd
-    spice.run(deck(title, frequency, source_duty, stop, vdd, seed, events), folder, title)
+    try:
+        spice.run(deck(title, frequency, source_duty, stop, vdd, seed, events), folder, title)
+    except spice.SimulationError as error:
+        # Gmin stepping fails on some seeds, and ngspice then finds the operating point by source
+        # stepping, but the log check stops on the warning. Such a case is run again without gmin
+        # stepping, where a failure of source stepping still stops it.
+        if "gmin stepping failed" not in str(error).lower():
+            raise
+        spice.run(deck(title, frequency, source_duty, stop, vdd, seed, events, gmin_stepping=False), folder, title)
     data = spice.read_wrdata(Path(folder) / f"{title}.dat", stop=stop)
     time = data["time"]
     stop = min(stop, float(time[-1]))

@@ -56,11 +56,13 @@ Cw_outb outb vss {cwire}
 * RC AVERAGES
 * Pass gates hold the averages while the clock is gated, so the integrator restarts from them.
 * A single nmos at mid-supply conducts unevenly up and down and pulled the average 15 mV low.
-Rp out rp {20k*rscale}
+* 14 kohm keeps the averages' lag short enough for the loop to settle at ss and -40 C, where the
+* starved stage has its steepest gain. At 10 kohm the ripple moved the 60% cases up at ff and 125 C.
+Rp out rp {14k*rscale}
 Nnholdp rp held avgp vss nmos_slvt nfin=2
 Npholdp rp heldb avgp vdd pmos_slvt nfin=2
 Cp avgp vss {20f*cscale}
-Rn outb rn {20k*rscale}
+Rn outb rn {14k*rscale}
 Nnholdn rn held avgn vss nmos_slvt nfin=2
 Npholdn rn heldb avgn vdd pmos_slvt nfin=2
 Cn avgn vss {20f*cscale}
@@ -100,19 +102,19 @@ Npout1 integ mirror out_source vdd pmos_slvt nfin=1 l=42n
 Npout2 integ mirror out_source vdd pmos_slvt nfin=1 l=42n
 Npout3 integ mirror out_source vdd pmos_slvt nfin=1 l=42n
 Npout4 integ mirror out_source vdd pmos_slvt nfin=1 l=42n
-Nntail tail bias vss vss nmos_rvt nfin=4
-Rbias vdd bias {40k*rscale}
-Nnbias bias bias vss vss nmos_rvt nfin=4
-* The pass gate's devices are off by about 0.3 V of gate bias when open, so vctl leaks little
+* A resistor sets the tail current. A tail mirrored from a single diode device near threshold
+* let one seed's current fall to a quarter, which slowed the loop and raised its offset.
+Rtail tail vss {30k*rscale}
+* While the clock is gated integ can rise to within 0.1 V of the supply, where an slvt pmos leaked
+* vctl up by 17 mV/us. The rvt pmos leaks a tenth of that and still passes the top of vctl's range.
 Nnholdi integ held vctl vss nmos_slvt nfin=1
-Npholdi integ heldb vctl vdd pmos_slvt nfin=1
+Npholdi integ heldb vctl vdd pmos_rvt nfin=1
 Cint vctl vss {200f*cscale}
 Cw_mirror mirror vss {cwire}
 Cw_mirror_source mirror_source vss {cwire}
 Cw_out_source out_source vss {cwire}
 Cw_integ integ vss {cwire}
 Cw_tail tail vss {cwire}
-Cw_bias bias vss {cwire}
 Cw_vctl vctl vss {cwire}
 
 .ends dcc

@@ -35,25 +35,25 @@ The dco run at slow and cold and the divider runs at slow and cold and at fast a
 | Slow and cold | band_overlap | dco.overlap_pct | 18.2 | at least 10 | % | met |
 | Slow and cold | divider_fmax | divider.fmax_ghz | 23 | at least 7.7 | GHz | met |
 | Slow and cold | retime_margin | divider.retime_margin_ps | 54.38 | at least 10 | ps | met |
-| Slow and cold | duty | dcc.duty_pct | none | 47.5 to 52.5 | % | **not measured** |
+| Slow and cold | duty | dcc.duty_pct | 48.948 | 47.5 to 52.5 | % | met |
 | Fast and hot, low supply | range_low | dco.fmin_ghz | 2.3019 | at most 3.5 | GHz | met |
 | Fast and hot, low supply | range_high | dco.fmax_ghz | 9.7829 | at least 7 | GHz | met |
 | Fast and hot, low supply | band_overlap | dco.overlap_pct | 15.94 | at least 10 | % | met |
 | Fast and hot, low supply | divider_fmax | divider.fmax_ghz | 28 | at least 7.7 | GHz | met |
 | Fast and hot, low supply | retime_margin | divider.retime_margin_ps | 56.18 | at least 10 | ps | met |
-| Fast and hot, low supply | duty | dcc.duty_pct | 47.305 | 47.5 to 52.5 | % | **outside** |
+| Fast and hot, low supply | duty | dcc.duty_pct | 47.781 | 47.5 to 52.5 | % | met |
 | Fast, passives +20% | range_low | dco.fmin_ghz | 2.3866 | at most 3.5 | GHz | met |
 | Fast, passives +20% | range_high | dco.fmax_ghz | 13.926 | at least 7 | GHz | met |
 | Fast, passives +20% | band_overlap | dco.overlap_pct | 18.07 | at least 10 | % | met |
 | Fast, passives +20% | divider_fmax | divider.fmax_ghz | none | at least 7.7 | GHz | **not measured** |
 | Fast, passives +20% | retime_margin | divider.retime_margin_ps | none | at least 10 | ps | **not measured** |
-| Fast, passives +20% | duty | dcc.duty_pct | none | 47.5 to 52.5 | % | **not measured** |
+| Fast, passives +20% | duty | dcc.duty_pct | 48.54 | 47.5 to 52.5 | % | met |
 | Slow, passives -20% | range_low | dco.fmin_ghz | 1.42 | at most 3.5 | GHz | met |
 | Slow, passives -20% | range_high | dco.fmax_ghz | 7.5835 | at least 7 | GHz | met |
 | Slow, passives -20% | band_overlap | dco.overlap_pct | 14.85 | at least 10 | % | met |
 | Slow, passives -20% | divider_fmax | divider.fmax_ghz | none | at least 7.7 | GHz | **not measured** |
 | Slow, passives -20% | retime_margin | divider.retime_margin_ps | none | at least 10 | ps | **not measured** |
-| Slow, passives -20% | duty | dcc.duty_pct | 48.148 | 47.5 to 52.5 | % | met |
+| Slow, passives -20% | duty | dcc.duty_pct | 48.306 | 47.5 to 52.5 | % | met |
 | Slow and cold | tdc rows | tdc.* | not run | | | not run |
 | Fast and hot, low supply | tdc rows | tdc.* | not run | | | not run |
 | Fast, passives +20% | tdc rows | tdc.* | not run | | | not run |
@@ -73,9 +73,6 @@ Two runs first stopped at their start because of the way their bench started its
 
 We did not mend any block here. Each item below stands on the pending list as its own entry.
 
-- Slow and cold, dcc. Case s404_d40 (seed 404, 40% input) settles only 18.98 ns after the start, inside the 30 measured cycles that follow the 90 settling cycles (15 ns at 6 GHz), and still moves by more than 0.5% there. The bench does not judge a moving case that reads inside the row (50.26% here), so the duty row is not measured. The other 14 cases settle within 11.5 ns and read 49.13 to 51.22%.
-- Fast and hot with low supply, dcc. The duty reads 47.305% for seed 505 at 40% input, 0.2 points below the row. At this crossing the spine's duty follows the input duty more than elsewhere (48.6 to 51.9% over 40 to 60% input at seed 101, against 49.0 to 51.4% at slow with passives -20%), and seed 505 reads about 1.4 points below the other seeds at each input. The hold drift of vctl is 42.8 mV/us, twice the 20.4 mV/us at slow with passives -20% (also at 125 C). The cause is not traced.
-- Fast with passives +20%, dcc. Case s505_d40 settles 15.16 ns after the start and still moves in its measured cycles, reading 48.37%, so the bench stops as above and the duty row is not measured. Note that the averages and the integrator run with R times C at 1.44 times nominal here, which slows the loop.
 - Fast with passives +20%, divider. In the fine retime window at 7.0 GHz a data fall arrives 5.4 ps before a clock edge. CKV then falls 75 ps after that edge, and at the next clock edge it shows a 5.4 ps pulse to 0.57 V. The bench counts 10 CKV edges against 9 data steps and stops, so neither divider row is measured.
 - Slow with passives -20%, divider. In the fine retime window at 3.5 GHz a data rise arrives 4.4 ps after a clock edge, and CKV shows a 17 ps runt to 0.34 V (just above half the supply) about 30 ps later, before its real rise at the next clock edge. The bench stops on the extra edge as above.
 
