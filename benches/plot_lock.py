@@ -33,7 +33,7 @@ def main(run_folder, image_path):
     phase.plot(table["cycle"], table["phase_error_ps"], ".-", linewidth=0.8, markersize=3)
     phase.axhline(0, color="0.5", linewidth=0.5)
     phase.set_ylabel("CKV - REF (ps)")
-    phase.set_title("Settling run at tt: transistor TDC and retime, behavioural DCO", fontsize=10)
+    phase.set_title("Settling run at tt: transistor TDC, behavioural DCO, 20 ps step", fontsize=10)
 
     # Dropped codes are drawn at the axis limit, since the realigned first conversion reads far off.
     dropped = table["valid"] < 0.5

@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit e37c480 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit 06d94a0 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -22,34 +22,34 @@ Every figure below comes from a `.ci/run` of commit e37c480 on a clean clone on 
 | range_high (GHz) | at least 7.0 | 10.42 | 7.547 | 13.99 | dco | met |
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | dco | met |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
-| retime_margin (ps), own row | at least 10 | 56.95 | 39.58 | 42.94 | divider | met |
+| retime_margin (ps), own row | at least 10 | 56.94 | 39.59 | 42.93 | divider | met |
 | tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | tdc | pending |
 | tdc_range (ps) | at least 100 | not measured | not measured | not measured | tdc | pending |
 | tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | pending |
 | tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | pending |
 | tdc_step (ps), stretch at ss | at most 2 | | not measured | | tdc | stretch, gates nothing |
-| bandwidth (MHz) | 6 to 10 | 11.45 | 6.426 | 8.638 | model | pending (tt) |
-| peaking (dB) | at most 2 | 0.9583 | 1.159 | 0.9577 | model | met |
-| relock_up (us) | at most 1.5 | 0.78 | 0.992 | 0.872 | model | met |
-| relock_down (us) | at most 1.5 | 1.128 | 1.136 | 0.924 | model | met |
-| jitter (ps rms), at tt | at most 5 | 0.7449 | | | model, estimate | met |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.7449 | | | model, estimate | stretch, met |
+| bandwidth (MHz) | 6 to 10 | 9.596 | 9.620 | 8.323 | model | met |
+| peaking (dB) | at most 2 | 0.9414 | 1.176 | 0.969 | model | met |
+| relock_up (us) | at most 1.5 | 0.768 | 1.084 | 0.868 | model | met |
+| relock_down (us) | at most 1.5 | 1.028 | 0.92 | 0.896 | model | met |
+| jitter (ps rms), at tt | at most 5 | 0.7450 | | | model, estimate | met |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7450 | | | model, estimate | stretch, met |
 | lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | met at tt and ss, pending at ff |
 | count_tt, count (count errors) | 0 | 0 | 0 | voided | loop, cycles | met at tt and ss, pending at ff |
 | correction_tt, correction | right sign (1) | 1 | 1 | voided | loop, cycles | met at tt and ss, pending at ff |
-| spur (dBc) | at most -32 | -51.24 | -43.96 | voided | loop, cycles | met at tt and ss, pending at ff |
-| phase_error (ps), at ss | at most 8 | | 2.058 | | loop, cycles | met |
-| phase_drift (ps), own row at ss | at most 4 | | 0.5376 | | loop, cycles | met |
-| power (mW), at tt | at most 32 | 1.587 | | | loop, cycles run plus corrector | met |
-| duty (%), at ss | 47.5 to 52.5 | | 51.55 | | dcc, five seeds | met |
+| spur (dBc) | at most -32 | -55.91 | -52.55 | voided | loop, cycles | met at tt and ss, pending at ff |
+| phase_error (ps), at ss | at most 8 | | 1.556 | | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | | 1.841 | | loop, cycles | met |
+| power (mW), at tt | at most 32 | 1.581 | | | loop, cycles run plus corrector | met |
+| duty (%), at ss | 47.5 to 52.5 | | 51.19 | | dcc, five seeds | met |
 | logic_failures | 0 | 0 | | | logic, no corner | met |
 | logic_cases | at least 6 | 10 | | | logic, no corner | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
-| agreement (%) | at most 20 | not measured | not measured | not measured | loop | pending |
+| agreement (%) | at most 20 | 17.15 | 21.3 | not measured | loop, settle and model | met at tt, pending at ss and ff |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small" at 226.6 ns, and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md). The cycles run's own log at ff reads 0 count errors, a correction of the right sign and a spur of -54.71 dBc. A TDC change that lets the ff settling run lock was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
+"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small" at 230.6 ns, and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md). The cycles run's own log at ff reads 0 count errors, a correction of the right sign and a spur of -67.97 dBc. A TDC change that lets the ff settling run lock was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md). The miscount's cause is now traced to a late counter edge in the hold (doc/notes/tdc-lap-miscount.md), and a mend waits for its loop runs.
 
 Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them.
 
@@ -62,19 +62,19 @@ Other figures of the same run. The tdc figures were printed in the tdc bench's l
 | zero-input code less the lead (LSB) | 3.5 | 3.75 | 2.875 | tdc |
 | step from ring-period mode, 4 windows (ps) | 2.971 | 3.021 | not printed | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
-| loop power, cycles run (mW) | 1.019 | 0.635 | 1.709 | loop |
-| corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.5687 | 0.5417 | 0.6059 | loop |
-| settling run: lock cycle | 73 | 42 | not measured | loop |
-| settling run: CKV - REF over its last 32 cycles (ps) | -1.6 | -0.42 | not measured | loop |
-| model: bandwidth at ratios 14, 24, 28 (MHz) | 8.39, 11.45, 8.73 | 9.17, 7.91, 6.43 | 8.64, 7.44, 8.12 | model |
+| loop power, cycles run (mW) | 1.017 | 0.635 | 1.703 | loop |
+| corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.564 | 0.5378 | 0.600 | loop |
+| settling run: lock cycle | 44 | 40 | not measured | loop |
+| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.66 | -0.66 | not measured | loop |
+| model: bandwidth at ratios 14, 24, 28 (MHz) | 9.60, 8.97, 9.03 | 9.62, 8.53, 7.94 | 8.32, 8.14, 8.19 | model |
 | model: trim word the logic found | 8 | 12 | 4 | model |
 | jitter by source at tt: DCO, modulator, reference, TDC (ps rms) | 0.721, 0.129, 0.102, 0.093 | | | model |
-| duty, five seeds at 40, 50 and 60% input (%) | | 49.01 to 51.55 | | dcc |
-| devices: TDC, DCO and clkbuf, corrector, cycles run | 722, 95, 54, 1061 | | | tdc, dco, dcc, loop |
+| duty, five seeds at 40, 50 and 60% input (%) | | 49.12 to 51.19 | | dcc |
+| devices: TDC, DCO and clkbuf, corrector, cycles run | 722, 95, 52, 1061 | | | tdc, dco, dcc, loop |
 
-The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1592 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 219 and 231 cycles after the write. Both planted faults were caught (faults check, 325 s).
+The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1597 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 208 and 226 cycles after the write.
 
-The model's bandwidth at tt and ratio 24 is 11.45 MHz where the sampled-loop equations with the same gains give 9.30 MHz: the modulator takes the fine fraction about 1.5 reference cycles after the thermometer takes the integer, so every integer crossing of the fine word moves CKV by up to about 8 ps (doc/notes/logic-fraction-lag.md). The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise (the kit's cards carry no noise parameters), not a measured random jitter (doc/jitter.md).
+The model's bandwidth lies within 4% of the sampled-loop equations with the logic's own gains at every ratio and corner, since the modulator takes the fine fraction with the thermometer's integer (doc/notes/logic-fraction-lag.md). Agreement is met at tt and missed at ss (21.3%), where the settling run pulls the phase back faster than the model over the 12 cycles after the step; its cause has not been traced. The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise (the kit's cards carry no noise parameters), not a measured random jitter (doc/jitter.md).
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
@@ -82,7 +82,7 @@ The model's bandwidth at tt and ratio 24 is 11.45 MHz where the sampled-loop equ
 
 ![Phase noise by source at tt](doc/img/phase_noise_tt.png)
 
-The tuning and lock plots are drawn from the tables at tt of the CI run of commit 59e9b3d (benches/plot_dco.py and benches/plot_lock.py), whose dco and loop figures this run repeats. The phase noise plot comes from a stand-alone run of benches/jitter.py at tt on the schematic (benches/plot_noise.py), with gains a little different from the model bench's, which gave 0.774 ps.
+The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3d (benches/plot_dco.py), whose dco figures this run repeats, and the lock plot from the settling run's table at tt of this run (benches/plot_lock.py). The phase noise plot comes from a stand-alone run of benches/jitter.py at tt on the schematic (benches/plot_noise.py), with gains a little different from the model bench's, which gave 0.774 ps.
 
 ### Cost
 
@@ -90,15 +90,15 @@ CPU time of each bench in the same run (ngspice and Icarus runs included), on a 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 315 s | 459 s | 375 s |
-| divider | 200 s | 268 s | 226 s |
+| dco | 335 s | 480 s | 365 s |
+| divider | 225 s | 259 s | 253 s |
 | tdc | not printed | not printed | not printed |
-| loop | 6881 s | 6796 s | 6572 s |
-| model | 1506 s | 1283 s | 1183 s |
-| dcc (ss only) | | 736 s | |
+| loop | 7178 s | 7076 s | 6542 s |
+| model | 1451 s | 1234 s | 1141 s |
+| dcc (ss only) | | 700 s | |
 | logic (no corner) | 25 s | | |
 
-The whole .ci/run took 4732 s (about 79 minutes) of wall time, the sign-off's benches 4354 s of it and the planted faults 325 s. The tdc bench prints its CPU time only when it ends, and it stopped at its 60-minute limit at every corner. The model bench printed its CPU time with decimals, which .ci/run did not read, so .ci/run's total of 22,853 s leaves it out (the figures above are from its log). The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). Sign-off runs twice as many benches as the machine has cores, because the tdc bench's three runs hold their places for their whole limit at a lower priority. On a machine with 2 cores this CI would take several hours.
+The whole .ci/run took 5798 s (about 97 minutes) of wall time, the sign-off's benches 4612 s of it and the planted faults 1117 s, and .ci/run's total of the bench CPU times it read is 27,264 s. The tdc bench prints its CPU time only when it ends, and it stopped at its 60-minute limit at every corner. The loop bench's settling run, 108 cycles with the phase step, sets the sign-off's wall time, and the planted model fault runs the model bench once more at each corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). Sign-off runs twice as many benches as the machine has cores, because the tdc bench's three runs hold their places for their whole limit at a lower priority. On a machine with 2 cores this CI would take several hours.
 
 ## Design
 
@@ -165,6 +165,8 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | dcc_complement_from_driver | spice/dcc.sp takes the complement's average from the driver node instead of the complement | dcc bench at ss, duty |
 | frac_leg_three_units | spice/dco.sp draws the modulator's leg like a band leg, with a fine unit on each of the three stages, so the toggled bit carries three fine units; the fine-gain measurement counts at whole words and never sees it | model bench at tt, ss and ff, bandwidth |
 | layout fault | not applicable: nothing analog is drawn on this kit, so there is no layout for a fault to act on | |
+
+The three patches were each caught in the .ci/run of commit 06d94a0 (faults check, 1117 s).
 
 ## Sign-off
 

@@ -79,7 +79,7 @@ The analog blocks are joined in the subcircuit rasvel_core. The corrector (dcc) 
 | mod[3:0] | out | divn modulus |
 | trim[4:0], cal[2:0], realign | out | TDC trim, mode and realignment |
 | div_restart | out | high for one cycle to restart the divider from the next REF edge |
-| lock | locked | 1 (cycle 73) | 1 (cycle 42) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| lock | locked | 1 (cycle 44) | 1 (cycle 40) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
 
 Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only.
 
@@ -135,7 +135,7 @@ Writing enable 0 parks the loop and keeps the trims, the gain and the stored ban
 
 ### Spine gating
 
-The corrector gates the spine with a latch-based clock gate on en (lock). The latch is transparent while in is low, so a change of en while in is high waits for the next low phase and the spine never carries a shortened pulse. While en is low the spine stays low and the integrator and both RC averages are held, so the duty is right from the first pulse after lock. In the dcc bench at every corner the duty was within 47.5 to 52.5% from the first cycle after the enable, for holds of 30 cycles. A hold as long as a relock (1.5 µs) was not simulated. By the measured drift of vctl (6.5 mV/µs at ss) it would cost about 2% of duty for the first cycles, recovered within about 60 cycles (Duty-cycle corrector, section Limits).
+The corrector gates the spine with a latch-based clock gate on en (lock). The latch is transparent while in is low, so a change of en while in is high waits for the next low phase and the spine never carries a shortened pulse. While en is low the spine stays low and the integrator and both RC averages are held, so the duty is right from the first pulse after lock. In the dcc bench at tt and ss the duty was back within 47.5 to 52.5% no later than the fourth cycle after the enable, for holds of 30 cycles. At two crossed corners (slow and cold, and fast and hot at low supply) it took 6 and 5 cycles (note Duty after the enable at the crossed corners). A hold as long as a relock (1.5 µs) was not simulated. By the measured drift of vctl (1.8 mV/µs at ss) it would cost about 0.6% of duty for the first cycles (Duty-cycle corrector, section Limits).
 
 ## Performance
 
@@ -143,11 +143,11 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit e37c480 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| CI | `.ci/run` of commit 06d94a0 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 
-The loop figures come from two runs that together stand in for one transistor run from a phase error to lock. The settling run has the transistor TDC and retime flop with the logic, around a behavioural DCO and divider fitted at the corner. The cycles run has rasvel_core all on transistors, started in lock, for three priming and twelve measured reference cycles with a 20 ps phase step after the sixth.
+The loop figures come from two runs that together stand in for one transistor run from a phase error to lock. The settling run has the transistor TDC and retime flop with the logic, around a behavioural DCO and divider fitted at the corner, for 96 cycles from a 30 ps phase error and 12 more after a 20 ps phase step. A model run repeats it with the TDC model in place of the transistor TDC, for the agreement row. The cycles run has rasvel_core all on transistors, started in lock, for three priming and twelve measured reference cycles with a 20 ps phase step after the sixth.
 
 | Row | Limit | tt | ss | ff | Worst margin | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -155,22 +155,22 @@ The loop figures come from two runs that together stand in for one transistor ru
 | range_high (GHz) | at least 7.0 | 10.42 | 7.547 | 13.99 | 0.547 GHz (ss) | schematic, dco bench | CI |
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | 5.14 points (ff) | schematic, dco bench | CI |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | 11.8 GHz (ss) | schematic, divider bench | CI |
-| retime_margin (ps) | at least 10 | 56.95 | 39.58 | 42.94 | 29.6 ps (ss) | schematic, divider bench | CI |
-| spur (dBc) | at most -32 | -51.24 | -43.96 | voided (-54.71 in the log) | 11.96 dB (ss) | schematic, loop bench, cycles | CI |
-| phase_error (ps), at ss | at most 8 | 0.6877 | 2.058 | 0.7864 | 5.94 ps (ss) | schematic, loop bench, cycles | CI |
-| phase_drift (ps), at ss | at most 4 | 1.193 | 0.5376 | 0.9889 | 3.46 ps (ss) | schematic, loop bench, cycles | CI |
-| lock | locked | 1 (cycle 73) | 1 (cycle 42) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| retime_margin (ps) | at least 10 | 56.94 | 39.59 | 42.93 | 29.6 ps (ss) | schematic, divider bench | CI |
+| spur (dBc) | at most -32 | -55.91 | -52.55 | voided (-67.97 in the log) | 20.55 dB (ss) | schematic, loop bench, cycles | CI |
+| phase_error (ps), at ss | at most 8 | 0.559 | 1.556 | 0.186 | 6.44 ps (ss) | schematic, loop bench, cycles | CI |
+| phase_drift (ps), at ss | at most 4 | 0.831 | 1.841 | 0.107 | 2.16 ps (ss) | schematic, loop bench, cycles | CI |
+| lock | locked | 1 (cycle 44) | 1 (cycle 40) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
 | count (errors) | 0 | 0 | 0 | voided (0 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
 | correction | right sign | 1 | 1 | voided (1 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
-| power (mW), at tt | at most 32 | 1.587 | 1.177 | 2.315 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
-| duty (%), at ss | 47.5 to 52.5 | | 51.55 | | 0.95 points (ss) | schematic, dcc bench, 5 seeds | CI |
-| bandwidth (MHz) | 6 to 10 | 11.45 | 6.426 | 8.638 | missed by 1.45 MHz (tt) | model | CI |
-| peaking (dB) | at most 2 | 0.9583 | 1.159 | 0.9577 | 0.84 dB (ss) | model | CI |
-| relock_up (µs) | at most 1.5 | 0.78 | 0.992 | 0.872 | 0.51 µs (ss) | model | CI |
-| relock_down (µs) | at most 1.5 | 1.128 | 1.136 | 0.924 | 0.36 µs (ss) | model | CI |
-| jitter (ps rms), at tt | at most 5 | 0.7449 | | | 4.26 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.7449 | | | 3.26 ps | estimate, as above | CI |
-| agreement (%) | at most 20 | not measured | not measured | not measured | | model against settling run | |
+| power (mW), at tt | at most 32 | 1.581 | 1.173 | 2.303 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
+| duty (%), at ss | 47.5 to 52.5 | | 51.19 | | 1.31 points (ss) | schematic, dcc bench, 5 seeds | CI |
+| bandwidth (MHz) | 6 to 10 | 9.596 | 9.620 | 8.323 | 0.38 MHz (ss) | model | CI |
+| peaking (dB) | at most 2 | 0.9414 | 1.176 | 0.969 | 0.82 dB (ss) | model | CI |
+| relock_up (µs) | at most 1.5 | 0.768 | 1.084 | 0.868 | 0.42 µs (ss) | model | CI |
+| relock_down (µs) | at most 1.5 | 1.028 | 0.92 | 0.896 | 0.47 µs (tt) | model | CI |
+| jitter (ps rms), at tt | at most 5 | 0.7450 | | | 4.26 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7450 | | | 3.26 ps | estimate, as above | CI |
+| agreement (%) | at most 20 | 17.15 | 21.3 | not measured | missed by 1.3 points (ss) | model against settling run, loop bench | CI |
 | tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | | schematic, tdc bench | CI |
 | tdc_range (ps) | at least 100 | not measured | not measured | not measured | | schematic, tdc bench | CI |
 | tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | | schematic, tdc bench | CI |
@@ -185,19 +185,19 @@ The loop figures come from two runs that together stand in for one transistor ru
 | flow_hold (ns), slow and fast | at least 0 | 0.060 (slow), 0.022 (fast) | | | 0.022 ns, not routed | OpenROAD flow, after global routing | flow |
 | flow_derate (%) | at least 5 | 5 | | | met | flow constraints | flow |
 
-Rows judged at one corner hold the other corners' figures for reference only. In CI the loop bench's run at ff is voided, because its settling run stops with "timestep too small" at 226.6 ns, so lock, count, correction and spur are not judged there. A TDC change that cures the stop was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
+Rows judged at one corner hold the other corners' figures for reference only. In CI the loop bench's run at ff is voided, because its settling run stops with "timestep too small" at 230.6 ns, so lock, count, correction, spur and agreement are not judged there. A TDC change that cures the stop was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
 
 ### Notes on the rows
 
-- lock, count, correction and spur at ff. The loop bench's run at ff is voided by the settling run's stop with "timestep too small", so these rows are not judged at ff. The cycles run's own log at ff reads 0 count errors, a correction of the right sign and -54.71 dBc.
-- bandwidth. At tt and ratio 24 the model reads 11.45 MHz, where the sampled-loop equations with the logic's own gains give 9.30 MHz. The modulator takes the fine fraction about 1.5 reference cycles after the thermometer takes the integer, so each integer crossing of the fine word moves CKV by up to about 8 ps and the loop rings on it (doc/notes/logic-fraction-lag.md). The logic needs a change of its modulator path.
+- lock, count, correction and spur at ff. The loop bench's run at ff is voided by the settling run's stop with "timestep too small", so these rows are not judged at ff. The cycles run's own log at ff reads 0 count errors, a correction of the right sign and -67.97 dBc.
+- bandwidth. Met at every corner, every ratio (14, 24 and 28) within 4% of the sampled-loop equations with the logic's own gains. Ratio 14 is widest (9.60 and 9.62 MHz at tt and ss), as the sampled-loop equations with the logic's gains at that ratio also give. Before the modulator took the fine fraction with the integer, the model read 11.45 MHz at tt (doc/notes/logic-fraction-lag.md).
 - tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench needs several CPU-hours a corner and stops at its limit in CI before its held errors end, so no TDC row is measured there. Outside CI, a short run at tt with two codes a held error (before the stop-timer change) read 1.55 LSB of linearity and a longest conversion of 1.41 ns. At ss a +100 ps error catches after the stop timer and reads saturated. Two 64-code spectrum records at ff ran through with a TDC change since taken back (doc/notes/tdc-timestep-ff.md), with conversions of 0.29 to 0.51 ns, but no full spectrum has been read.
 - tdc_mismatch. The five-seed bench at ss is not built yet.
 - tdc_step (stretch). The tdc bench's log in CI gave a step of 3.067 ps at ss from the free-running rings, close to the design's 3.0 ps target and above the 2 ps stretch. The bench did not end, so signoff did not judge it.
 - jitter. Met at 0.745 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).
-- agreement. The loop bench does not yet run the model and the settling run on the same 20 ps phase step.
-- power. Met at 1.587 mW at tt: the loop bench's cycles run (1.019 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.569 mW). The logic's power is not included.
-- duty. Met at 51.55% at ss over five seeds. The crossed corners put the corrector outside the row at fast, hot and low supply (47.31%), see doc/crossed-corners.md.
+- agreement. The largest gap between the settling run's and the model's responses to the same 20 ps phase step, over the 12 cycles after it, is 17.15% of the step at tt and 21.3% at ss, where the transistor TDC pulls the phase back faster than its model. It is not measured at ff, where the settling run stops. The cause of the gap at ss has not been traced.
+- power. Met at 1.581 mW at tt: the loop bench's cycles run (1.017 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.564 mW). The logic's power is not included.
+- duty. Met at 51.19% at ss over five seeds. At the four crossed corners the corrector reads 47.78 to 48.95% at its worst case, inside the row (doc/crossed-corners.md).
 - flow_violations, flow_setup, flow_hold. The detailed routing of about 18,300 cells did not end within 71 minutes on 2 cores, so the flow is not in CI and no routed figure has been read. Setup fails in the RTL itself: the TDC decode lies between the code inputs, valid 1.8 ns after REF rises, and the code flop at REF's fall (Logic through the stock flow, section Failing paths).
 
 ## Power
@@ -207,13 +207,13 @@ Supply power at 6.0 GHz, at each corner's supply.
 | Block | tt (mW) | ss (mW) | ff (mW) | Run |
 |---|---|---|---|---|
 | DCO and clkbuf (vdd_dco) | 0.8737 | 0.5349 | 1.495 | dco bench, CI |
-| rasvel_core, every analog block, with the kit buffers of the changing DCO bits | 1.019 | 0.635 | 1.709 | loop bench, cycles run, CI |
-| TDC, dividers, retime, outbuf and those buffers (by difference of the two rows above) | 0.145 | 0.100 | 0.214 | as above |
-| corrector and 100 fF spine | 0.5687 | 0.5417 | 0.6059 | loop bench's corrector run, CI |
+| rasvel_core, every analog block, with the kit buffers of the changing DCO bits | 1.017 | 0.635 | 1.703 | loop bench, cycles run, CI |
+| TDC, dividers, retime, outbuf and those buffers (by difference of the two rows above) | 0.144 | 0.100 | 0.208 | as above |
+| corrector and 100 fF spine | 0.564 | 0.5378 | 0.600 | loop bench's corrector run, CI |
 | logic | not estimated | | | |
-| total without the logic | 1.587 | 1.177 | 2.315 | rasvel_core plus corrector (cycles_power_mw) |
+| total without the logic | 1.581 | 1.173 | 2.303 | rasvel_core plus corrector (cycles_power_mw) |
 
-The corrector and spine draw 0.323 mW at 3.5 GHz and 0.61 mW at 7.0 GHz at ss (dcc bench cases without mismatch, outside sign-off). The logic's power has not been estimated, because the flow has not been routed and no power analysis was run.
+The corrector and spine draw 0.320 mW at 3.5 GHz and 0.600 to 0.611 mW at 7.0 GHz (dcc bench cases without mismatch, outside sign-off). The logic's power has not been estimated, because the flow has not been routed and no power analysis was run.
 
 ## Area
 
@@ -232,19 +232,19 @@ Nothing analog is drawn on this kit, so the analog area is an estimate from the 
 | divn | 1 | 143 | 245 | 21 | 21 | 0.71 | 0.0 | 0.00 | 0 | 1.4 |
 | retime | 1 | 11 | 23 | 21 | 21 | 0.07 | 0.0 | 0.00 | 0 | 0.1 |
 | outbuf | 1 | 4 | 48 | 21 | 21 | 0.10 | 0.0 | 0.00 | 0 | 0.2 |
-| tdc | 1 | 722 | 1611 | 35 | 1700 | 5.77 | 9.8 | 4.88 | 0 | 16.4 |
-| dcc | 1 | 54 | 2507 | 21 | 42 | 3.98 | 240.0 | 120.00 | 140 | 142.0 |
-| total |  | 1055 | 7672 | 28 | 1700 | 16.86 | 1045.6 | 522.81 | 140 | 570.5 |
+| tdc | 1 | 722 | 1609 | 35 | 1700 | 5.76 | 0.8 | 0.38 | 0 | 11.9 |
+| dcc | 1 | 52 | 2499 | 21 | 42 | 3.96 | 240.0 | 120.00 | 118 | 139.7 |
+| total |  | 1053 | 7662 | 28 | 1700 | 16.83 | 1036.6 | 518.31 | 118 | 563.8 |
 
-Most of the analog estimate is capacitor area, from the DCO's band capacitors (756 fF) and the corrector's integrator and averaging capacitors (240 fF). The capacitor area goes inversely with the assumed density, so at 1 fF/µm² the analog total would be about 1,090 µm².
+Most of the analog estimate is capacitor area, from the DCO's band capacitors (756 fF) and the corrector's integrator and averaging capacitors (240 fF). The capacitor area goes inversely with the assumed density, so at 1 fF/µm² the analog total would be about 1,080 µm².
 
 The logic (rasvel_ctrl) is 18,319 standard cells of 2,117.6 µm² after global routing in the kit's stock OpenROAD flow, without fill, decap and tap cells. This is not a finished route, because the detailed router had 250 violations left after its third pass when it was stopped. At the flow's 45% core utilization the logic's core region is about 4,700 µm².
 
 | Part | Area (µm²) | Source |
 |---|---|---|
-| analog blocks | 570.5 | estimate, benches/area.py |
+| analog blocks | 563.8 | estimate, benches/area.py |
 | logic, standard cells | 2,117.6 | OpenROAD flow after global routing |
-| total | 2,688 | |
+| total | 2,681 | |
 
 ## Plots
 
@@ -254,7 +254,7 @@ DCO tuning curves at tt, every band with the fine array empty and full (dco benc
 
 ![Settling run at tt](img/lock_tt.png)
 
-Settling run at tt from a 30 ps phase error to lock (loop bench, schematic TDC with the behavioural DCO and divider, CI run of commit 59e9b3d).
+Settling run at tt from a 30 ps phase error to lock, then a 20 ps phase step at cycle 96 (loop bench, schematic TDC with the behavioural DCO and divider, CI run of commit 06d94a0).
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 

@@ -62,7 +62,7 @@ power_run(folder, vdd) runs the corrector enabled at 6.0 GHz and 50% source duty
 
 ## Results
 
-All figures are from the schematic with ideal passives spread by corner, run by `signoff sim signoff/rasvel.toml dcc` at the corner named, outside CI, on the circuit as it stands. The ss run and the slow and cold run were made before the bench retried a case on a gmin stepping failure, but none of their cases had one, so the retry would not have changed them. The .ci/run of commit e37c480 ran the bench at ss only, on the circuit before the changes of the crossed corners (tail mirror, 20 kohm averages, slvt pass gate), and read 51.547%.
+All figures are from the schematic with ideal passives spread by corner, run by `signoff sim signoff/rasvel.toml dcc` at the corner named, outside CI, on the circuit as it stands. The ss run and the slow and cold run were made before the bench retried a case on a gmin stepping failure, but none of their cases had one, so the retry would not have changed them. The .ci/run of commit 06d94a0 ran the bench at ss only, on the circuit as it stands, and read 51.186% (700 s of CPU).
 
 | Figure | ss | tt |
 |---|---|---|

@@ -45,56 +45,22 @@ Step-backs that ngspice asks of Icarus are accepted only at the logic's clock ed
 
 ## Results
 
-Figures of the model (schematic block benches, behavioural loop). The rows were judged in the .ci/run of commit e37c480 on a clean clone:
+Figures of the model (schematic block benches, behavioural loop). The rows were judged in the .ci/run of commit 06d94a0 on a clean clone:
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth (MHz), worst ratio | 6 to 10 | 11.45 (ratio 24) | 6.43 (ratio 28) | 8.64 (ratio 14) |
-| bandwidth at 14, 24, 28 (MHz) | | 8.39, 11.45, 8.73 | 9.17, 7.91, 6.43 | 8.64, 7.44, 8.12 |
-| sampled-loop bandwidth at ratio 24 (MHz) | | 9.30 | 8.64 | 7.95 |
-| peaking (dB), largest | at most 2 | 0.96 | 1.16 | 0.96 |
-| relock_up (us), longest of 8 | at most 1.5 | 0.78 | 0.992 | 0.872 |
-| relock_down (us), longest of 8 | at most 1.5 | 1.128 | 1.136 | 0.924 |
+| bandwidth (MHz), worst ratio | 6 to 10 | 9.60 (ratio 14) | 9.62 (ratio 14) | 8.32 (ratio 14) |
+| bandwidth at 14, 24, 28 (MHz) | | 9.60, 8.97, 9.03 | 9.62, 8.53, 7.94 | 8.32, 8.14, 8.19 |
+| sampled-loop bandwidth at 14, 24, 28 (MHz) | | 9.62, 9.30, 9.00 | 9.65, 8.65, 7.93 | 8.13, 7.95, 7.90 |
+| peaking (dB), largest | at most 2 | 0.94 | 1.18 | 0.97 |
+| relock_up (us), longest of 8 | at most 1.5 | 0.768 | 1.084 | 0.868 |
+| relock_down (us), longest of 8 | at most 1.5 | 1.028 | 0.92 | 0.896 |
 | jitter (ps rms), estimate | at most 5 | 0.745 | | |
 | trimmed word found by the logic | | 8 | 12 | 4 |
-| CPU, whole bench (s) | | 1506 | 1283 | 1183 |
+| CPU, whole bench (s) | | 1451 | 1234 | 1141 |
 
-The tables below come from earlier `signoff sim signoff/rasvel.toml model` runs at each corner, outside CI, with a TDC change that was later taken back (doc/notes/tdc-timestep-ff.md) and before the noise budget was added. At tt the logic then found trim word 7 instead of 8, which moves the bandwidths by up to 1 MHz. The cause traced below holds in both.
+Every ratio's bandwidth lies within 4% of the sampled-loop equations with the same gains. Ratio 14 is the widest at tt and ss, as the sampled-loop equations with the logic's gains at that ratio also give (9.62 and 9.65 MHz). Until commit 5b543a5 the modulator took the fine fraction about 1.5 reference cycles after the thermometer took the integer, and every integer crossing of the fine word then threw CKV by up to 8 ps, which read as 11.45 MHz at tt and ratio 24 (doc/notes/logic-fraction-lag.md).
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| bandwidth (MHz), worst ratio | 6 to 10 | 10.43 (ratio 24) | 9.59 (ratio 14) | 8.76 (ratio 14) |
-| peaking (dB), largest | at most 2 | 1.08 (ratio 28) | 1.21 (ratio 28) | 0.96 (ratio 24) |
-| relock_up (us), longest of 8 | at most 1.5 | 0.792 | 1.024 | 0.972 |
-| relock_down (us), longest of 8 | at most 1.5 | 1.076 | 1.108 | 0.868 |
+The gain scaling holds the loop gain kp G within 10% of its value at ratio 24 at every ratio and corner, as it should, since G grows with the ratio.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth at 14, 24, 28 (MHz) | 8.03, 10.43, 8.05 | 9.59, 7.70, 6.66 | 8.76, 7.64, 8.14 |
-| sampled-loop bandwidth at 14, 24, 28 (MHz) | 9.08, 8.78, 8.51 | 9.65, 8.64, 7.93 | 8.13, 7.93, 7.89 |
-| peaking at 14, 24, 28 (dB) | 0.98, 0.86, 1.08 | 0.96, 1.09, 1.21 | 0.94, 0.96, 0.90 |
-| sampled-loop peaking at 14, 24, 28 (dB) | 0.90, 0.91, 0.96 | 0.86, 0.91, 1.00 | 0.96, 0.97, 0.97 |
-| kp/ki at 14, 24, 28 (codes) | 104/31, 61/18, 52/16 | 58/17, 34/10, 29/9 | 194/58, 113/34, 97/29 |
-| loop gain G at 14, 24, 28 | 1.37, 2.27, 2.60 | 2.56, 4.03, 4.41 | 0.67, 1.14, 1.32 |
-| relock up, 8 cases (us) | 0.72 to 0.792 | 0.696 to 1.024 | 0.756 to 0.972 |
-| relock down, 8 cases (us) | 0.76 to 1.076 | 0.76 to 1.108 | 0.72 to 0.868 |
-| trimmed word, step (ps) | 7, 3.056 | 12, 3.068 | 4, 2.978 |
-| model run (reference cycles) | 8244 | 8317 | 8294 |
-| CPU: divider, dco, rings, model (s) | 142, 286, 59, 471 | 232, 480, 63, 436 | 217, 330, 57, 401 |
-| CPU, whole bench (s) | 920 | 1202 | 998 |
-
-The bandwidth row is missed at tt, at ratio 24, where the sampled-loop equations with the same gains give 8.78 MHz. About 20 cycles after each step the code error jumps from -0.6 to -3.6 LSB within one cycle while the fine word moves by 2/32 of an LSB, and the loop answers with a ringing of about ±3 ps. All three steps show the same codes.
-
-The jump is real CKV phase. The TDC model converts it correctly, and the measurement returns the sampled-loop bandwidth within 0.1 MHz at all three ratios when it is given the sampled loop's own step response. The cause is the timing of the logic's fine word, whose fraction reaches the DCO about 1.5 reference cycles after its integer part:
-
-- The thermometer is registered from the loop filter's next word at clk, but the modulator copies `fine_word[4:0]` at the same edge, which is still the word of the cycle before. The copy then needs two or three ckd4 cycles to cross to the modulator.
-- When the word crosses an integer, the DCO meanwhile runs on the new integer with the old fraction, so up to 31/32 of a fine LSB is missing or added for about 6 ns.
-- In the first step at ratio 24 of the tt run, the word fell from 227 (7 + 3/32) to 221 (6 + 29/32) at cycle 1678. The modulator kept the fraction 3 until 6715.2 ns, the DCO ran on 6 fine units at 6.0117 GHz for 5.8 ns, and the next CKV edge came 7.8 ps early. The TDC's input fell from 7.8 ps to 0.0 ps and its code by 3 LSB.
-- The locked word at ratio 24 lies 3 to 5/32 above an integer, so the ringing after a step crosses it. Over the three steps, the word crosses an integer 9 times after the eighth cycle at ratio 24 and 3 times at each of ratios 14 and 28.
-- The large first swing of every response crosses one or two integers as well, which steepens the rise at ratio 24.
-
-Because of this, the model's response differs from the loop that the gains were designed for, and the figures above stand until the modulator takes the fraction at the same time as the thermometer takes the integer. Note that a fix must not delay the integer instead. With the whole word moved to ckd4, the jumps disappear but the word lands about half a cycle later, and the sampled loop with that latency reads 10.0 MHz at ratio 24.
-
-The gain scaling holds the loop gain kp G within 10% of its value at ratio 24 at every ratio and corner, as it should, since G grows with the ratio. The simulated and the sampled-loop bandwidths differ by up to 16% (ratio 28 at ss), and the simulated one is the lower at ss.
-
-The bench costs 15 to 20 CPU-minutes a corner against the plan's 10. The block benches take 50 to 65% of it, and the model run 400 to 470 s (48 to 57 ms a reference cycle).
+The bench costs 19 to 24 CPU-minutes a corner in CI against the plan's 10. The block benches take about half of it, and the noise budget about 350 s at tt.
