@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - From 50 ps at 8 MHz the error stays within 2 LSB only from cycle 29 to 49, so a 32-cycle detector asserts past a 60-cycle run.
      - serious
-     - The settle run starts from 30 ps and lasts 96 cycles. Locked means the flag is asserted and held and the error stays within 2 LSB over the last 32 cycles.
-     - loop bench, settle run (lock_tt, lock): locked at tt and ss (lock cycles 73 and 42). At ff the run is not measured (pending, doc/notes/loop-settle-timestep-ff.md).
+     - The settle run starts from 30 ps and lasts 96 cycles before a 20 ps phase step and 12 cycles after it. Locked means the flag is asserted and held and the error stays within 2 LSB over the last 32 cycles before the step.
+     - loop bench, settle run (lock_tt, lock): locked at tt and ss (lock cycles 44 and 40 in the .ci/run of commit 06d94a0). At ff the run is not measured (pending, doc/notes/loop-settle-timestep-ff.md).
    * - R11
      - Ten transistor cycles started from codes fitted to the behavioural DCO drift 7 ps a cycle, so the mean error over ten cycles is 21 to 27 ps.
      - serious
