@@ -414,8 +414,8 @@ def main():
     cpu = {}
 
     # The TDC trim (two ngspice runs at a time), the DCO bands, the divider and the corrector go side
-    # by side, then the settling run and its model beside the cycles run's chain. Parts that run side by side each take a
-    # process of their own, so that each one's CPU time can be read apart.
+    # by side, then the settling run and its model beside the cycles run's chain. Parts that run side
+    # by side each take a process of their own, so that each one's CPU time can be read apart.
     with ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("spawn")) as pool:
 
         # BLOCK BENCHES AT THE CORNER

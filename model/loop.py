@@ -530,8 +530,7 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     for name, length in (("settle_start", 1), ("settle", cycles)):
         def make_deck(limit):
             (folder / "cycles.txt").unlink(missing_ok=True)
-            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit,
-                               step if length > 1 else None)[0]
+            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit, step)[0]
 
         log, _ = spice.run_ladder(make_deck, folder, name, limits)
         cpu += analysis_time(log)

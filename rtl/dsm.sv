@@ -10,11 +10,8 @@ module dsm (
 );
 
     // REFERENCE SIDE
-    // The word is copied at REF's rise, half a period before the thermometer takes the integer on
-    // the rising clk edge. The two or three ckd4 cycles of the toggle synchronizer then land the
-    // fraction near that edge, so the integer and the fraction reach the DCO together. A copy taken
-    // on the rising clk edge from the current word lags the integer by a whole period and throws
-    // CKV by up to a fine LSB of period for each integer the word crosses.
+    // The next word is copied at REF's rise, so the synchronizer's two or three ckd4 cycles land the
+    // fraction near the clk rise that loads the integer. A later copy lets the two parts disagree.
     logic [4:0] held;
     logic       toggle;
 
