@@ -1,6 +1,6 @@
 # Model against settling run on the phase step
 
-The loop bench's settling run and its model run take the same 20 ps phase step (REF moved late) after 96 cycles, and the agreement row is the largest gap between the two responses over the next 12 cycles, each taken against its own mean over the 8 cycles before the step. In the .ci/run of commit 06d94a0 the gap was 17.15% of the step at tt and 21.3% at ss, against at most 20%. At ff the settling run stops before the step (doc/notes/loop-settle-timestep-ff.md).
+The loop bench's settling run and its model run take the same 20 ps phase step (REF moved late) after 96 cycles, and the agreement row is the largest gap between the two responses over the next 12 cycles, each taken against its own mean over the 8 cycles before the step. The settling run has the schematic TDC and retime flop around the Verilog-A DCO and divider, and the model run has the TDC model in their place. In the .ci/run of commit 06d94a0 the gap was 17.15% of the step at tt and 21.3% at ss, against at most 20%. At ff the settling run stops before the step (doc/notes/loop-settle-timestep-ff.md).
 
 ## What we saw
 
@@ -18,3 +18,7 @@ The first four cycles agree within 1 ps at both corners. From the sixth cycle on
 ## Cause
 
 Not traced. Candidates are a code gain of the transistor TDC above the step read from its free-running rings (the tdc bench's short run at tt read the mean code's gain about 3% off that step, which is too little alone), the model's residue memory, which holds part of each step's error over to the next conversion, and the fine word crossing integers at different cycles in the two runs. The row stays on the pending list with its figure.
+
+## A sign slip in the bench
+
+The first loop bench run with the comparison (signoff sim at tt, commit ab44c5b) printed no agreement figure. It passed the step to the gap measurement as +20 ps, while a late REF shows as -20 ps of CKV minus REF, and the measurement refused a step of the wrong sign. The bench now passes it with the sign that the cycles run's correction check uses, and the figure read from that run's records was 15.7%.
