@@ -19,3 +19,5 @@ A shorter lag and a lower tail current both damp the loop, but each costs range 
 The cases at ss and -40 C have no mismatch. The figures at 125 C of the first row and of the 10 kohm row come from full bench runs, the others from single cases. The rows at 35 and 30 kohm and the figures at 125 C of the 10 kohm row were run with the rvt pmos in the integrator's pass gate (note vctl leaking up while the clock is gated), the others with the slvt pmos.
 
 The averages are now 14 kohm and 20 fF and the tail 30 kohm, the choice that leaves the most margin at ff and 125 C. In the bench at ss and -40 C every case then settled within 10.5 ns (63 cycles), and the worst duty was 48.95%.
+
+All figures here come from the schematic, in dcc bench runs (`signoff sim signoff/rasvel.toml dcc` at the corner named, with `--at` for a crossing) and single cases of its decks, outside CI.

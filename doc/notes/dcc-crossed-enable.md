@@ -13,3 +13,5 @@ Nothing aimed at the enable was tried. The changes made for the crossed corners 
 | as before the crossed corners | 7 | 0 |
 | tail 25 kohm, averages 10 kohm | 5 | 20, settled above the row |
 | tail 30 kohm, averages 14 kohm (as drawn) | 6 | 5 |
+
+All figures here come from the schematic, in dcc bench runs (`signoff sim signoff/rasvel.toml dcc` at the corner named, with `--at` for a crossing) and single cases of its decks, outside CI.
