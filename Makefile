@@ -9,7 +9,7 @@ COSIM := model/presets.sv model/record.sv
 
 CORNER ?= tt
 
-.PHONY: all setup build test signoff check lock flow crossed clean
+.PHONY: all setup build test signoff check lock flow crossed throughput tdc-accuracy tdc-cost loop-cost clean
 
 all: build
 
@@ -85,6 +85,28 @@ crossed: build
 		nice -n 10 signoff sim signoff/rasvel.toml $$bench "$$@" --out build/crossed/$$crossing/$$bench \
 		> build/crossed/$$crossing-$$bench.txt 2>&1 || echo "$$crossing $$bench: signoff sim failed"'
 	$(ACTIVATE) $(PYTHON) benches/crossed.py build/crossed doc/crossed-corners.md
+
+# STUDIES
+# Outside CI: benchmarks and accuracy checks whose results are recorded in the README and doc/.
+# benches/studies.toml names their benches. throughput runs 1 to 16 copies at once outside the
+# simulator slots, so it needs an otherwise idle machine.
+throughput: build
+	$(ACTIVATE) signoff sim benches/studies.toml throughput --corner tt --out build/studies/throughput
+
+tdc-accuracy: build
+	for corner in tt ss ff; do \
+		$(ACTIVATE) signoff sim benches/studies.toml tdc_accuracy --corner $$corner --out build/studies/tdc_accuracy/$$corner \
+			|| exit 1; \
+	done
+
+tdc-cost: build
+	for corner in tt ff; do \
+		$(ACTIVATE) signoff sim benches/studies.toml tdc_cost --corner $$corner --out build/studies/tdc_cost/$$corner \
+			|| exit 1; \
+	done
+
+loop-cost: build
+	$(ACTIVATE) signoff sim benches/studies.toml loop_cost --corner tt --out build/studies/loop_cost
 
 clean:
 	rm -rf build
