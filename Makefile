@@ -45,10 +45,10 @@ build: setup $(OSDI) build/loop_cosim.vvp build/settle_cosim.vvp build/model_cos
 test: build
 	$(ACTIVATE) $(PYTHON) -m pytest -q tests
 
-# Twice as many runs as cores: the tdc bench's three runs yield the cores to the others but hold
-# their places for their whole limit, and the loop bench, which takes longest, must start at once.
+# Every bench starts at once and its simulations wait for slots of the one simulator pool
+# (rasvel/slots.py), as many as the cores, so the pool and not signoff sets how many run.
 signoff: build
-	$(ACTIVATE) signoff run -j $$(( 2 * $$(nproc) )) signoff/rasvel.toml
+	$(ACTIVATE) signoff run -j 64 signoff/rasvel.toml
 
 check: test signoff
 
@@ -82,7 +82,7 @@ CROSSED_RUNS := \
 crossed: build
 	mkdir -p build/crossed
 	printf '%s\n' $(CROSSED_RUNS) | xargs -P 2 -L 1 sh -c '$(ACTIVATE) crossing=$$0 bench=$$1 && shift && \
-		nice -n 10 signoff sim signoff/rasvel.toml $$bench "$$@" --out build/crossed/$$crossing/$$bench \
+		signoff sim signoff/rasvel.toml $$bench "$$@" --out build/crossed/$$crossing/$$bench \
 		> build/crossed/$$crossing-$$bench.txt 2>&1 || echo "$$crossing $$bench: signoff sim failed"'
 	$(ACTIVATE) $(PYTHON) benches/crossed.py build/crossed doc/crossed-corners.md
 

@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -408,10 +407,6 @@ def catch_positions(rows, period_fast):
 
 
 def main():
-    # The bench can't end within its time in CI yet (pending, tdc_cost), so its simulations run at a
-    # lower priority and leave the cores to the loop bench, whose rows are judged.
-    os.nice(10)
-
     folder = spice.work_folder()
     _, netlist = spice.signoff_files()
     text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp"))

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rasvel import slots
+
 FAILURE = re.compile(
     r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"doanalyses: .*fail|no such command|unable to open input file|too (few|many) parameters for subcircuit|"
@@ -52,9 +54,10 @@ def work_folder(*parts):
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
 
 
-def run(deck, folder, name, timeout_s=None, reversal_s=0.0):
+def run(deck, folder, name, timeout_s=None, reversal_s=0.0, priority=0):
     """Write deck as folder/name.sp, run ngspice in batch mode there and return the log text.
 
+    The run waits for a slot of the simulator pool (rasvel/slots.py), taken at the given priority.
     ngspice can end an aborted transient with exit code 0, so the log is searched for
     the failure messages as well. reversal_s is how far back d_cosim may be asked to go
     when ngspice rejects a step after the logic has moved on; a longer reversal fails.
@@ -64,7 +67,7 @@ def run(deck, folder, name, timeout_s=None, reversal_s=0.0):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    with open(log, "w") as stream:
+    with slots.slot(priority), open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=timeout_s)
     text = log.read_text(errors="replace")
@@ -161,3 +164,23 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+
+COUNT_LINE = re.compile(r"(?m)^\s*Transient (iterations|timepoints) = (.*)$")
+
+
+def iterations(text):
+    """Newton iterations and time points of the transient, from `rusage traniter tranpoints` or `rusage all`.
+
+    A log that reports them more than once (both forms) must agree with itself, and every such line must read.
+    """
+    found = {"iterations": set(), "timepoints": set()}
+    for name, value in COUNT_LINE.findall(text):
+        if not re.fullmatch(r"\d+", value.strip()):
+            raise SimulationError(f"unreadable transient {name} count: {value.strip()!r}")
+        found[name].add(int(value))
+    for name, values in found.items():
+        if len(values) != 1:
+            raise SimulationError(f"the log reports {len(values)} different transient {name} counts")
+    return found["iterations"].pop(), found["timepoints"].pop()

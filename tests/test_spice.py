@@ -229,3 +229,32 @@ def test_step_too_small_is_named_before_other_failures():
         spice.check_log(log)
     with pytest.raises(SimulationError, match="Timestep too small"):
         spice.check_log(log, returncode=1)
+
+
+# TRANSIENT COUNTS
+# rusage_rc.log is the log of ngspice-45 running rusage_rc.sp, which prints the counts by name and in `rusage all`.
+COUNTS = {"iterations": 220, "points": 111}
+
+def test_iterations_read_from_both_forms():
+    iterations, points = spice.iterations(case("rusage_rc.log"))
+    assert (iterations, points) == (COUNTS["iterations"], COUNTS["points"])
+
+
+def test_iterations_that_disagree_fail():
+    text = case("rusage_rc.log").replace(f"Transient iterations = {COUNTS['iterations']}",
+                                         f"Transient iterations = {2 * COUNTS['iterations']}", 1)
+    with pytest.raises(SimulationError):
+        spice.iterations(text)
+
+
+@pytest.mark.parametrize("line", ["Transient iterations", "Transient timepoints"])
+def test_missing_count_fails(line):
+    text = "\n".join(kept for kept in case("rusage_rc.log").splitlines() if line not in kept)
+    with pytest.raises(SimulationError):
+        spice.iterations(text)
+
+
+def test_garbled_count_fails():
+    text = case("rusage_rc.log").replace(f"Transient iterations = {COUNTS['iterations']}", "Transient iterations = many")
+    with pytest.raises(SimulationError):
+        spice.iterations(text)
