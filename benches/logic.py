@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rasvel import slots  # noqa: E402
+from rasvel import slots, spice  # noqa: E402
 
 PLANT = ["model/plant.sv", "model/plant_dco.sv", "model/plant_divider.sv", "model/plant_tdc.sv"]
 BENCH = "benches/logic_bench.sv"
@@ -117,7 +117,7 @@ def run_case(image, folder, name, settings):
     """Checks of one case as (passed, name, detail), and the figures it measured."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    with slots.slot():
+    with slots.slot(spice.NORMAL):
         done = subprocess.run(["vvp", "-n", str(image), *plusargs(settings)], cwd=folder, capture_output=True,
                               text=True, stdin=subprocess.DEVNULL)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -159,7 +159,7 @@ def reset_test(image, folder):
     """Unknown output bits after reset, or None when the test did not run to its count."""
     folder = Path(folder) / "reset"
     folder.mkdir(parents=True, exist_ok=True)
-    with slots.slot():
+    with slots.slot(spice.NORMAL):
         done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
     (folder / "run.log").write_text(done.stdout + done.stderr)

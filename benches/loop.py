@@ -34,7 +34,9 @@ SETTLED = 2.5e-9         # the ring runs fast for about 1.5 ns after start-up
 REF_EDGES = 17
 PRIMING = 3              # REF edges that the logic's reset synchronizer and the decode's dropped code take
 FIRST_MEASURED = 4       # the loop writes its first word 2 ns after this edge
-MAX_STEPS = (2e-12, 4e-12, 1.5e-12)  # a run that stops with "timestep too small" is repeated at the next limit
+# The TDC's limit while its rings run (doc/tdc-accuracy.md); a run that stops with "timestep too
+# small" is repeated at the next, never at a coarser one
+MAX_STEPS = (2e-12, 1.5e-12)
 REVERSAL = 2e-12         # d_cosim step-back allowed; the logic acts 2 ns from any REF edge
 MEASURED = 12
 STEP_AFTER = 6           # the phase step follows the sixth measured cycle
@@ -60,8 +62,11 @@ TDC_OUTPUTS = SLOW_RING + bus("phf", STAGES) + bus("count", 3) + ["sign", "sat"]
 
 
 # CYCLES DECK
-def cycles_deck(presets, ref_edges, stop, vvp, folder, max_step, waves):
-    """The whole loop on transistors, rasvel_core with the logic in d_cosim. The start runs stop it early."""
+def cycles_deck(presets, ref_edges, stop, vvp, folder, max_step, waves, xtrtol=None):
+    """The whole loop on transistors, rasvel_core with the logic in d_cosim. The start runs stop it early.
+
+    xtrtol, when given, overrides the trtol of 1 that ngspice takes for the XSPICE devices.
+    """
     header, netlist = spice.signoff_files()
     fine = presets["fine"]
 
@@ -136,9 +141,11 @@ def cycles_deck(presets, ref_edges, stop, vvp, folder, max_step, waves):
         ".options method=trap abstol=1e-10",
         f".tran 1p {stop:.6e} 0 {max_step:g} uic",
         ".control",
+        *([f"set xtrtol={xtrtol}"] if xtrtol else []),
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage all",
         f"wrdata {waves} v(xcore.ck) v(ref) v(xcore.ckv) i(vdd) i(vdco)",
         ".endc",
         ".end",
@@ -254,11 +261,12 @@ def cycles_run(folder, presets, priming, first_ckv):
                              for k in range(len(priming), REF_EDGES)]
     stop = edges[-1] + 0.5e-9
     vvp = logic_image(folder)
-    _, max_step = spice.run_ladder(lambda limit: cycles_deck(presets, edges, stop, vvp, folder, limit, "waves.txt"),
-                                   folder, "cycles", MAX_STEPS, reversal_s=REVERSAL)
+    log, max_step = spice.run_ladder(lambda limit: cycles_deck(presets, edges, stop, vvp, folder, limit, "waves.txt"),
+                                     folder, "cycles", MAX_STEPS, reversal_s=REVERSAL)
     data = spice.read_wrdata(folder / "waves.txt", stop=stop)
     found = judge_cycles(data)
     found["max_step_ps"] = max_step * 1e12
+    found["cycles_iterations_per_cycle"] = spice.iterations(log)[0] * T_REF / stop
     return found
 
 
@@ -329,6 +337,7 @@ def timed(function, *args, **kwargs):
 def settle_part(folder, fit, div_figures, trim):
     """The settling run, with the phase step after its lock cycles. One that fails leaves its rows
     unmeasured and the cycles run goes on."""
+    spice.set_priority(spice.HIGH)   # the longest run of the sign-off
     try:
         settle, table = model_loop.run_settle(folder, dco=dco_params(fit), divider=divider_params(div_figures),
                                               tdc=trim, cycles=SETTLE_CYCLES + RESPONSE_CYCLES,
@@ -428,6 +437,8 @@ def main():
         fit, cpu["dco_fit"] = timed(dco.fit, table, folder / "dco")
 
         # SETTLING RUN AND ITS MODEL BESIDE THE CYCLES RUN
+        # The settling run and the cycles run's chain are the sign-off's longest, so their slots come first
+        spice.set_priority(spice.HIGH)
         settling = pool.submit(timed, settle_part, folder / "settle", fit, div_figures, trim)
         modelling = pool.submit(timed, model_part, folder / "model", fit, div_figures, trim)
         loop = cycles_part(folder, table, fit, trim, cpu)
@@ -441,6 +452,7 @@ def main():
         print(f"settle_locked = {settle['locked']}")
         print(f"settle_lock_cycle = {settle['lock_cycle']}")
         print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
+        print(f"settle_iterations_per_cycle = {settle['iterations_per_cycle']:.0f}")
 
     # MODEL AGAINST SETTLING RUN
     if "failed" in model:

@@ -42,10 +42,14 @@ DITHER_LSB = 2.0
 SPECTRUM_SEED = 2026
 SATURATION_ERROR = 300e-12
 RANGE_TOLERANCE_LSB = 0.5
-MAX_STEPS = (4e-12, 3e-12, 2e-12)
-# At ff the held and spectrum records stop with "timestep too small" every few to few tens of cycles
-# at any of these limits, and their retries do not fit the bench's time beside the other benches
-# (doc/notes/loop-settle-timestep-ff.md). There a stopped TDC record ends the bench at once.
+# 2 ps while the rings run, the limit from which halving moves a held record's figure by less than
+# 0.03 LSB and its conversion time by less than 10 ps (doc/tdc-accuracy.md); 4 ps moved the conversion
+# time by 20 ps at tt. ngspice has one limit for a run, so the stopped rings take it too. A run that
+# stops with "timestep too small" is repeated at 1.5 ps.
+MAX_STEPS = (2e-12, 1.5e-12)
+# At ff the held and spectrum records stopped with "timestep too small" every few to few tens of cycles
+# at 4, 3 and 2 ps (doc/notes/loop-settle-timestep-ff.md), and a retry does not fit the bench's time
+# beside the other benches. There a stopped TDC record ends the bench at once.
 HELD_STEPS = {"ff": MAX_STEPS[:1]}
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
@@ -376,12 +380,13 @@ def trim(folder):
 
 # HELD ERRORS
 def dither_steps(dither_s):
-    """Dither rounded to whole 4 ps steps of the simulator.
+    """Dither rounded to whole steps of the first step limit.
 
-    At ff, records with the dither anywhere on the time grid stopped with "timestep too small" every 3
-    to 13 cycles, mostly at a reset pulse, while undithered records ran through. With the dither in
-    whole steps one of three 24-code records stopped, at cycle 13, and the other two were not run to
-    their end. The rounded dither takes three levels about 1.3 LSB apart, still random.
+    At ff with the 4 ps limit, records with the dither anywhere on the time grid stopped with
+    "timestep too small" every 3 to 13 cycles, mostly at a reset pulse, while undithered records ran
+    through. With the dither in whole 4 ps steps one of three 24-code records stopped, at cycle 13,
+    and the other two were not run to their end. At the 2 ps limit the rounded dither takes levels
+    2 ps (about 0.65 LSB) apart; no dithered record has run at that limit yet.
     """
     return np.round(np.asarray(dither_s) / MAX_STEPS[0]) * MAX_STEPS[0]
 
@@ -407,6 +412,9 @@ def catch_positions(rows, period_fast):
 
 
 def main():
+    # The bench cannot end within CI's time yet (pending, tdc_cost), so its runs take only the
+    # slots that no other bench is waiting for.
+    spice.set_priority(spice.LOW)
     folder = spice.work_folder()
     _, netlist = spice.signoff_files()
     text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp"))

@@ -217,3 +217,93 @@ The first loop was reviewed again once it had run. The findings below come from 
      - moderate
      - The last count picks the nearer of the two bracketing bands.
      - rtl/band_search.sv ends on the nearer bracketing band from its 32-cycle count. Logic bench cold starts at ratios 14, 24 and 28 and both ratio changes lock, and so do the model bench's sixteen relocks (signoff sim runs of the model bench outside CI, doc/model.md).
+
+Third round: the repaired TDC, the logic, the model and the corrector
+----------------------------------------------------------------------
+
+The plan was reviewed a third time once the TDC had been repaired and the logic, the model and the corrector built (R31 to R40), then by one more reviewer with the specification and the limits (R41 to R44), and R45 came from reading the held records of the CI run of commit e32431d. The work on R32 to R34, R39, R42 and R43 is in this project now; each other row names the run that will cover it and says that it is not built yet. Those items are on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The trim's binary loads sit on 8, 5 and 3 of the 15 fast-ring stages for bits 0 to 2, so the local step varies around the ring by up to 0.39 ps at ss and 0.30 ps at ff, and at a carry loads of different sizes swap.
+     - serious
+     - Thermometer-coded units, each a load on every stage of the fast ring; the slow ring carries a fixed load of the same kind.
+     - Not built yet: the TDC's thermometer trim is the work of the later issue on the TDC's linearity and trim. The tdc bench already prints local_step_spread_ps, the largest spread of the local step at the trimmed word; the row's 0.15 ps and tdc_mismatch at ss are judged once that trim is in.
+   * - R32
+     - Up to 36 simulations ran at once on 8 cores, each run's CPU time doubled, and one bench's wall-clock limit was eaten by the others.
+     - serious
+     - One pool of simulator slots for the whole CI run, as many as the cores, shared by every bench; cost counted in Newton iterations.
+     - rasvel/slots.py, taken by every ngspice and Icarus run (rasvel/spice.py, benches/logic.py), with its tests (tests/test_slots.py). The throughput table in the README (make throughput) sets the slots to the cores. .ci/run prints the cores, the slots, each bench's CPU time and the wall time. The loop bench prints the iterations a cycle of its settling and cycles runs; the other benches do not print iterations yet.
+   * - R33
+     - The tdc bench needs about 230 CPU-minutes a corner and stops in CI before it judges any row; a reference cycle costs 2,830 to 3,320 iterations at the 4 ps limit.
+     - serious
+     - A reference cycle at 1,500 iterations or fewer (sources behind resistors, a consistent start, larger steps while the rings are stopped, fewer devices); saturating errors at 4 codes; the bench within 45 CPU-minutes a corner.
+     - Each setting was run on held records at tt and ff and recorded with its iterations a cycle and its first-conversion error against a 1 ps reference (doc/notes/tdc-simulation-cost.md, Cost of a reference cycle by setting; make tdc-cost). None reaches 1,500 iterations at the accuracy the rings need: at 2 ps the plain limit costs 5,200 to 5,800 iterations a cycle, and a 2 ps pacer under a 4 ps limit 3,850 to 4,720 at tt but stops at ff. The tdc bench therefore takes the plain 2 ps limit, and its cost stays pending (tdc_cost). The case list of 4 codes a saturating error and the tdc bench in CI at every corner are the work of the later issue that lands the ff repairs and judges every tdc row and lock at ff in CI.
+   * - R34
+     - The mean code's gain is about 3% off the free-running step, and at 4 ps a single conversion is 0.2 to 0.6 LSB off a 1 ps reference.
+     - serious
+     - Trace the gain against the 1 ps reference; a tdc figure must move by less than 0.03 LSB and the conversion time by less than 10 ps when the step limit is halved, at each corner.
+     - doc/tdc-accuracy.md (make tdc-accuracy): the halving check at tt, ss and ff on one held record, and the trace at tt. The gain and the bend are the circuit's, not the simulator's; they are mended in the later issue on the TDC's linearity and trim (tdc_linearity pending).
+   * - R35
+     - The lap-miscount mend and the ff repair were kept on a side branch, which a new machine loses.
+     - moderate
+     - Nothing is kept off main; a change that is not ready lands as a note with its netlist lines.
+     - The branch did not reach this checkout and is lost. Its changes are described in words, without netlist lines, in doc/notes/tdc-lap-miscount.md and doc/notes/tdc-timestep-ff.md. They are to be redone and landed, with the loop bench at every corner, in the later issue that lands the ff repairs.
+   * - R36
+     - The settling run's codes rise at 2.59 ps an LSB at tt and 2.42 at ss against 3.06 ps in the model, so the transistor loop runs 15 to 20% faster than the model (agreement 17.15% at tt, 21.3% at ss).
+     - serious
+     - A linear TDC (R45); the model's TDC takes the conversion gain measured near the operating point, in the loop and model benches alike.
+     - Not built yet: the later issues on the TDC's linearity and on agreement between model and transistors. The loop bench's agreement row stays pending.
+   * - R37
+     - The decode sits between the TDC's pins and the code flop, setup slack −1.40 ns at slow, and the logic's 18,300 cells keep the flow out of CI.
+     - serious
+     - Register the raw TDC state at REF's fall; serial arithmetic for what runs once a calibration; about 6,000 cells routed within 20 minutes.
+     - Not built yet: the later issue on the logic's cycle and the flow in CI. The flow rows stay pending.
+   * - R38
+     - The planted model fault reruns the whole model bench at every corner, 1,141 to 1,451 s each.
+     - moderate
+     - The model bench measures only what the model uses, within 10 CPU-minutes a corner.
+     - Not built yet: the later issue that brings CI within 50 minutes. model_cost stays pending; the README has the model bench's CPU time.
+   * - R39
+     - The XSPICE devices cut trtol to 1 for the whole settling and cycles decks, whose TDC cycles cost about 30 s against 20 in the tdc bench.
+     - moderate
+     - Set xtrtol to 7, or record why not, with the iterations before and after.
+     - doc/notes/loop-simulation-cost.md (make loop-cost, tt): xtrtol=7 saves 0.2% of the settling deck's iterations and 0.04% of the cycles deck's, since nearly every point sits at the step limit, so the decks leave it out (the option stays in model/loop.py and benches/loop.py). The 30 s against 20 came from the CPU time an iteration under CI's crowded load, not from more iterations.
+   * - R40
+     - The settling and cycles runs use rasvel_loop, not rasvel_ctrl, the top that ships.
+     - moderate
+     - Both runs use rasvel_ctrl, started from its presets.
+     - Not built yet: the later issue on the logic in the loop runs (pending, settle_sequencer).
+   * - R41
+     - A thermometer trim with R31's resolution and ±3 sigma reach needs 200 or more loads, and five random seeds reach only about 1.5 sigma.
+     - serious
+     - The step trimmed within about 5% with 8 to 12 gate-load units, the device count costed, and the reach at ±3 sigma shown once with fixed offsets.
+     - Not built yet: the later issues on the TDC's linearity and trim and on its matching.
+   * - R42
+     - The CI budget was estimated, not built from case lists; 390 CPU-minutes is 49 minutes on 8 cores with perfect packing and 195 on 2.
+     - serious
+     - Every budget is the case list times the iterations a cycle measured at the bench's step limit; the flow's threads take slots; the plan states what CI takes on 4 and 2 cores.
+     - The iterations a cycle at the chosen 2 ps limit are measured for the TDC's held records, modes and rings (doc/notes/tdc-simulation-cost.md) and for the settling deck (doc/tdc-accuracy.md, Cost at the chosen limit), where the budgets are counted from them. The README gives CI's wall time, cores and each bench's CPU time from a .ci/run on a clean clone. The flow is not in CI, so its threads take no slots yet.
+   * - R43
+     - At 4 ps a conversion is 0.2 to 0.6 LSB off, so the halving check may need about 1 ps while the rings run, above R33's 1,500 iterations for a whole cycle.
+     - serious
+     - The halving check comes first and sets the limit while the rings run; the cost follows from iterations at that limit.
+     - doc/tdc-accuracy.md: the check chose 2 ps, and the tdc bench, the loop bench's trim, settling and cycles decks and the model bench's ring decks run at 2 ps. Their iterations a cycle at 2 ps are recorded there.
+   * - R44
+     - With the raw TDC state registered at REF's fall, a sequencer that drops the first code by count keeps one decoded against the state before realignment.
+     - moderate
+     - Everything that counts codes after a mode change is aligned to its measurement; the logic bench gets a case with an arbitrary ring lead at each mode change.
+     - Not built yet: the later issue on the logic's cycle.
+   * - R45
+     - Held records at tt read 0.53 to 1.73 LSB below the line of the free-running step, and −0.54 to +0.39 LSB from their own best line between −40 and −15 ps; four of eleven records read one code throughout.
+     - serious
+     - The accuracy check tells whether gain and bend are the simulator's; what remains is mended in the TDC, and the tdc bench prints the best-line step, offset and residuals and the residue's fraction a record.
+     - doc/tdc-accuracy.md, Trace at tt: the held +100 ps record reads 0.81, 0.79 and 0.78 LSB off the line of the free-running step at 4, 2 and 1 ps, and at 1 ps the local step inside a conversion depends on the gap between the rings' edges (2.6 to 3.0 ps near small gaps, 3.1 ps at 40 to 110 ps), so the gain and the bend are the circuit's. The mend and the bench's new figures are the work of the later issue on the TDC's linearity and trim.

@@ -26,8 +26,11 @@ CAL_BITS = 3
 FINE_UNITS = 63
 LOCK_WINDOW_LSB = 2.0
 LOCK_TAIL = 32
-# At ff the run stops with "timestep too small" at 5 and 4 ps, and a 3 ps run does not fit the loop
-# bench's time beside the tdc bench, so the ladder ends at 4 ps (doc/notes/loop-settle-timestep-ff.md).
+# The TDC needs 2 ps while its rings run (doc/tdc-accuracy.md), but at 2 ps this run takes about
+# 6,300 iterations a reference cycle, twice as many as at 5 ps, and its 109 cycles would then take the
+# loop bench and the planted faults after it past CI's limit; so it stays at 5 ps until its cost is
+# cut (pending, settle_step_limit). At ff it stops with "timestep too small" at 5 and 4 ps (note
+# "Settling run stopped at ff"), where a 2 ps run ran through ten cycles.
 SETTLE_STEPS = (5e-12, 4e-12)
 BUFFER = "BUFx2_ASAP7_75t_R"
 RECORD = ["time_ps", "code", "error_32", "fine_32", "saturated", "valid", "lock"]
@@ -227,12 +230,13 @@ def kit_cell(name, folder):
     return path
 
 
-def control_lines(stop, wave, max_step, uic=False):
+def control_lines(stop, wave, max_step, uic=False, xtrtol=None):
     return [
         ".control",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'dco.osdi'}",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'divider.osdi'}",
         "set num_threads=1",
+        *([f"set xtrtol={xtrtol}"] if xtrtol else []),
         # The TDC's stopped rings fail ngspice's current test at the default abstol (see benches/tdc.py).
         "option method=trap abstol=1e-10",
         "save v(ref) v(ckv)",
@@ -278,9 +282,14 @@ def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_erro
 
 
 # SETTLE RUN
-def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s, max_step=5e-12,
-                step=None):
-    """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers."""
+def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s,
+                max_step=SETTLE_STEPS[0], step=None, xtrtol=None):
+    """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers.
+
+    The XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and xtrtol, when given,
+    overrides that. Nearly every point sits at the step limit, so it saves nothing and the loop
+    bench leaves it out.
+    """
     stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
     dco_phase, divider_phase = start_phases(dco, divider, band, fine_code, 2 * presets["mod"], phase_error_s)
@@ -345,7 +354,7 @@ def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, pha
         "* The rings have no DC solution, so the run starts with uic from their start pattern.",
         ".ic " + " ".join(tdc_bench.ring_ic("xtdc", vdd)),
         "",
-        *control_lines(stop, "wave.txt", max_step, uic=True),
+        *control_lines(stop, "wave.txt", max_step, uic=True, xtrtol=xtrtol),
     ]
     return "\n".join(lines) + "\n", stop
 
@@ -524,7 +533,7 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     # START ERROR
     # The REF driver and the retime flop move the first edges at the pins, so one cycle is run
     # first and the start phase is corrected by what it shows.
-    cpu = 0.0
+    cpu, iterations, reference_cycles = 0.0, 0, 0.0
     trial = phase_error_s
     limits = SETTLE_STEPS if max_step is None else (max_step,)
     for name, length in (("settle_start", 1), ("settle", cycles)):
@@ -534,6 +543,8 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
 
         log, _ = spice.run_ladder(make_deck, folder, name, limits)
         cpu += analysis_time(log)
+        iterations += spice.iterations(log)[0]
+        reference_cycles += run_stop(length) / REF_PERIOD
         table = cycle_table(folder, run_stop(length), vdd, length)
         trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
     write_table(folder / "settle_cycles.txt", table)
@@ -541,7 +552,7 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
     result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "initial_phase_error_ps": float(table["phase_error_ps"][0]),
-                   "cpu_s": cpu})
+                   "cpu_s": cpu, "iterations": iterations, "iterations_per_cycle": iterations / reference_cycles})
     return result, table
 
 

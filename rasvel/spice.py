@@ -22,6 +22,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Slot priorities (rasvel/slots.py). The loop bench's settling and cycles runs set the sign-off's wall
+# time, so their runs are served first; the tdc bench, which cannot end within CI's time yet
+# (pending, tdc_cost), is served last and so takes only slots that nothing else is waiting for.
+LOW, NORMAL, HIGH = 100, 500, 900
+_priority = NORMAL
+
+
+def set_priority(priority):
+    """The slot priority of this process's later runs that name none."""
+    global _priority
+    if not 0 <= priority < slots.PRIORITY_SPAN:
+        raise SimulationError(f"priority {priority} outside 0 to {slots.PRIORITY_SPAN - 1}")
+    _priority = priority
+
+
 def signoff_files():
     """The corner's model header and the cells' netlist that signoff hands a command bench."""
     found = []
@@ -54,10 +69,11 @@ def work_folder(*parts):
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
 
 
-def run(deck, folder, name, timeout_s=None, reversal_s=0.0, priority=0):
+def run(deck, folder, name, timeout_s=None, reversal_s=0.0, priority=None):
     """Write deck as folder/name.sp, run ngspice in batch mode there and return the log text.
 
-    The run waits for a slot of the simulator pool (rasvel/slots.py), taken at the given priority.
+    The run waits for a slot of the simulator pool (rasvel/slots.py), taken at the given priority,
+    else at the one set_priority last set (NORMAL unless it was called).
     ngspice can end an aborted transient with exit code 0, so the log is searched for
     the failure messages as well. reversal_s is how far back d_cosim may be asked to go
     when ngspice rejects a step after the logic has moved on; a longer reversal fails.
@@ -67,7 +83,7 @@ def run(deck, folder, name, timeout_s=None, reversal_s=0.0, priority=0):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    with slots.slot(priority), open(log, "w") as stream:
+    with slots.slot(_priority if priority is None else priority), open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=timeout_s)
     text = log.read_text(errors="replace")

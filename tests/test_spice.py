@@ -258,3 +258,31 @@ def test_garbled_count_fails():
     text = case("rusage_rc.log").replace(f"Transient iterations = {COUNTS['iterations']}", "Transient iterations = many")
     with pytest.raises(SimulationError):
         spice.iterations(text)
+
+
+def test_run_takes_the_priority_set_for_its_process(monkeypatch, tmp_path):
+    taken = []
+    real = spice.slots.slot
+
+    def slot(priority):
+        taken.append(priority)
+        return real(priority)
+
+    monkeypatch.setattr(spice.slots, "slot", slot)
+    monkeypatch.setenv("RASVEL_SLOTS_DIR", str(tmp_path / "pool"))
+    deck = "rc\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    spice.run(deck, tmp_path, "normal")
+    spice.set_priority(spice.LOW)
+    try:
+        spice.run(deck, tmp_path, "low")
+        spice.run(deck, tmp_path, "named", priority=spice.HIGH)
+    finally:
+        spice.set_priority(spice.NORMAL)
+    assert taken == [spice.NORMAL, spice.LOW, spice.HIGH]
+    assert spice.LOW < spice.NORMAL < spice.HIGH
+
+
+@pytest.mark.parametrize("priority", [-1, 1000])
+def test_priority_outside_the_pool_span_fails(priority):
+    with pytest.raises(SimulationError):
+        spice.set_priority(priority)

@@ -100,6 +100,26 @@ CPU time of each bench in the same run (ngspice and Icarus runs included), on a 
 
 The whole .ci/run took 5798 s (about 97 minutes) of wall time, the sign-off's benches 4612 s of it and the planted faults 1117 s, and .ci/run's total of the bench CPU times it read is 27,264 s. The tdc bench prints its CPU time only when it ends, and it stopped at its 60-minute limit at every corner. The loop bench's settling run, 108 cycles with the phase step, sets the sign-off's wall time, and the planted model fault runs the model bench once more at each corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). Sign-off runs twice as many benches as the machine has cores, because the tdc bench's three runs hold their places for their whole limit at a lower priority. On a machine with 2 cores this CI would take several hours.
 
+### Simulator slots
+
+Every ngspice and Icarus run of the sign-off, the planted faults' copies included, takes a slot of one pool for the whole machine (rasvel/slots.py): a lock file a slot in one folder outside the project, as many slots as the cores unless RASVEL_SLOTS says otherwise. Waiting runs are served by priority, then by how long they have waited. The loop bench's settling run and its cycles run's chain go first, since they set the sign-off's wall time; the tdc bench goes last, since it cannot end within CI yet (pending, tdc_cost); every other run is in between. signoff starts every bench at once (`-j 64`), and the pool, not signoff, sets how many simulations run.
+
+The pool has as many slots as the cores because of this benchmark (`make throughput`, benches/throughput.py): one held TDC record of three codes at tt (word 7, +30 ps held, 4 ps step limit, 722 devices) run as 1 to 16 copies at once, each its own ngspice and run folder, started together outside the pool, on a machine with 8 cores. It ran with the code of commit ee8a1cc on an otherwise idle machine; it is a benchmark, not a timed test.
+
+| Copies at once | Newton iterations a second, whole machine | CPU time an iteration, each run | Wall time |
+|---|---|---|---|
+| 1 | 142 | 7.04 ms | 86 s |
+| 2 | 266 | 6.86 to 7.52 ms | 92 s |
+| 4 | 591 | 6.24 to 6.76 ms | 83 s |
+| 8 | 1,047 | 6.25 to 7.63 ms | 93 s |
+| 16 | 1,114 | 6.78 to 7.47 ms | 176 s |
+
+Past one run a core the machine gains 6% and every run takes twice the wall time. Here the CPU time of an iteration did not grow with the load, unlike the plan's first measurement (Simulation cost), so a bench's CPU time read from a run with no more simulations than cores is a cost. Costs are counted in Newton iterations, which ngspice prints with `rusage` (rasvel/spice.py reads them).
+
+### Step limits
+
+The tdc bench, the loop bench's TDC trim and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A run that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit. The loop bench's settling run stays at 5 ps because at 2 ps it would take CI past its limit (pending, settle_step_limit). A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
+
 ## Design
 
 | Block | Ports | Design |

@@ -219,3 +219,145 @@ The bench's case list at these rates and 7.2 ms an iteration:
 The trim row comes from one ring deck at tt (3,176 iterations), and the -100 ps record is taken at the +100 ps rate. The pacer is left out of the trim and ring-period decks, where the rings run all the time. At ss the list comes to 235 CPU-minutes today and about 347 with the pacer (calibration records taken at the +30 ps rate). At ff it comes to 230 CPU-minutes today, and the pacer does not run. The spectrum is about 40% of today's list at every corner.
 
 The pacer is not used. At 1 ps while the rings run it costs 0.97 to 1.9 times today's iterations. At 2 ps it saves 16% of the points but only 1% of the iterations, with nearly twice today's error and of the other sign. The tdc bench keeps the 4 ps limit. We ran records of 3 or 16 codes only. No spectrum record ran at ff, no ring-period deck ran with the pacer, and the whole bench was not run.
+
+## Cost of a reference cycle by setting
+
+We looked for a held record at 1,500 iterations a reference cycle or fewer with the accuracy of the step limit that the rings need, whichever of 4, 2 and 1 ps that limit turns out to be. No setting reaches it. The cost of a cycle is set by the TDC's own events, which need steps of 4 ps or less (2 ps at ff through the reset pulse) or the run stops, and by the ring run at the accurate step. The best pairs are given under Chosen settings.
+
+All figures are from the schematic at commit 1d71cf0, trim word 7 at tt and 4 at ff. The tdc_cost bench (`make tdc-cost`, tt and ff) gives the first table. The exploration runs behind the later tables used decks with the same sources, supply and start, built outside the project and run outside sign-off on the same commit's cells. Each record holds three codes after the realigned one, and a cycle costs its iterations divided by the record's length over 4 ns. The error is that of the conversion after the realignment, which starts from the same state in every run: the time the slow ring's enable is high (the slow-ring run of the sections above), and its code, against trap at a 1 ps limit with reltol=1e-4, vntol=1e-7, abstol=1e-10 and KLU on the tdc bench's own deck. That reference reads 620.00 ps and code 21 at tt and +30 ps, 1259.39 ps and 44 at +100 ps, and at ff 462.95 ps and 19, 1011.28 ps and 42. One LSB of code is about 31 ps of run at tt and 23 ps at ff.
+
+| Setting | tt +30 ps | tt +100 ps | ff +30 ps | ff +100 ps |
+|---|---|---|---|---|
+| Today: the bench's deck, 4 ps | 2,983 (4,230, 0), +8.14 ps, +1 | 3,213 (4,222, 0), +16.19 ps, 0 | stops at 8.39 ns, +23.18 ps | 3,237 (4,227, 1), +19.06 ps, +1 |
+| Sources behind resistors, primed start, 4 ps | 2,975 (3,764, 0), +8.35 ps, +1 | 3,237 (3,756, 0), +16.65 ps, 0 | stops at 14.59 ns, +23.53 ps | 3,256 (3,756, 0), +20.54 ps, +1 |
+| The same, 2 ps | 5,297 (7,317, 0), +2.63 ps, 0 | 5,804 (7,317, 0), +3.68 ps, 0 | 5,199 (7,317, 0), +1.80 ps, 0 | 5,690 (7,317, 0), +3.86 ps, +1 |
+| The same, 1 ps | 9,556 (14,704, 0), +0.19 ps, 0 | 10,261 (14,704, 0), +0.28 ps, 0 | 9,582 (14,704, 0), +0.28 ps, 0 | 10,333 (14,704, 0), +0.28 ps, 0 |
+| 4 ps, 2 ps pacer | 3,851 (4,743, 68), +2.75 ps, 0 | 4,717 (5,403, 83), +3.87 ps, 0 | stops at 2.59 ns, +2.96 ps | 4,445 (5,118, 69), +5.71 ps, +1 |
+| 4 ps, 1 ps pacer | 5,016 (6,489, 136), +0.37 ps, 0 | 6,795 (8,420, 243), +0.37 ps, 0 | stops at 2.59 ns, +0.18 ps | 6,332 (7,562, 171), +0.36 ps, 0 |
+| 2 ps, 1 ps pacer | 6,587 (9,164, 136), +0.37 ps, 0 | 8,005 (10,452, 204), +0.38 ps, 0 | 6,386 (8,819, 120), +0.18 ps, 0 | 7,710 (9,897, 139), +0.37 ps, 0 |
+
+Each cell gives the iterations a cycle (accepted points, rejected points) and the first conversion's error in run and code. A run that stopped gives the error of its first conversion, which it finished. The last row comes from the bench's deck functions run outside sign-off, since the setting was added to the bench after its recorded run.
+
+The bench took 3,202 s of CPU at tt and 2,699 s at ff. At ff it exits with an error, because the four +30 ps records with a 4 ps limit stopped. The reference costs 10,890 iterations a cycle. The primed start costs one run of 1,351 iterations (tt) for each corner, trim word and mode, and takes the bench's first 1.8 ns out of every record, which is about 1,350 iterations a record.
+
+### Sources behind resistors
+
+Every source now reaches the circuit as its Norton equivalent (a current source beside the resistor), with a wire capacitance on the node, so that no branch current of a source is left for ngspice's abstol test. REF and CKV keep 100 ohm and the controls and realign 1 kohm. The supply comes through 1 ohm with 100 pF on the vdd node, a decoupling capacitance of the size a PLL's supply island carries, with a time constant of 100 ps. Its largest droop over a record is 0.28 mV at tt and 0.41 mV at ff, and it moved the first conversion by +0.2 ps (at 4 ps, 628.35 ps against 628.15 ps with the ideal supply).
+
+At a fixed 4 ps with abstol=1e-10 no point fails anyway, so the iterations did not move (12,193 against 12,230). The change matters once the step varies: none of the stops below named a source branch, where with ideal sources the step collapsed on them.
+
+### Consistent start
+
+Under uic the devices' internal nodes (an internal drain and a thermal node on every BSIM-CMG instance, 1,444 of the deck's 1,790 unknowns) start at 0 V, and `.ic` does not reach them, so the first steps share charge between every node and its devices. We therefore prime. One run of the bench's own start at 4 ps (REF falls at 0.1 ns, reset and realignment) ends 0.3 ns before the first REF rise, and `wrnodev prime.ic` after `run` writes every outer node voltage. The records then start from that state without uic: the operating point holds every outer node at its primed value and settles the internal nodes, REF and CKV start low, realign stays low and the first REF rise is at 0.3 ns. The first conversion moved by 0.3 ps against the bench's start (627.87 ps against 628.15 ps at 4 ps).
+
+A record must not be split with `stop` and `resume` for this or any other reason: each resume applies the `.ic` values again as the starting iterate, and a run resumed 1.4 ns after a REF rise stopped on its next step.
+
+### Larger steps while the rings are stopped
+
+ngspice has one step limit for a run, so the step was given to the truncation error with a large `.tran` limit, and pacers (sines across 1 pF, as in the Settings section) held it where needed. Every variant that let the step grow past about 4 ps at one of the TDC's events stopped there, as the note on TDC records stopped by steps longer than 4 ps describes. Once Newton fails, ngspice retries from the failed iterate and never recovers.
+
+Truncation error alone (trap, no pacer, tt +30 ps):
+
+| Setting | Iterations a cycle | Points, rejected | First conversion | Result |
+|---|---|---|---|---|
+| trtol=7, chgtol=1e-14, 100 ps limit | | 35, 13 | | stops at 0.36 ns (ring start) |
+| chgtol=1e-16, 100 ps limit | | 238, 106 | +23.7 ps (steps 2.8 to 6.6 ps in the ring run) | stops at 1.75 ns (timer) |
+| chgtol=1e-16, 20 ps, 10 ps or 50 ps with gshunt=1e-12 | | | +23.7 ps | stop at 2.58, 6.64 and 2.52 ns (reset pulse) |
+| chgtol=1e-16, trtol=3, 20 ps | | | +6.6 ps | stops at 2.57 ns (reset pulse) |
+| chgtol=1e-15, trtol=1, 20 ps | | | | stops at 2.60 ns (reset pulse) |
+| chgtol=1e-16, trtol=1, 20 ps | 3,993 | 3,125, 1,195 | +1.63 ps, 0 | runs through |
+
+With trtol=1 the truncation error alone holds 1.8 ps in the ring run and 3 ps through the reset pulse, at about the accuracy of a 2 ps limit but at 75% of its cost, with a fifth of the points rejected.
+
+We then held the step with a coarse pacer (about 4 ps) around each event and a fine one while the rings ran, the truncation error (trtol=7) and a 20 to 50 ps limit setting it elsewhere:
+
+| Setting | tt +30 ps | tt +100 ps | ff +30 ps | ff +100 ps |
+|---|---|---|---|---|
+| Four-phase pacers, PWL windows, fine 4, 2 and 1 ps | 2,523, +14.3 ps; 3,044, +2.41 ps; 4,123, +0.09 ps | | | |
+| Eight phases, windows from TDC nodes, fine 4, 2 and 1 ps | 2,242, +8.15 ps; 2,921, +2.28 ps; 4,365, +0.31 ps | | | |
+| The same, the reset and timer windows announced by the slower nodes t1, t2, t5 and t6 | 2,402, +11.3 ps; 3,104, +2.58 ps; 4,518, +0.36 ps | stop at 3.42 and 4.36 ns | 2,100, +20.4 ps; 2,693, +7.40 ps; 3,828, +5.12 ps | 2,786, +14.7 ps; 3,633, −6.97 ps; stops at 5.49 ns |
+| The same, coarse pacer at 6 ps (fine 4 ps) | 2,127, +10.7 ps | stops at 2.61 ns | stops at 0.45 ns | |
+| 10 ps limit, coarse pacer at 3 ps, fine 2 and 1 ps | stops at 4.31 ns | stop at 4.31 ns | 3,485, +1.53 ps | 4,371, −2.53 ps; 6,081, −11.1 ps |
+
+The held −300 ps record also stopped with the announced windows (at 2.01 and 1.99 ns, fine 4 and 2 ps). These stops came from three things:
+- A pacer turned on during a long step does not shorten the next one. The jump in its charge raises its own current, and with it the tolerance of its truncation test, so a window that opened during a 50 ps step let the timer edge through at 40 ps steps.
+- Pacer steps are not a cap: in the circuit the step wanders 25 to 40% above the pacer's, and a 31 GHz pacer gave steps up to 5.6 ps at the ring start, where the run stopped.
+- After a PWL breakpoint the step doubles from a tenth of the last step, so with a 10 ps limit the REF driver switched at 8 ps steps.
+
+### Pacers under the 4 ps limit
+
+A pacer whose fine window opens only at the ring enables leaves the leading ring's start at 4 ps while the lagging ring starts under the fine step. At +100 ps the slow ring then started 2 ps late, and the ring run amplifies a start difference about twelvefold, so the first conversion read −10.6 ps at tt and −14.4 ps at ff with a 1 ps pacer. Opened at the TDC's REF and CKV pins it still missed the input drivers, and the 1 ps pacer read +1.94 to +2.54 ps, the error of a 2 ps limit. Opened 40 ps before each REF and CKV rise in the source's time, the 1 ps pacer reads within 0.2 ps of the 1 ps limit, and the 2 ps pacer within 0.2 ps of the 2 ps limit at tt but 1.9 ps and one code over it at ff and +100 ps, as the first table shows.
+
+Four phases are too few for the pacer to hold its own step. Alone (62 GHz, 2 ns, trap at trtol=7), four phases had 220 of 1,196 points rejected and eight phases 16 of 1,024. The 30 ps hold of the pacer in the Settings section keeps its step for about 270 ps after the rings stop, not a little, because the truncation test is relative and the amplitude decays only exponentially. A clamped amplitude smoothed over 10 ps ends the fine step about 70 ps after the stop.
+
+### Device count
+
+ngspice evaluates every device at every iteration, so a device's price was measured on the held +30 ps record at tt with today's deck and idle copies of tdc_arbiter beside the TDC, in the same bench run:
+
+| Devices | CPU an iteration | Device load an iteration | Iterations |
+|---|---|---|---|
+| 722 (the TDC) | 5.95 ms | 5.25 ms | 12,230 |
+| 949 (one idle arbiter) | 7.23 ms | 6.37 ms | 12,276 |
+| 1,176 (two) | 9.36 ms | 8.20 ms | 12,276 |
+
+A fit gives 7.5 us per device and iteration and 0.37 ms for the rest. The 227 devices of the arbiter thus cost 1.7 ms of every iteration, 29% of the TDC's, and every 100 devices saved take 13% off. The idle copies add nodes but almost no iterations.
+
+### Modes and free-running rings
+
+The bench's other decks with the chosen settings (iterations a cycle, tt and ff; lead and zero-input records of three codes, ring-period records of four windows):
+
+| Deck | Today (4 ps) | 4 ps, 2 ps pacer | 4 ps, 1 ps pacer |
+|---|---|---|---|
+| Lead mode | 2,775; 2,767 | 3,245; 3,138 | 3,938; 3,794 |
+| Zero-input mode | 2,830; 2,828 | 3,389; 3,228 | 4,167; 3,951 |
+| Slow ring-period mode | 3,341; 3,445 | 5,127; 5,417 | 8,431; 8,646 |
+| Fast ring-period mode | 3,185; 3,318 | 5,100; 5,379 | 8,334; 8,509 |
+
+Every one ran through. In ring-period mode a ring runs for the whole REF high window, so the pacer holds its step for half of each cycle. The free-running ring deck runs its rings all the time and needs only the step: 3,185, 5,734 and 9,399 iterations at 4, 2 and 1 ps at tt (slow period 435.03, 433.08 and 432.60 ps), and 3,535, 6,070 and 10,437 at ff (360.00, 357.57 and 356.95 ps). The mode decks with the 1 ps pacer under a 2 ps limit were not run.
+
+### Chosen settings
+
+| Step the rings need | Setting | Iterations a cycle, tt | ff | Against the fixed limit |
+|---|---|---|---|---|
+| 4 ps | sources behind resistors, primed start, 4 ps | 2,975 to 3,237 | 3,256, stops at +30 ps | same cost |
+| 2 ps | 4 ps limit, 2 ps pacer (tt); 2 ps limit (ff) | 3,851 to 4,717 | 5,199 to 5,690 | 19 to 27% less at tt |
+| 1 ps | 4 ps limit, 1 ps pacer (tt); 2 ps limit, 1 ps pacer (ff) | 5,016 to 6,795 | 6,386 to 7,710 | 34 to 48% less at tt, 25 to 33% at ff |
+
+At ff every setting with a 4 ps limit stopped in the reset pulse of the +30 ps record, today's deck included, so at ff the limit must be 2 ps until the TDC is repaired. The deck lines, in place of the supply and sources of the tdc bench's held-error deck:
+
+```
+Idd 0 vdd {vdd/1}
+Rdd vdd 0 1
+Cdd vdd 0 1e-10
+Irs 0 r_g PWL(0 {vdd*0/(100*rscale)} ...)   $ REF levels over 100 ohm; CKV the same on c_g
+Rrs r_g 0 {100*rscale}
+Crsw r_g 0 {cwire}
+Itrim0 0 trim0 {vdd*1/(1k*rscale)}          $ each control and realign at a high bit; a low bit has no source
+Rtrim0 trim0 0 {1k*rscale}
+Ctrim0w trim0 0 {cwire}
+```
+
+The prime deck is the held-error deck stopped at 1.8 ns at 4 ps with `wrnodev prime.ic` after `run`. A record then starts from `.ic` on every node in that file, REF and CKV low, realign held low through 1 kohm, its first REF rise at 0.3 ns and `.tran 1p STOP 0 4p` without uic (2p at ff). The pacer, with 62e9 for 2 ps or 124e9 for 1 ps:
+
+```
+Vwindow pace_window 0 PWL(0 0 t-42p 0 t-40p 1 t+20p 1 t+22p 0 ...)   $ every REF and CKV rise t
+Bpref pace_ref 0 V = v(ref)
+Bpckv pace_ckv 0 V = v(ckv)
+Rpref pace_ref pace_refd 100k
+Cpref pace_refd 0 1f
+Rpckv pace_ckv pace_ckvd 100k
+Cpckv pace_ckvd 0 1f
+Brun pace_run 0 V = max(v(xtdc.en_s), v(xtdc.en_f))
+Rrun pace_run pace_hold 30k
+Crun pace_hold 0 1f
+Bamp pace_amp 0 V = min(1, max(0, 2*v(pace_window) + (max(0, v(pace_ref) - v(pace_refd))
++ + max(0, v(pace_ckv) - v(pace_ckvd)) - 0.05*vdd)/(0.05*vdd) + (max(v(pace_run), v(pace_hold)) - 0.1*vdd)/(0.2*vdd)))
+Ramp pace_amp pace_smooth 10k
+Camp pace_smooth 0 1f
+Bpace0 pace0 0 V = v(pace_smooth)*sin(3.895575e+11*time + 0.000000)   $ 7.791150e+11 for 124 GHz
+Cpace0 pace0 0 1p
+```
+
+Bpace1 to Bpace7 (and Cpace1 to Cpace7) are the same with the phase advanced by k·pi/8 (0.392699 for Bpace1). The free-running ring deck keeps its sources and takes only the step.
+
+We ran held records of three codes at +30 and +100 ps and a −300 ps record with the announced windows only. No spectrum record, no record longer than 16 ns and no ss run was made with these settings, and the mode decks ran at tt and ff only with the 4 ps limit.

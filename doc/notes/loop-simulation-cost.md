@@ -1,0 +1,61 @@
+# Loop bench simulation cost
+
+The loop bench has two transistor decks. The settling deck holds the transistor TDC, retime flop and REF inverters around the Verilog-A DCO and divider, and the cycles deck holds all of rasvel_core. In both the logic runs in Icarus through d_cosim, and because of these XSPICE devices ngspice cuts trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices") unless `set xtrtol=7` is given in the .control block. We measured what this cut and the decks' ideal sources cost, in Newton iterations a 4 ns reference cycle.
+
+Neither of them sets the cost. Nearly every time point sits at the deck's step limit, 5 ps in the settling deck (800 points a cycle) and 2 ps in the cycles deck (2,000 points a cycle), so the truncation error hardly ever chooses the step, and Newton converges in 3.7 to 3.8 iterations a point with or without the sources behind resistors. The loop bench keeps both decks as they were. The decks can take `xtrtol`, and the cycles deck now prints its transient counts as the settling deck does.
+
+## Short decks
+
+`make loop-cost` (benches/loop_cost.py, tt, schematic) builds each deck as the loop bench does and runs it as drawn and with one setting changed at a time:
+
+- Settling deck: 10 reference cycles (42.5 ns) at the 5 ps limit from a 30 ps start error. The Verilog-A DCO and divider take the plan's laws, and the TDC takes the trim that CI found at tt (word 7, step 3.057 ps, zero-input code less the lead 3.5 LSB, lead 7).
+- Cycles deck: band 5, fine 7, which runs the DCO at 6.0 GHz at tt, at the 2 ps limit. The 7 ns pre-roll gives its last CKV edge, and a start run of 17.0 ns then has three REF edges placed on it.
+
+With "sources", REF's PWL source in the settling deck drives the kit inverters through 100 ohm and a wire node, as in the tdc bench. Every supply of both decks is placed behind 1 ohm of grid with 10 pF of decoupling on the circuit side (a 10 ps time constant). In the cycles deck REF already comes through 200 ohm and a wire node, and the other sources drive only bridge inputs or resistors.
+
+| Deck | Setting | Iterations a cycle | Points a cycle | Rejected points | Against the deck as drawn |
+|---|---|---|---|---|---|
+| Settling, 10 cycles | as drawn (trtol 1) | 3,085 | 839 | 7 | |
+| | xtrtol=7 | 3,079 | 837 | 0 | phase at the pins up to 0.34 ps, 2 of 10 codes |
+| | sources | 3,078 | 840 | 7 | phase up to 0.50 ps, 3 of 10 codes |
+| Cycles, pre-roll | as drawn (trtol 1) | 7,757 | 2,024 | 2 | |
+| Cycles, three REF edges | as drawn (trtol 1) | 7,704 | 2,030 | 2 | |
+| | xtrtol=7 | 7,701 | 2,029 | 1 | CKV edges up to 0.02 ps |
+| | sources | 7,718 | 2,030 | 2 | CKV 12.7 ps later each reference cycle |
+
+With xtrtol=7 the log reads "Override trtol to 7 for xspice 'A' devices" instead of the cut. It saves 0.2% of the settling deck's iterations and 0.04% of the cycles deck's.
+
+The sources change the iterations by less than 0.3% either way. At abstol=1e-10 these decks show none of the stalls that the TDC notes trace to source currents (at most 7 rejected points in a run). The supply resistance is not harmless, though:
+
+- In the settling deck the supply droops by 0.14 mV on average and 0.58 mV at its peak.
+- In the cycles deck the DCO and its clock buffer draw 1.24 mA, so vdd_dco sits 1.24 mV low (1.38 mV at its peak) and vdd 0.21 mV low. CKV then runs 0.32% slow, 12.7 ps a reference cycle, and the run no longer starts in lock from codes found with an ideal supply.
+
+The bench took 1,819 s of CPU. The runs were made on commit 1d71cf0 with the bench and the xtrtol option that this note lands with.
+
+## Full settling run
+
+The settling run was run alone at tt (schematic), through the loop bench's settle_part outside signoff, as drawn and with xtrtol=7. It has the loop bench's length, a one-cycle start run and then 108 cycles with the 20 ps phase step after cycle 96, at the 5 ps limit. Both runs were made on commit 1d71cf0. The DCO and divider were fitted by the dco and divider benches' own functions at tt (band 5 at fine 7.125, 10.42 MHz a fine LSB, retime delay 11.71 ps, kp 57, ki 17). The TDC took the trim of the CI run at tt, as above.
+
+| | CI run of commit 06d94a0 | As drawn | xtrtol=7 |
+|---|---|---|---|
+| Lock cycle | 44 | 55 | 58 |
+| End phase (mean of the last 32 cycles before the step) | not at hand | -1.68 ps | -1.67 ps |
+| Largest code error in those cycles | | 1.5 LSB | 1.5 LSB |
+| Iterations | not at hand | 334,107 | 333,893 |
+| Iterations a reference cycle | | 3,030 | 3,029 |
+| CPU | 3,205 s | 2,980 s | 2,173 s |
+
+Both runs locked. The lock flag rises 33 cycles after the last code outside the 2 LSB window, and in both runs that was a lone code of -2.5 LSB, at cycle 22 as drawn and at cycle 25 with xtrtol=7, with the phase at the pins near -3.8 ps. 50 of the 108 codes differ between the two runs and the phase differs by up to 1.2 ps before the step and 1.3 ps after it, because a code near a decision flips with a shift of a few tenths of a picosecond and the loop then follows another path. The lock cycle therefore moves by a few cycles with any change to the deck. The run as drawn locked 11 cycles later than the CI run, although the deck is the same. Its fitted DCO and divider may differ from the CI run's, which are not at hand, and the trim was taken as quoted (3.057 ps, 3.5 LSB), so that gap is not traced. The CPU times were read under different loads (8.9 and 6.5 ms an iteration).
+
+## Where the cost is
+
+A settling cycle costs about as many iterations as a TDC cycle in the tdc bench (2,830 to 3,320 at 4 ps). Run side by side on the same machine, a 3-cycle settling deck took 11.6 ms an iteration and the tdc bench's deck for a held +30 ps record of three codes (benches/tdc.py, trim word 7) took 10.1 ms, at 3,077 and 2,983 iterations a cycle. The oscillator and divider models, the bridges and the co-simulation thus add about 15% to a TDC cycle's CPU time. The 30 s a cycle of the CI run against 20 s in the tdc bench came mostly from the CPU time an iteration under CI's load, which was 9.6 ms for the settling run if it took as many iterations as here.
+
+The whole settling run costs about 334,000 iterations, about 28 minutes at 5 ms, against its budget of 12 minutes at 1,500 iterations a cycle. Within these decks it gets cheaper only through a cheaper TDC cycle or a shorter run.
+
+## Not run
+
+- ss and ff.
+- The whole loop bench, its model run, and so the step-response gap.
+- The cycles run of 17 REF edges and the start runs with the codes the bench finds. The cycles figures come from start runs only.
+- Both settings together, REF's resistor apart from the supply's, and any step limit other than the bench's.
