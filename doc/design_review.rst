@@ -261,7 +261,7 @@ The plan was reviewed a third time once the TDC had been repaired and the logic,
      - The settling run's codes rise at 2.59 ps an LSB at tt and 2.42 at ss against 3.06 ps in the model, so the transistor loop runs 15 to 20% faster than the model (agreement 17.15% at tt, 21.3% at ss).
      - serious
      - A linear TDC (R45); the model's TDC takes the conversion gain measured near the operating point, in the loop and model benches alike.
-     - Not built yet: the later issues on the TDC's linearity and on agreement between model and transistors. The loop bench's agreement row stays pending.
+     - Not built yet: the later issues on the TDC's linearity and on agreement between model and transistors. Part of the gap was the settling run's 5 ps limit: a loop bench run at tt with the settling run at the 2 ps the TDC needs read 9.5% (doc/tdc-accuracy.md, Cost at the chosen limit).
    * - R37
      - The decode sits between the TDC's pins and the code flop, setup slack −1.40 ns at slow, and the logic's 18,300 cells keep the flow out of CI.
      - serious
@@ -296,7 +296,7 @@ The plan was reviewed a third time once the TDC had been repaired and the logic,
      - At 4 ps a conversion is 0.2 to 0.6 LSB off, so the halving check may need about 1 ps while the rings run, above R33's 1,500 iterations for a whole cycle.
      - serious
      - The halving check comes first and sets the limit while the rings run; the cost follows from iterations at that limit.
-     - doc/tdc-accuracy.md: the check chose 2 ps, and the tdc bench, the loop bench's trim, settling and cycles decks and the model bench's ring decks run at 2 ps. Their iterations a cycle at 2 ps are recorded there.
+     - doc/tdc-accuracy.md: the check chose 2 ps (passing at tt and ss, 0.015 LSB over at ff, and not resolved at 16 codes; pending, step_limit_check), and the tdc bench, the loop bench's trim, settling and cycles decks and the model bench's ring decks run at 2 ps. Their iterations a cycle at 2 ps are recorded there.
    * - R44
      - With the raw TDC state registered at REF's fall, a sequencer that drops the first code by count keeps one decoded against the state before realignment.
      - moderate

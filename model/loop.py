@@ -26,12 +26,11 @@ CAL_BITS = 3
 FINE_UNITS = 63
 LOCK_WINDOW_LSB = 2.0
 LOCK_TAIL = 32
-# The TDC needs 2 ps while its rings run (doc/tdc-accuracy.md), but at 2 ps this run takes about
-# 6,300 iterations a reference cycle, twice as many as at 5 ps, and its 109 cycles would then take the
-# loop bench and the planted faults after it past CI's limit; so it stays at 5 ps until its cost is
-# cut (pending, settle_step_limit). At ff it stops with "timestep too small" at 5 and 4 ps (note
-# "Settling run stopped at ff"), where a 2 ps run ran through ten cycles.
-SETTLE_STEPS = (5e-12, 4e-12)
+# 2 ps, the limit the TDC needs while its rings run (doc/tdc-accuracy.md): about 6,300 iterations a
+# reference cycle, twice as many as at 5 ps, and about 45 CPU-minutes for the loop bench's run. At 5
+# and 4 ps the run stopped at ff with "timestep too small" (note "Settling run stopped at ff"). A
+# repeat at a finer limit would not end within the loop bench's time, so a run that stops fails.
+SETTLE_STEPS = (2e-12,)
 BUFFER = "BUFx2_ASAP7_75t_R"
 RECORD = ["time_ps", "code", "error_32", "fine_32", "saturated", "valid", "lock"]
 

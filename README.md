@@ -118,7 +118,7 @@ Past one run a core the machine gains 6% and every run takes twice the wall time
 
 ### Step limits
 
-The tdc bench, the loop bench's TDC trim and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A run that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit. The loop bench's settling run stays at 5 ps because at 2 ps it would take CI past its limit (pending, settle_step_limit). A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
+The tdc bench, the loop bench's TDC trim, settling run and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A TDC or cycles run that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit; a settling run that stops fails, since a repeat would not end within the loop bench's time. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
 
 ## Design
 

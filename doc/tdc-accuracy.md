@@ -39,7 +39,7 @@ The script prints the halvings and the chosen limit when all three limits ran; a
 
 ## Chosen limit
 
-2 ps. It passes at tt and ss. At ff it misses by 0.015 LSB, and 4 ps does not run there at all. The tdc bench, the loop bench's trim and cycles runs and the model bench's ring decks now run at 2 ps, and a run that stops is repeated at 1.5 ps, never at a coarser limit. The settling run does not: see Cost at the chosen limit.
+2 ps. It passes at tt and ss. At ff it misses by 0.015 LSB, and 4 ps does not run there at all. The tdc bench, the loop bench's trim, settling and cycles runs and the model bench's ring decks now run at 2 ps. A TDC or cycles run that stops is repeated at 1.5 ps, never at a coarser limit; the settling run, which a repeat would take past the loop bench's time, fails.
 
 What this check does not settle:
 
@@ -62,4 +62,4 @@ So the gain and the bend are the circuit's. They are mended in the later issue o
 At 2 ps a TDC reference cycle costs 5,000 to 5,900 iterations on the tdc bench's decks (above), against 2,830 to 3,320 at 4 ps, and no cheaper setting with the same accuracy was found (doc/notes/tdc-simulation-cost.md, Cost of a reference cycle by setting). The budgets then follow from the case lists:
 
 - tdc bench: about 640 reference cycles a corner (13 held errors and 7 saturating ones of 17 cycles, 4 spectrum records of 65, the calibration and ring-period records and about five ring decks), so about 3.5 million iterations, or 230 CPU-minutes a corner at the 4 ms an iteration that these runs took with eight simulations at once. Its budget is 45 (pending, tdc_cost). It runs in CI at the lowest slot priority and stops at its 60-minute limit.
-- Settling run: 6,285 iterations a cycle at tt and 6,301 at ff at 2 ps, against 3,030 at 5 ps, from ten-cycle runs of the settling deck (the limit_2ps setting of `make loop-cost`; these two runs were made with the same function from a script outside the project, before the setting was added). Its 109 cycles then take about 690,000 iterations, about 46 minutes at 4 ms an iteration and over an hour at the 6.7 ms it took beside seven other simulations in a loop bench run at tt. With the planted faults after the benches that would take CI past its limit, so the settling run stays at 5 ps (pending, settle_step_limit). At ff the ten cycles ran through at 2 ps, where 5 and 4 ps stop.
+- Settling run: 6,285 iterations a cycle at tt and 6,301 at ff at 2 ps, against 3,030 at 5 ps, from ten-cycle runs of the settling deck (the limit_2ps setting of `make loop-cost`; these two runs were made with the same function from a script outside the project, before the setting was added). At ff the ten cycles ran through at 2 ps, where 5 and 4 ps stop. Its 109 cycles take about 690,000 iterations. A whole loop bench run at tt with the settling run at 2 ps (`signoff sim signoff/rasvel.toml loop --corner tt`, on this commit's decks, outside CI) took 4,432 s of CPU and 49 minutes of wall time, 2,671 s of it in the settling run at 6,264 iterations a cycle, beside at most seven other simulations. It locked at cycle 43 (5 ps: 44 in the CI run of commit 06d94a0 and 55 in the loop-cost note's run), ended 1.78 ps from its phase target, and its agreement with the model came to 9.5% against 17.15% at 5 ps in that CI run. The settling run therefore takes 2 ps too. The CI run in the README gives its cost at every corner.
