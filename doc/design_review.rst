@@ -261,7 +261,7 @@ The plan was reviewed a third time once the TDC had been repaired and the logic,
      - The settling run's codes rise at 2.59 ps an LSB at tt and 2.42 at ss against 3.06 ps in the model, so the transistor loop runs 15 to 20% faster than the model (agreement 17.15% at tt, 21.3% at ss).
      - serious
      - A linear TDC (R45); the model's TDC takes the conversion gain measured near the operating point, in the loop and model benches alike.
-     - Not built yet: the later issues on the TDC's linearity and on agreement between model and transistors. Part of the gap was the settling run's 5 ps limit: a loop bench run at tt with the settling run at the 2 ps the TDC needs read 9.5% (doc/tdc-accuracy.md, Cost at the chosen limit).
+     - Not built yet: the later issues on the TDC's linearity and on agreement between model and transistors. Part of the gap was the settling run's 5 ps limit: with the settling run at the 2 ps the TDC needs, agreement read 9.5, 7.1 and 16.4% at tt, ss and ff in the .ci/run of commit 944e5bd (README), so the row is met, while the TDC's gain off its free-running step stays to be mended.
    * - R37
      - The decode sits between the TDC's pins and the code flop, setup slack −1.40 ns at slow, and the logic's 18,300 cells keep the flow out of CI.
      - serious

@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit 06d94a0 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit 944e5bd on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -28,53 +28,55 @@ Every figure below comes from a `.ci/run` of commit 06d94a0 on a clean clone on 
 | tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | pending |
 | tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | pending |
 | tdc_step (ps), stretch at ss | at most 2 | | not measured | | tdc | stretch, gates nothing |
-| bandwidth (MHz) | 6 to 10 | 9.596 | 9.620 | 8.323 | model | met |
-| peaking (dB) | at most 2 | 0.9414 | 1.176 | 0.969 | model | met |
-| relock_up (us) | at most 1.5 | 0.768 | 1.084 | 0.868 | model | met |
-| relock_down (us) | at most 1.5 | 1.028 | 0.92 | 0.896 | model | met |
-| jitter (ps rms), at tt | at most 5 | 0.7450 | | | model, estimate | met |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.7450 | | | model, estimate | stretch, met |
-| lock_tt, lock | locked (1) | 1 | 1 | not measured | loop, settle | met at tt and ss, pending at ff |
-| count_tt, count (count errors) | 0 | 0 | 0 | voided | loop, cycles | met at tt and ss, pending at ff |
-| correction_tt, correction | right sign (1) | 1 | 1 | voided | loop, cycles | met at tt and ss, pending at ff |
-| spur (dBc) | at most -32 | -55.91 | -52.55 | voided | loop, cycles | met at tt and ss, pending at ff |
-| phase_error (ps), at ss | at most 8 | | 1.556 | | loop, cycles | met |
-| phase_drift (ps), own row at ss | at most 4 | | 1.841 | | loop, cycles | met |
+| bandwidth (MHz) | 6 to 10 | 10.16 | 9.419 | 8.224 | model | missed at tt, pending |
+| peaking (dB) | at most 2 | 0.9972 | 1.179 | 0.9825 | model | met |
+| relock_up (us) | at most 1.5 | 0.78 | 1.02 | 0.848 | model | met |
+| relock_down (us) | at most 1.5 | 1.184 | 0.916 | 0.924 | model | met |
+| jitter (ps rms), at tt | at most 5 | 0.7463 | | | model, estimate | met |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7463 | | | model, estimate | stretch, met |
+| lock_tt, lock | locked (1) | 1 | 1 | 1 | loop, settle | met |
+| count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
+| correction_tt, correction | right sign (1) | 1 | 1 | 1 | loop, cycles | met |
+| spur (dBc) | at most -32 | -51.81 | -51.44 | -67.97 | loop, cycles | met |
+| phase_error (ps), at ss | at most 8 | | 1.728 | | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | | 1.994 | | loop, cycles | met |
 | power (mW), at tt | at most 32 | 1.581 | | | loop, cycles run plus corrector | met |
 | duty (%), at ss | 47.5 to 52.5 | | 51.19 | | dcc, five seeds | met |
 | logic_failures | 0 | 0 | | | logic, no corner | met |
 | logic_cases | at least 6 | 10 | | | logic, no corner | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
-| agreement (%) | at most 20 | 17.15 | 21.3 | not measured | loop, settle and model | met at tt, pending at ss and ff |
+| agreement (%) | at most 20 | 9.518 | 7.131 | 16.37 | loop, settle and model | met |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-"Voided" marks a figure that the cycles run printed at ff but that signoff does not judge: the settling run in the same loop bench stops at ff with "timestep too small" at 230.6 ns, and that ngspice error voids the bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md). The cycles run's own log at ff reads 0 count errors, a correction of the right sign and a spur of -67.97 dBc. A TDC change that lets the ff settling run lock was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md). The miscount's cause is now traced to a late counter edge in the hold (doc/notes/tdc-lap-miscount.md), and a mend waits for its loop runs.
+With the settling run at the 2 ps limit that the TDC needs (doc/tdc-accuracy.md) it runs through and locks at ff too, where at 5 and 4 ps it stopped with "timestep too small" and voided the loop bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md), and agreement falls from 17.15% at tt and 21.3% at ss in the CI run of commit 06d94a0, at 5 ps, to 9.5% and 7.1%. The bandwidth at tt and ratio 24 reads 10.16 MHz where the sampled-loop equations with the logic's gains give 9.22, while every other ratio and corner lies within 6% of its equations; the model bench now reads its TDC step law from ring decks at 2 ps (2.948 ps at word 8, the word the logic's trim found at tt here as in the CI run of commit 06d94a0, where ratio 24 read 8.97 MHz), and the gap at ratio 24 is not traced (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
 
 Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| TDC trim word | 7 | 12 | 4 | tdc |
-| TDC step from free-running rings (ps) | 3.057 | 3.067 | 2.975 | tdc |
-| largest local-step spread (ps) | 0.056 | 0.39 | 0.302 | tdc |
-| held lead, lead mode (LSB) | 7.125 | 9.375 | 5.625 | tdc |
-| zero-input code less the lead (LSB) | 3.5 | 3.75 | 2.875 | tdc |
-| step from ring-period mode, 4 windows (ps) | 2.971 | 3.021 | not printed | tdc |
+| TDC trim word | 8 | 13 | 4 | tdc |
+| TDC step from free-running rings (ps) | 2.948 | 2.931 | 2.980 | tdc |
+| largest local-step spread (ps) | 0.231 | 0.364 | 0.323 | tdc |
+| held lead, lead mode (LSB) | 7.375 | 9.75 | 5.375 | tdc |
+| zero-input code less the lead (LSB) | 3.375 | 4.125 | 3.125 | tdc |
+| step from ring-period mode, 4 windows (ps) | 2.867 | 3.021 | 2.889 | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
 | loop power, cycles run (mW) | 1.017 | 0.635 | 1.703 | loop |
 | corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.564 | 0.5378 | 0.600 | loop |
-| settling run: lock cycle | 44 | 40 | not measured | loop |
-| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.66 | -0.66 | not measured | loop |
-| model: bandwidth at ratios 14, 24, 28 (MHz) | 9.60, 8.97, 9.03 | 9.62, 8.53, 7.94 | 8.32, 8.14, 8.19 | model |
+| settling run: lock cycle | 43 | 42 | 58 | loop |
+| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.78 | -1.49 | -1.58 | loop |
+| settling run, cycles run: Newton iterations a reference cycle | 6,264; 7,668 | 6,175; 7,227 | 6,317; 8,174 | loop |
+| model: bandwidth at ratios 14, 24, 28 (MHz) | 9.01, 10.16, 8.99 | 9.42, 8.91, 7.42 | 8.22, 8.07, 8.15 | model |
+| model: sampled-loop bandwidth at 14, 24, 28 (MHz) | 9.54, 9.22, 8.93 | 9.59, 8.58, 7.88 | 8.12, 7.93, 7.85 | model |
 | model: trim word the logic found | 8 | 12 | 4 | model |
-| jitter by source at tt: DCO, modulator, reference, TDC (ps rms) | 0.721, 0.129, 0.102, 0.093 | | | model |
+| jitter by source at tt: DCO, modulator, reference, TDC (ps rms) | 0.722, 0.129, 0.102, 0.093 | | | model |
 | duty, five seeds at 40, 50 and 60% input (%) | | 49.12 to 51.19 | | dcc |
 | devices: TDC, DCO and clkbuf, corrector, cycles run | 722, 95, 52, 1061 | | | tdc, dco, dcc, loop |
 
-The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). Cold starts lock after 1597 to 1676 reference cycles, and the ratio changes 14 to 28 and 28 to 14 are within 50 ppm 208 and 226 cycles after the write.
+The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). The ratio changes 14 to 28 and 28 to 14 are within 50 ppm 208 and 226 cycles after the write.
 
-The model's bandwidth lies within 4% of the sampled-loop equations with the logic's own gains at every ratio and corner, since the modulator takes the fine fraction with the thermometer's integer (doc/notes/logic-fraction-lag.md). Agreement is met at tt and missed at ss (21.3%), where the settling run pulls the phase back faster than the model over the 12 cycles after the step; its cause has not been traced. The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise (the kit's cards carry no noise parameters), not a measured random jitter (doc/jitter.md).
+The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise (the kit's cards carry no noise parameters), not a measured random jitter (doc/jitter.md).
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
@@ -86,19 +88,19 @@ The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3
 
 ### Cost
 
-CPU time of each bench in the same run (ngspice and Icarus runs included), on a machine with 8 cores:
+CPU time of each bench in the same run (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 335 s | 480 s | 365 s |
-| divider | 225 s | 259 s | 253 s |
+| dco | 154 s | 204 s | 153 s |
+| divider | 85 s | 97 s | 92 s |
 | tdc | not printed | not printed | not printed |
-| loop | 7178 s | 7076 s | 6542 s |
-| model | 1451 s | 1234 s | 1141 s |
-| dcc (ss only) | | 700 s | |
-| logic (no corner) | 25 s | | |
+| loop | 5349 s | 5259 s | 5460 s |
+| model | 724 s | 575 s | 556 s |
+| dcc (ss only) | | 294 s | |
+| logic (no corner) | 11 s | | |
 
-The whole .ci/run took 5798 s (about 97 minutes) of wall time, the sign-off's benches 4612 s of it and the planted faults 1117 s, and .ci/run's total of the bench CPU times it read is 27,264 s. The tdc bench prints its CPU time only when it ends, and it stopped at its 60-minute limit at every corner. The loop bench's settling run, 108 cycles with the phase step, sets the sign-off's wall time, and the planted model fault runs the model bench once more at each corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). Sign-off runs twice as many benches as the machine has cores, because the tdc bench's three runs hold their places for their whole limit at a lower priority. On a machine with 2 cores this CI would take several hours.
+The whole .ci/run took 4576 s (about 76 minutes) of wall time, the sign-off's benches 3889 s of it and the planted faults 660 s, and .ci/run's total of the bench CPU times it read is 19,013 s. The loop bench's settling runs, 109 reference cycles each at the 2 ps limit and about 6,300 Newton iterations a cycle (3,140 to 3,206 s of CPU each), set the sign-off's wall time. The tdc bench prints its CPU time only when it ends; it runs at the lowest slot priority and stopped at its 60-minute limit at every corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). On a machine with 2 cores this CI would take over two and a half hours.
 
 ### Simulator slots
 
@@ -186,7 +188,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | frac_leg_three_units | spice/dco.sp draws the modulator's leg like a band leg, with a fine unit on each of the three stages, so the toggled bit carries three fine units; the fine-gain measurement counts at whole words and never sees it | model bench at tt, ss and ff, bandwidth |
 | layout fault | not applicable: nothing analog is drawn on this kit, so there is no layout for a fault to act on | |
 
-The three patches were each caught in the .ci/run of commit 06d94a0 (faults check, 1117 s).
+The three patches were each caught in the .ci/run of commit 06d94a0 (faults check, 1117 s). In the .ci/run of commit 944e5bd (faults check, 660 s) gain_ratio_inverted and dcc_complement_from_driver were caught, and frac_leg_three_units could catch nothing, since the bandwidth row it fails already failed without it (pending).
 
 ## Sign-off
 
