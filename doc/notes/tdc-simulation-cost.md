@@ -361,3 +361,7 @@ Cpace0 pace0 0 1p
 Bpace1 to Bpace7 (and Cpace1 to Cpace7) are the same with the phase advanced by k·pi/8 (0.392699 for Bpace1). The free-running ring deck keeps its sources and takes only the step.
 
 We ran held records of three codes at +30 and +100 ps and a −300 ps record with the announced windows only. No spectrum record, no record longer than 16 ns and no ss run was made with these settings, and the mode decks ran at tt and ff only with the 4 ps limit.
+
+### What the benches took
+
+The step-halving check (doc/tdc-accuracy.md) chose 2 ps while the rings run. The benches take the plain 2 ps limit for the whole run, not the 2 ps pacer under a 4 ps limit of the table above: the pacer saves 19 to 27% at tt but stops at ff, where the limit must be 2 ps anyway, and the halving check was made with plain limits. Sources behind resistors and the primed start are not taken either, since at a fixed limit they saved no iterations. The cost problem stays open (pending, tdc_cost).
