@@ -88,19 +88,19 @@ The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3
 
 ### Cost
 
-CPU time of each bench in the same run (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
+A second `.ci/run` on a clean clone, of commit 2b99b5e, which changed only the pending list after the run above, printed the same figures for every bench and ended SIGNOFF OPEN. CPU time of each bench in that run (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 154 s | 204 s | 153 s |
-| divider | 85 s | 97 s | 92 s |
+| dco | 120 s | 170 s | 133 s |
+| divider | 80 s | 87 s | 92 s |
 | tdc | not printed | not printed | not printed |
-| loop | 5349 s | 5259 s | 5460 s |
-| model | 724 s | 575 s | 556 s |
-| dcc (ss only) | | 294 s | |
-| logic (no corner) | 11 s | | |
+| loop | 4422 s | 4331 s | 4604 s |
+| model | 658 s | 548 s | 524 s |
+| dcc (ss only) | | 274 s | |
+| logic (no corner) | 8 s | | |
 
-The whole .ci/run took 4576 s (about 76 minutes) of wall time, the sign-off's benches 3889 s of it and the planted faults 660 s, and .ci/run's total of the bench CPU times it read is 19,013 s. The loop bench's settling runs, 109 reference cycles each at the 2 ps limit and about 6,300 Newton iterations a cycle (3,140 to 3,206 s of CPU each), set the sign-off's wall time. The tdc bench prints its CPU time only when it ends; it runs at the lowest slot priority and stopped at its 60-minute limit at every corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). On a machine with 2 cores this CI would take over two and a half hours.
+That .ci/run took 4341 s (about 72 minutes) of wall time, the sign-off's benches 3600 s of it and the planted faults 716 s, and .ci/run's total of the bench CPU times it read is 16,051 s. The run of commit 944e5bd took 4576 s, with 19,013 s of bench CPU, so CPU times still move by up to 20% between runs of the same decks; the Newton iterations, which do not, are the costs the plan counts in. The loop bench's settling runs, 109 reference cycles each at the 2 ps limit and about 6,300 Newton iterations a cycle, set the sign-off's wall time. The tdc bench prints its CPU time only when it ends; it runs at the lowest slot priority and stopped at its 60-minute limit at every corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). On a machine with 2 cores this CI would take over two hours.
 
 ### Simulator slots
 
