@@ -14,7 +14,7 @@ The figure is the row's: the held record's mean code, less the error over the st
 
 ## Results
 
-tt comes from a run of the previous working session, made with the script as committed here (benches/tdc_accuracy.py) on commit 1d71cf0's cells; its output folder was not kept, and the figures below are those it printed. ss and ff come from `signoff sim benches/studies.toml tdc_accuracy --corner ss` and `--corner ff` on the cells of commit 1d71cf0 (unchanged since), run at once with three simulations each.
+tt comes from an earlier run of the script as committed here (benches/tdc_accuracy.py) on commit 1d71cf0's cells; its output folder was not kept, and the figures below are those it printed. ss and ff come from `signoff sim benches/studies.toml tdc_accuracy --corner ss` and `--corner ff` on the cells of commit 1d71cf0 (unchanged since), run at once with three simulations each.
 
 | | tt, 4 ps | 2 ps | 1 ps | ss, 4 ps | 2 ps | 1 ps | ff, 4 ps | 2 ps | 1 ps |
 |---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Loop bench simulation cost
 
-The loop bench has two transistor decks. The settling deck holds the transistor TDC, retime flop and REF inverters around the Verilog-A DCO and divider, and the cycles deck holds all of rasvel_core. In both the logic runs in Icarus through d_cosim, and because of these XSPICE devices ngspice cuts trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices") unless `set xtrtol=7` is given in the .control block. We measured what this cut and the decks' ideal sources cost, in Newton iterations a 4 ns reference cycle.
+The loop bench has two transistor decks. The settling deck holds the transistor TDC, retime flop and REF inverters around the Verilog-A DCO and divider, and the cycles deck holds all of rasvel_core. In both the logic runs in Icarus through d_cosim, and because of these XSPICE devices ngspice cuts trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices") unless `set xtrtol=7` is given in the .control block. This note gives what this cut and the decks' ideal sources cost, in Newton iterations a 4 ns reference cycle.
 
 Neither of them sets the cost. Nearly every time point sits at the deck's step limit, 5 ps in the settling deck (800 points a cycle) and 2 ps in the cycles deck (2,000 points a cycle), so the truncation error hardly ever chooses the step, and Newton converges in 3.7 to 3.8 iterations a point with or without the sources behind resistors. The loop bench keeps both decks as they were. The decks can take `xtrtol`, and the cycles deck now prints its transient counts as the settling deck does.
 
@@ -59,3 +59,7 @@ The whole settling run costs about 334,000 iterations, about 28 minutes at 5 ms,
 - The whole loop bench, its model run, and so the step-response gap.
 - The cycles run of 17 REF edges and the start runs with the codes the bench finds. The cycles figures come from start runs only.
 - Both settings together, REF's resistor apart from the supply's, and any step limit other than the bench's.
+
+## Later: the settling deck at 2 ps
+
+The runs above used the settling deck's limit of the time, 5 ps. The TDC's step-limit check (doc/tdc-accuracy.md) then chose 2 ps while the rings run, and the settling deck now runs at 2 ps: about 6,300 iterations a cycle, twice the figures above (the limit_2ps setting of `make loop-cost`; benches/loop_cost.py keeps its other settling runs at 5 ps so that this note's table can be run again).

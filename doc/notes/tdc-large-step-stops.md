@@ -1,6 +1,6 @@
 # TDC records stopped by steps longer than 4 ps
 
-A held TDC record whose step is left to the truncation error while the rings are stopped ends with "timestep too small" at one of the TDC's own events. We ran records of three codes after the realigned one (tt and ff, +30, +100 and −300 ps, trim words 7 and 4) with decks built as the tdc_cost bench builds them, outside sign-off, on the schematic at commit 1d71cf0. Every stop fell on one of these events:
+A held TDC record whose step is left to the truncation error while the rings are stopped ends with "timestep too small" at one of the TDC's own events. Records of three codes after the realigned one (tt and ff, +30, +100 and −300 ps, trim words 7 and 4) ran with decks built as the tdc_cost bench builds them, outside sign-off, on the schematic at commit 1d71cf0. Every stop fell on one of these events:
 
 | Event | Step into the event | Where |
 |---|---|---|

@@ -222,7 +222,7 @@ The pacer is not used. At 1 ps while the rings run it costs 0.97 to 1.9 times to
 
 ## Cost of a reference cycle by setting
 
-We looked for a held record at 1,500 iterations a reference cycle or fewer with the accuracy of the step limit that the rings need, whichever of 4, 2 and 1 ps that limit turns out to be. No setting reaches it. The cost of a cycle is set by the TDC's own events, which need steps of 4 ps or less (2 ps at ff through the reset pulse) or the run stops, and by the ring run at the accurate step. The best pairs are given under Chosen settings.
+This section looks for a held record at 1,500 iterations a reference cycle or fewer with the accuracy of the step limit that the rings need, whichever of 4, 2 and 1 ps that limit turns out to be. No setting reaches it. The cost of a cycle is set by the TDC's own events, which need steps of 4 ps or less (2 ps at ff through the reset pulse) or the run stops, and by the ring run at the accurate step. The best pairs are given under Chosen settings.
 
 All figures are from the schematic at commit 1d71cf0, trim word 7 at tt and 4 at ff. The tdc_cost bench (`make tdc-cost`, tt and ff) gives the first table. The exploration runs behind the later tables used decks with the same sources, supply and start, built outside the project and run outside sign-off on the same commit's cells. Each record holds three codes after the realigned one, and a cycle costs its iterations divided by the record's length over 4 ns. The error is that of the conversion after the realignment, which starts from the same state in every run: the time the slow ring's enable is high (the slow-ring run of the sections above), and its code, against trap at a 1 ps limit with reltol=1e-4, vntol=1e-7, abstol=1e-10 and KLU on the tdc bench's own deck. That reference reads 620.00 ps and code 21 at tt and +30 ps, 1259.39 ps and 44 at +100 ps, and at ff 462.95 ps and 19, 1011.28 ps and 42. One LSB of code is about 31 ps of run at tt and 23 ps at ff.
 
@@ -248,7 +248,7 @@ At a fixed 4 ps with abstol=1e-10 no point fails anyway, so the iterations did n
 
 ### Consistent start
 
-Under uic the devices' internal nodes (an internal drain and a thermal node on every BSIM-CMG instance, 1,444 of the deck's 1,790 unknowns) start at 0 V, and `.ic` does not reach them, so the first steps share charge between every node and its devices. We therefore prime. One run of the bench's own start at 4 ps (REF falls at 0.1 ns, reset and realignment) ends 0.3 ns before the first REF rise, and `wrnodev prime.ic` after `run` writes every outer node voltage. The records then start from that state without uic: the operating point holds every outer node at its primed value and settles the internal nodes, REF and CKV start low, realign stays low and the first REF rise is at 0.3 ns. The first conversion moved by 0.3 ps against the bench's start (627.87 ps against 628.15 ps at 4 ps).
+Under uic the devices' internal nodes (an internal drain and a thermal node on every BSIM-CMG instance, 1,444 of the deck's 1,790 unknowns) start at 0 V, and `.ic` does not reach them, so the first steps share charge between every node and its devices. The records are therefore primed. One run of the bench's own start at 4 ps (REF falls at 0.1 ns, reset and realignment) ends 0.3 ns before the first REF rise, and `wrnodev prime.ic` after `run` writes every outer node voltage. The records then start from that state without uic: the operating point holds every outer node at its primed value and settles the internal nodes, REF and CKV start low, realign stays low and the first REF rise is at 0.3 ns. The first conversion moved by 0.3 ps against the bench's start (627.87 ps against 628.15 ps at 4 ps).
 
 A record must not be split with `stop` and `resume` for this or any other reason: each resume applies the `.ic` values again as the starting iterate, and a run resumed 1.4 ns after a REF rise stopped on its next step.
 
@@ -269,7 +269,7 @@ Truncation error alone (trap, no pacer, tt +30 ps):
 
 With trtol=1 the truncation error alone holds 1.8 ps in the ring run and 3 ps through the reset pulse, at about the accuracy of a 2 ps limit but at 75% of its cost, with a fifth of the points rejected.
 
-We then held the step with a coarse pacer (about 4 ps) around each event and a fine one while the rings ran, the truncation error (trtol=7) and a 20 to 50 ps limit setting it elsewhere:
+The step was then held with a coarse pacer (about 4 ps) around each event and a fine one while the rings ran, the truncation error (trtol=7) and a 20 to 50 ps limit setting it elsewhere:
 
 | Setting | tt +30 ps | tt +100 ps | ff +30 ps | ff +100 ps |
 |---|---|---|---|---|
@@ -360,7 +360,7 @@ Cpace0 pace0 0 1p
 
 Bpace1 to Bpace7 (and Cpace1 to Cpace7) are the same with the phase advanced by k·pi/8 (0.392699 for Bpace1). The free-running ring deck keeps its sources and takes only the step.
 
-We ran held records of three codes at +30 and +100 ps and a −300 ps record with the announced windows only. No spectrum record, no record longer than 16 ns and no ss run was made with these settings, and the mode decks ran at tt and ff only with the 4 ps limit.
+Held records ran with three codes at +30 and +100 ps and a −300 ps record with the announced windows only. No spectrum record, no record longer than 16 ns and no ss run was made with these settings, and the mode decks ran at tt and ff only with the 4 ps limit.
 
 ### What the benches took
 
