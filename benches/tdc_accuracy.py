@@ -508,8 +508,12 @@ def main():
                 print(f"{tag}_{key} = {value:.4f}")
     report["limits"] = figures
 
-    if all(row is not None for row in figures):
-        moves, chosen = halving(figures)
+    # The halvings below the finest limit that did not run, so a coarse limit that stopped still
+    # leaves the finer ones judged
+    missing_at = [index for index, row in enumerate(figures) if row is None]
+    finer = figures[missing_at[-1] + 1:] if missing_at else figures
+    if len(finer) >= 2:
+        moves, chosen = halving(finer)
         for move in moves:
             tag = f"halving_{move['from_ps']:g}_to_{move['to_ps']:g}ps"
             for key in ("figure_lsb", "figure_row_lsb", "resolution_lsb", "conversion_mean_ps", "conversion_max_ps"):
