@@ -35,7 +35,7 @@ tt comes from an earlier run of the script as committed here (benches/tdc_accura
 | ff, 4 to 2 ps | not measured: the 4 ps zero-input record stopped with "timestep too small" at 22.2 ns | | no |
 | ff, 2 to 1 ps | −0.045 | −3.7 ps | no, by 0.015 LSB |
 
-At ff the script exits with an error because the 4 ps record stopped. When the ff run was made the script printed the halvings only when all three limits ran, so the 2 to 1 ps row above was taken from the figures it printed for 2 and 1 ps; it now prints the halvings of the limits finer than one that stopped. The tt run took 17,156 s of CPU with the trace records below; the ss and ff runs printed 2,871 and 2,749 s.
+At ff the script exits with an error because the 4 ps record stopped. The script now prints the halvings of the limits finer than one that stopped. Run again at ff with it (commit 7d61404), it printed the same figures, the 2 to 1 ps halving as above (−0.0451 LSB, −3.66 ps, fails) and no chosen limit, in 2,497 s of CPU. The tt run took 17,156 s of CPU with the trace records below; the ss and ff runs printed 2,871 and 2,749 s.
 
 ## Chosen limit
 
