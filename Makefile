@@ -9,7 +9,7 @@ COSIM := model/presets.sv model/record.sv
 
 CORNER ?= tt
 
-.PHONY: all setup build test signoff check lock flow crossed throughput tdc-accuracy tdc-cost loop-cost clean
+.PHONY: all setup build test signoff check lock flow crossed throughput tdc-accuracy tdc-cost loop-cost tdc-spectrum clean
 
 all: build
 
@@ -107,6 +107,10 @@ tdc-cost: build
 
 loop-cost: build
 	$(ACTIVATE) signoff sim benches/studies.toml loop_cost --corner tt --out build/studies/loop_cost
+
+# The tdc bench's spectrum records, CORNER=tt by default
+tdc-spectrum: build
+	$(ACTIVATE) signoff sim benches/studies.toml tdc_spectrum --corner $(CORNER) --out build/studies/tdc_spectrum/$(CORNER)
 
 clean:
 	rm -rf build

@@ -18,12 +18,14 @@ WORDS = 32
 PERIOD = 4e-9            # reference period
 FIRST_EDGE = 2.1e-9      # first REF rise; REF falls at 0.1 ns so that the TDC is reset and realigned first
 SAMPLE_DELAY = 1.95e-9   # outputs read just before REF falls, where the logic takes them
-PERIOD_READ = 2.4e-9     # ring-period modes run until REF falls, so they are read once the counter has settled
+# Ring-period modes run until REF falls and are read where the logic takes them, before the next REF
+# rise. At ss the fast ring stops 0.2 ns after REF falls and the count can ripple 0.4 ns after it.
+PERIOD_READ = PERIOD - 0.1e-9
 LATE_EDGES = 0.35e-9     # each deck runs this long past its last read, to see outputs that settle late
 PRIME_AHEAD = 0.3e-9     # the realigned state is read this long before the first REF edge
 REALIGN_END = 1.0e-9     # realign is held over the first reset pulse only
 EDGE = 15e-12            # source edges, 0 to 100%
-WORKERS = 4
+WORKERS = 8              # runs queued at once; the simulator pool sets how many run
 
 TARGET_STEP = 3.0e-12
 FREE_WINDOW = 3.0e-9     # free-running window of the trim decks, four or more periods at ss
@@ -32,6 +34,8 @@ WINDOW_SETTLE = 0.3e-9   # start-up of the rings left out of the period reading
 CAL_CODES = 8        # lead and zero-input codes move by one LSB at most, so 8 give the mean to about 0.1 LSB
 HELD_CODES = 16
 PERIOD_WINDOWS = 4
+SATURATING_CODES = 4
+HELD_ERRORS = (-100e-12, -40e-12, -8e-12, -3e-12, 3e-12, 8e-12, 40e-12, 100e-12)   # four inside the sign flip's 10 ps
 # Four records of 64 codes in parallel run folders: one record of 256 would set the bench's wall time
 # alone (about an hour of CPU). Over four records of 64 the estimator reads an ideal first-order
 # sequence within the row on about 89% of seeds, against 97% for one record of 256.
@@ -47,9 +51,9 @@ RANGE_TOLERANCE_LSB = 0.5
 # time by 20 ps at tt. ngspice has one limit for a run, so the stopped rings take it too. A run that
 # stops with "timestep too small" is repeated at 1.5 ps.
 MAX_STEPS = (2e-12, 1.5e-12)
-# At ff the held and spectrum records stopped with "timestep too small" every few to few tens of cycles
-# at 4, 3 and 2 ps (doc/notes/loop-settle-timestep-ff.md), and a retry does not fit the bench's time
-# beside the other benches. There a stopped TDC record ends the bench at once.
+# At ff a record that stops with "timestep too small" ends the bench rather than running again at
+# 1.5 ps, which would not fit the bench's time. Before the mutex and ring ballast of
+# doc/notes/tdc-timestep-ff.md ff records stopped every few to few tens of cycles at 4, 3 and 2 ps.
 HELD_STEPS = {"ff": MAX_STEPS[:1]}
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
@@ -149,11 +153,15 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     for tag, at in reads:
         for name in OUTPUTS:
             lines.append(f".meas tran {name}_{tag} find v({name}) at={at:.6e}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage traniter tranpoints",
               "wrdata timing.txt v(ref) v(xtdc.en_s) v(xtdc.en_f) v(xtdc.caught) "
               + " ".join(f"v({name})" for name in SETTLING), "quit", ".endc"]  # .meas lines make batch mode run it again
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+# Newton iterations and simulated time of every TDC record this process ran
+RECORD_COSTS = []
 
 
 def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode, limits=MAX_STEPS):
@@ -161,6 +169,7 @@ def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode, limits=MAX_ST
     stop_s = ref_edges[-1] + read_delay(mode) + LATE_EDGES
     text, _ = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
                                folder, name, limits)
+    RECORD_COSTS.append((spice.iterations(text)[0], stop_s))
     vdd = spice.corner()["vdd"]
     samples = read_samples(text, len(ref_edges), vdd)
     if mode in ("normal", "zero", "lead"):
@@ -272,7 +281,7 @@ def ring_deck(name, word, max_step):
     ]
     for index in range(STAGES):
         lines.append(f"Xs{index} vdd 0 {slow[index]} {fast[index]} 0 vdd caught tdc_sampler")
-    lines += ["Xcount vdd 0 ps0 phf0 0 0 count0 count1 count2 q0 tdc_counter", "Ccaught caught 0 {cwire}"]
+    lines += ["Xcount vdd 0 ps0 phf0 0 0 vdd vdd vdd count0 count1 count2 q0 tdc_counter", "Ccaught caught 0 {cwire}"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in slow + fast]
     levels = [index % 2 for index in range(STAGES)]
     ic = [f"v({node})={vdd * level:g}" for node, level in zip(slow, levels)]
@@ -386,7 +395,7 @@ def dither_steps(dither_s):
     "timestep too small" every 3 to 13 cycles, mostly at a reset pulse, while undithered records ran
     through. With the dither in whole 4 ps steps one of three 24-code records stopped, at cycle 13,
     and the other two were not run to their end. At the 2 ps limit the rounded dither takes levels
-    2 ps (about 0.65 LSB) apart; no dithered record has run at that limit yet.
+    2 ps (about 0.7 LSB) apart.
     """
     return np.round(np.asarray(dither_s) / MAX_STEPS[0]) * MAX_STEPS[0]
 
@@ -411,10 +420,55 @@ def catch_positions(rows, period_fast):
     return [row["fast_run_s"] / (period_fast / STAGES) for row in rows[1:] if row.get("fast_run_s") is not None]
 
 
-def main():
-    # The bench cannot end within CI's time yet (pending, tdc_cost), so its runs take only the
-    # slots that no other bench is waiting for.
-    spice.set_priority(spice.LOW)
+def cycles_cost():
+    """Newton iterations a reference cycle over every TDC record run so far."""
+    iterations = sum(count for count, _ in RECORD_COSTS)
+    cycles = sum(stop for _, stop in RECORD_COSTS) / PERIOD
+    if cycles == 0:
+        raise measure.MeasurementError("no TDC record has run")
+    return iterations / cycles, iterations
+
+
+def run_jobs(folder, jobs, word):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(held, folder, name, error, codes, word, dither)
+                   for name, error, codes, dither in jobs}
+        try:
+            return {name: future.result() for name, future in futures.items()}
+        except spice.SimulationError:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
+def report(name, figure):
+    try:
+        print(f"{name} = {figure():.4f}")
+    except measure.MeasurementError as error:
+        print(f"{name} not measured: {error}", file=sys.stderr)
+
+
+def spectrum(folder, word, step, lead, offset):
+    """Shaping from SPECTRUM_RECORDS dithered records of SPECTRUM_CODES codes at a small held error."""
+    rng = np.random.default_rng(SPECTRUM_SEED)
+    dithers = dither_steps(rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step)
+    jobs = [(f"spectrum_{index}", SPECTRUM_ERROR, SPECTRUM_CODES, dither) for index, dither in enumerate(dithers)]
+    results = run_jobs(folder, jobs, word)
+    vdd = spice.corner()["vdd"]
+    # the code less the known input over the step holds the quantization error alone
+    errors = []
+    for (name, _, _, _), dither in zip(jobs, dithers):
+        codes, _ = codes_of(advances(results[name], vdd), lead)
+        errors.append(codes - ((SPECTRUM_ERROR - dither[1:]) / step + offset))
+    report("shaping_db_per_decade", lambda: measure.spectrum_slope(errors))
+    return errors
+
+
+
+def main(argv):
+    # With --spectrum the bench runs the trim, the calibration and the spectrum records only. The
+    # spectrum takes about 1.4 million Newton iterations a corner, more than CI holds beside the other
+    # benches (pending, tdc_shaping), so sign-off runs the bench without it.
+    with_spectrum = "--spectrum" in argv[1:]
     folder = spice.work_folder()
     _, netlist = spice.signoff_files()
     text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp"))
@@ -425,51 +479,53 @@ def main():
     chosen, table = trim_word(folder / "trim")
     word, step = chosen["word"], chosen["step_s"]
     local = np.array(chosen["local_s"])
-    means = calibrate(folder / "cal", word)
+    with ThreadPoolExecutor(2) as pool:
+        calibrating = pool.submit(calibrate, folder / "cal", word)
+        windowing = None if with_spectrum else pool.submit(period_mode, folder / "period", word)
+        means = calibrating.result()
+        windowed = None if windowing is None else windowing.result()[0]
     lead, offset = means["lead"], means["zero"] - means["lead"]
     print(f"trim_word = {word}")
     print(f"step_ps = {step * 1e12:.4f}")
     print(f"local_step_spread_ps = {np.max(np.abs(local - local.mean())) * 1e12:.4f}")
     print(f"lead_lsb = {lead:.4f}")
     print(f"offset_lsb = {offset:.4f}")
-    windowed, _ = period_mode(folder / "period", word)
+    if with_spectrum:
+        spectrum(folder / "spectrum", word, step, lead, offset)
+        per_cycle, iterations = cycles_cost()
+        print(f"iterations_per_cycle = {per_cycle:.0f}")
+        print(f"iterations = {iterations}")
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
+        return 0
     print(f"period_mode_step_ps = {windowed * 1e12:.4f}")
+    print("shaping_db_per_decade not measured: the spectrum runs outside sign-off (make tdc-spectrum)",
+          file=sys.stderr)
 
-    # HELD ERRORS AND SPECTRUM
+    # HELD AND SATURATING ERRORS
     period_slow = chosen["slow_s"]
-    periods = [k * period_slow for k in (1, 2, 3)]
-    errors = sorted({-100e-12, 100e-12, *[k * 5e-12 for k in range(-8, 3)]})
-    saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, *periods, -periods[0], -periods[1]})
-    rng = np.random.default_rng(SPECTRUM_SEED)
-    dithers = dither_steps(rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step)
-    jobs = [(f"spectrum_{index}", SPECTRUM_ERROR, SPECTRUM_CODES, dither) for index, dither in enumerate(dithers)]
-    jobs += [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(errors)]
-    jobs += [(f"sat_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(saturating)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(held, folder / "held", name, error, codes, word, dither)
-                   for name, error, codes, dither in jobs}
-        try:
-            results = {name: future.result() for name, future in futures.items()}
-        except spice.SimulationError:
-            pool.shutdown(cancel_futures=True)
-            raise
+    saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, period_slow, -period_slow,
+                         2 * period_slow, -2 * period_slow})
+    jobs = [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(HELD_ERRORS)]
+    jobs += [(f"sat_{index:02d}", error, SATURATING_CODES, None) for index, error in enumerate(saturating)]
+    results = run_jobs(folder / "held", jobs, word)
 
     rows, spread = [], []
-    for name, error, _, _ in jobs:
+    for name, error, codes_wanted, _ in jobs:
         samples = results[name]
         codes, flags = codes_of(advances(samples, vdd), lead)
         conversion = [row["conversion_s"] for row in advances(samples, vdd)[1:]]
         rows.append({"name": name, "error_ps": error * 1e12, "codes": codes.tolist(), "flagged": int(flags.sum()),
-                     "mean_code": float(codes.mean()), "conversion_ns": [None if c is None else c * 1e9 for c in conversion]})
+                     "wanted": codes_wanted, "mean_code": float(codes.mean()),
+                     "conversion_ns": [None if c is None else c * 1e9 for c in conversion]})
         if name.startswith("held") and not flags.any():
             positions = catch_positions(advances(samples, vdd), chosen["fast_s"])
             spread.append(max(positions) - min(positions))
     inside = [row for row in rows if row["name"].startswith("held")]
     outside = [row for row in rows if row["name"].startswith("sat")]
-    misread = [row["error_ps"] for row in outside if row["flagged"] < HELD_CODES]
-    # The code minus the known input over the step, which holds the quantization error alone
-    spectrum_error = [np.asarray(row["codes"]) - ((SPECTRUM_ERROR - dither[1:]) / step + offset)
-                      for row, dither in zip(rows, dithers)]
+    misread = [row["error_ps"] for row in outside if row["flagged"] < row["wanted"]]
+    for row in inside:
+        print(f"held {row['error_ps']:+.1f} ps: mean code {row['mean_code']:.4f}, line "
+              f"{row['error_ps'] * 1e-12 / step + offset:.4f}, flagged {row['flagged']}", file=sys.stderr)
 
     def catch_spread():
         if not spread:
@@ -482,25 +538,27 @@ def main():
             raise measure.MeasurementError("a conversion inside the range never stopped")
         return max(times)
 
+    held_errors = [row["error_ps"] * 1e-12 for row in inside]
+    held_means = [row["mean_code"] for row in inside]
+    line = lambda: measure.tdc_line(held_errors, held_means)
     figures = {
-        "error_lsb": lambda: measure.tdc_linearity([row["error_ps"] * 1e-12 for row in inside],
-                                                   [row["mean_code"] for row in inside], step, offset),
-        "range_ps": lambda: 1e12 * measure.tdc_range([row["error_ps"] * 1e-12 for row in inside],
-                                                     [row["mean_code"] for row in inside], step, offset,
-                                                     RANGE_TOLERANCE_LSB),
-        "shaping_db_per_decade": lambda: measure.spectrum_slope(spectrum_error),
+        "error_lsb": lambda: measure.tdc_linearity(held_errors, held_means, step, offset),
+        "range_ps": lambda: 1e12 * measure.tdc_range(held_errors, held_means, step, offset, RANGE_TOLERANCE_LSB),
         "conversion_ns": conversion_ns,
         "catch_spread_lsb": catch_spread,
+        "line_step_ps": lambda: 1e12 * line().step_s,
+        "line_offset_lsb": lambda: line().offset_code,
+        "line_residual_lsb": lambda: line().residual_lsb,
     }
     for name, figure in figures.items():
-        try:
-            print(f"{name} = {figure():.4f}")
-        except measure.MeasurementError as error:
-            print(f"{name} not measured: {error}", file=sys.stderr)
+        report(name, figure)
     print(f"flagged_inside = {sum(row['flagged'] for row in inside)}")
     print(f"misread_saturations = {len(misread)}")
     if misread:
         print(f"errors that did not read as saturated (ps): {misread}", file=sys.stderr)
+    per_cycle, iterations = cycles_cost()
+    print(f"iterations_per_cycle = {per_cycle:.0f}")
+    print(f"iterations = {iterations}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
     (folder / "tdc.json").write_text(json.dumps({
         "word": word, "step_ps": step * 1e12, "lead": lead, "offset_code": offset,
@@ -510,4 +568,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

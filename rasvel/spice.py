@@ -23,9 +23,8 @@ class SimulationError(RuntimeError):
 
 
 # Slot priorities (rasvel/slots.py). The loop bench's settling and cycles runs set the sign-off's wall
-# time, so their runs are served first; the tdc bench, which cannot end within CI's time yet
-# (pending, tdc_cost), is served last and so takes only slots that nothing else is waiting for.
-LOW, NORMAL, HIGH = 100, 500, 900
+# time, so their runs are served first.
+NORMAL, HIGH = 500, 900
 _priority = NORMAL
 
 

@@ -32,7 +32,8 @@ Xs14 vdd vss phs14 phf14 scl sclb caught tdc_sampler
 
 * PERIOD COUNTER
 * Its clean copy of the counted node 0 is the q0 output, so count and phase switch together.
-Xcount vdd vss ps0 phf0 cks vss count0 count1 count2 q0 tdc_counter
+* Both enables reach its hold through the same two gates, so their loads stay equal.
+Xcount vdd vss ps0 phf0 cks vss en_s en_f rlb count0 count1 count2 q0 tdc_counter
 
 * WIRE LOADS
 * ps0 also gets the wire that every other ring node drives to the logic.

@@ -58,13 +58,13 @@ Nnm9 scb vss vss vss nmos_rvt nfin=2 l=21n
 Npm1 p1m srb vdd vdd pmos_rvt nfin=6 l=21n
 Npm2 p2m ckvwon p1m vdd pmos_rvt nfin=6 l=21n
 Npm5 refwon vss p2m vdd pmos_rvt nfin=6 l=21n
-Nnm1 refwon srb vss vss nmos_rvt nfin=1 l=21n
+Nnm1 refwon srb vss vss nmos_rvt nfin=2 l=21n  $ two fins, so the reset forces refwon low before the delayed edges reach the routing
 Nnm2 refwon ckvwon vss vss nmos_rvt nfin=1 l=21n
 Nnm5 refwon vss vss vss nmos_rvt nfin=1 l=21n
 Npm3 p3m scb vdd vdd pmos_rvt nfin=6 l=21n
 Npm4 p4m refwon p3m vdd pmos_rvt nfin=6 l=21n
 Npm6 ckvwon frc p4m vdd pmos_rvt nfin=6 l=21n
-Nnm3 ckvwon scb vss vss nmos_rvt nfin=1 l=21n
+Nnm3 ckvwon scb vss vss nmos_rvt nfin=2 l=21n  $ the same for ckvwon
 Nnm4 ckvwon refwon vss vss nmos_rvt nfin=1 l=21n
 Nnm6 ckvwon frc vss vss nmos_rvt nfin=1 l=21n
 

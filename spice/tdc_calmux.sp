@@ -71,7 +71,10 @@ Nnj8 j6 j1 vss vss nmos_rvt nfin=1 l=21n
 * WIRE LOADS
 Cnsel nsel vss {cwire}
 Ccsel csel vss {cwire}
+Cfastb fastb vss {cwire}
+Ccal1b cal1b vss {cwire}
 Cd1 d1 vss {cwire}
+Cd2 d2 vss {cwire}
 Ck1 k1 vss {cwire}
 Ck2 k2 vss {cwire}
 Ck3 k3 vss {cwire}

@@ -1,26 +1,39 @@
-.subckt tdc_counter vdd vss cks ckf sel clr count0 count1 count2 ckq
+.subckt tdc_counter vdd vss cks ckf sel clr en_s en_f rlb count0 count1 count2 ckq
 
 * CLOCK MUX
 * Each ring node sees only the outer gates of a clocked inverter, so both rings carry the same load at either sel.
 Npsel selb sel vdd vdd pmos_rvt nfin=1 l=21n
 Nnsel selb sel vss vss nmos_rvt nfin=1 l=21n
-Npa1 xa cks vdd vdd pmos_rvt nfin=1 l=21n
+Npa1 xa cks xh vdd pmos_rvt nfin=1 l=21n
 Npa2 ckm sel xa vdd pmos_rvt nfin=1 l=21n
 Nna2 ckm selb ya vss nmos_rvt nfin=1 l=21n
-Nna1 ya cks vss vss nmos_rvt nfin=1 l=21n
-Npb1 xb ckf vdd vdd pmos_rvt nfin=1 l=21n
+Nna1 ya cks yh vss nmos_rvt nfin=1 l=21n
+Npb1 xb ckf xh vdd pmos_rvt nfin=1 l=21n
 Npb2 ckm selb xb vdd pmos_rvt nfin=1 l=21n
 Nnb2 ckm sel yb vss nmos_rvt nfin=1 l=21n
-Nnb1 yb ckf vss vss nmos_rvt nfin=1 l=21n
+Nnb1 yb ckf yh vss nmos_rvt nfin=1 l=21n
+Npx xh hold vdd vdd pmos_rvt nfin=2 l=21n  $ rail cuts shared by both paths, two fins so the third device in the stack costs little
+Nnx yh holdb vss vss nmos_rvt nfin=2 l=21n
 
-* CLOCK SCHMITT TRIGGER
-* A stopped ring can hold its node halfway, which would leave both latches of a toggle open at once.
-Nps1 sp ckm vdd vdd pmos_rvt nfin=1 l=21n
-Nps2 cka ckm sp vdd pmos_rvt nfin=1 l=21n
-Nps3 sp cka vss vdd pmos_rvt nfin=1 l=21n
-Nns1 sn ckm vss vss nmos_rvt nfin=1 l=21n
-Nns2 cka ckm sn vss nmos_rvt nfin=1 l=21n
-Nns3 sn cka vdd vss nmos_rvt nfin=1 l=21n
+* HOLD
+* A stopped ring can hold node 0 partway up while leakage moves it, so once both rings are stopped the
+* clock paths are cut and ckm is latched. The slow pull-up lets ckm settle on node 0 as it stopped first,
+* because a latch closed at the stop itself reads node 0 late.
+Nph1 hm en_s vdd vdd pmos_rvt nfin=1 l=200n  $ long, sets the hold delay
+Nph2 hold en_f hm vdd pmos_rvt nfin=1 l=200n
+Nnh1 hold en_s vss vss nmos_rvt nfin=1 l=21n  $ either enable releases the hold at once
+Nnh2 hold en_f vss vss nmos_rvt nfin=1 l=21n
+Nph3 holdb hold vdd vdd pmos_rvt nfin=1 l=21n
+Nnh3 holdb hold vss vss nmos_rvt nfin=1 l=21n
+
+* CLOCK LATCH
+Npc cka ckm vdd vdd pmos_rvt nfin=1 l=21n
+Nnc cka ckm vss vss nmos_rvt nfin=1 l=21n
+Npl1 kp cka vdd vdd pmos_rvt nfin=1 l=21n
+Npl2 ckm holdb kp vdd pmos_rvt nfin=1 l=21n
+Nnl2 ckm hold kn vss nmos_rvt nfin=1 l=21n
+Nnl1 kn cka vss vss nmos_rvt nfin=1 l=21n
+Npr ckm rlb vdd vdd pmos_rvt nfin=2 l=21n  $ realignment sets ckm as node 0 goes low, over the keeper's stack
 
 * CLOCK PHASES
 Npk ckb cka vdd vdd pmos_rvt nfin=2 l=21n
@@ -98,8 +111,13 @@ Cya ya vss {cwire}
 Cxb xb vss {cwire}
 Cyb yb vss {cwire}
 Cckm ckm vss {cwire}
-Csp sp vss {cwire}
-Csn sn vss {cwire}
+Cxh xh vss {cwire}
+Cyh yh vss {cwire}
+Chm hm vss {cwire}
+Chold hold vss {cwire}
+Choldb holdb vss {cwire}
+Ckp kp vss {cwire}
+Ckn kn vss {cwire}
 Ccka cka vss {cwire}
 Cckb ckb vss {cwire}
 Cckq ckq vss {cwire}

@@ -183,4 +183,38 @@ Cd13 d13 vss {cwire}
 Cph14 ph14 vss {cwire}
 Cu14 u14 vss {cwire}
 Cd14 d14 vss {cwire}
+
+* BALLAST
+* A stopped stage leaves its header node near 0.4 V and its footer node just below ground, and both snap
+* back within a step or two when the enables turn on. Without this charge that step failed to converge at ff.
+Cbu0 u0 vss {0.15f*cscale}  $ keeps the restart of a stopped stage solvable
+Cbd0 d0 vss {0.15f*cscale}
+Cbu1 u1 vss {0.15f*cscale}
+Cbd1 d1 vss {0.15f*cscale}
+Cbu2 u2 vss {0.15f*cscale}
+Cbd2 d2 vss {0.15f*cscale}
+Cbu3 u3 vss {0.15f*cscale}
+Cbd3 d3 vss {0.15f*cscale}
+Cbu4 u4 vss {0.15f*cscale}
+Cbd4 d4 vss {0.15f*cscale}
+Cbu5 u5 vss {0.15f*cscale}
+Cbd5 d5 vss {0.15f*cscale}
+Cbu6 u6 vss {0.15f*cscale}
+Cbd6 d6 vss {0.15f*cscale}
+Cbu7 u7 vss {0.15f*cscale}
+Cbd7 d7 vss {0.15f*cscale}
+Cbu8 u8 vss {0.15f*cscale}
+Cbd8 d8 vss {0.15f*cscale}
+Cbu9 u9 vss {0.15f*cscale}
+Cbd9 d9 vss {0.15f*cscale}
+Cbu10 u10 vss {0.15f*cscale}
+Cbd10 d10 vss {0.15f*cscale}
+Cbu11 u11 vss {0.15f*cscale}
+Cbd11 d11 vss {0.15f*cscale}
+Cbu12 u12 vss {0.15f*cscale}
+Cbd12 d12 vss {0.15f*cscale}
+Cbu13 u13 vss {0.15f*cscale}
+Cbd13 d13 vss {0.15f*cscale}
+Cbu14 u14 vss {0.15f*cscale}
+Cbd14 d14 vss {0.15f*cscale}
 .ends tdc_ring

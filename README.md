@@ -137,7 +137,7 @@ The tdc bench, the loop bench's TDC trim, settling run and cycles run, and the m
 | tdc_arbiter | vdd vss ref ckv caught, mode lines, realign, en_s en_f, sampler clear, sign, sat, rl rlb | mutex, delayed starts routed by the winner, stop on the catch with the slow ring's stop delayed, first-edge and wrap flags, stop timer from REF, reset pulse and ring realignment |
 | tdc_ring | vdd vss en enb trim[4:0] rl rlb ph[14:0] | gated 15-stage slvt ring, used twice. Bits 3 and 4 load every stage alike, bits 0 to 2 are spread by a placement search so every local step stays within 0.5 ps of the mean at every word. The slow ring carries every load |
 | tdc_sampler | vdd vss phs phf clr clrb caught | flop that pulls the catch line when the fast node passes the slow one, cleared while the fast ring is stopped |
-| tdc_counter | vdd vss cks ckf sel clr count[2:0] ckq | 3-bit period counter of ring node 0, clocked by the slow ring or, in ring-period mode, by the ring under test |
+| tdc_counter | vdd vss cks ckf sel clr en_s en_f rlb count[2:0] ckq | 3-bit period counter of ring node 0, clocked by the slow ring or, in ring-period mode, by the ring under test. Its clock is held and latched once both ring enables are low, and realignment sets it |
 | tdc | vdd vss ref ckv cal[2:0] trim[4:0] realign q0 phs[14:1] phf[14:0] count[2:0] sign sat | the TDC's blocks joined, with wire loads |
 | rasvel_ctrl | see rtl/ and doc/logic.md | start-up sequencer, step trim in the ring-period modes, held lead and offset trim, band search on a ckd4 Gray counter, fine-gain measurement and gain scaling, frequency acquisition and change, TDC decode, PI loop filter with gear shifting and 1.5 cycles of latency, first-order delta-sigma modulator on five fractional fine bits clocked by ckd4, lock and loss of lock, register block |
 

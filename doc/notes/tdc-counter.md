@@ -9,3 +9,5 @@ We now use static master-slave toggles with weak long-channel keepers. The buffe
 ## Count and phase disagreeing
 
 With the static counter the 0 ps run at tt gave one pair of codes 112 and 20 instead of 6 and 6. The ring had stopped with node 0 between the threshold of the counter's clock buffer and that of the phase read, so the count lagged the phase by one period for one sample. The counter clock now goes through a Schmitt trigger, and its clean output is also the ph0 that the logic reads. Count and phase then switch together.
+
+A Schmitt trigger still let a node that kept creeping through the hold clock the counter late, and it has since given way to a hold and latch of the counter's clock (doc/notes/tdc-lap-miscount.md).

@@ -2,9 +2,9 @@
 
 At each reset pulse both start latches are precharged, the mutex forces refwon and ckvwon low, and the start edges run back down the six-inverter delay lines into the NAND routing. At each REF edge the same path runs forward, and the ring enables turn on fifteen headers and fifteen footers per ring within a few picoseconds. At ff the tdc bench's held and spectrum records stopped with "timestep too small" at one of these two events, every few to a few tens of reference cycles.
 
-## What we saw
+## What was seen
 
-We reran the spectrum records as the bench builds them (schematic, ff, trim word 4, seed 2026, step 2.975 ps, dither in whole 4 ps steps, 4 ps limit):
+The spectrum records were rerun as the bench builds them (schematic, ff, trim word 4, seed 2026, step 2.975 ps, dither in whole 4 ps steps, 4 ps limit):
 
 | Record | Stop | Cycle | Where |
 |---|---|---|---|
@@ -20,9 +20,9 @@ In the last steps before each reset stop, dr and dc were falling while refwon (o
 
 ## Cause
 
-The circuit does not oscillate. The same gear deck ran past 12.391 ns when one breakpoint outside the circuit moved the time grid by a fraction of a step. Each stop is a single Newton failure on one 4 ps step at one of the two events above. ngspice then retries at smaller steps, none of which converges, and the run ends. We did not find out why the retries never recover, so the circuit has to keep every step of these events solvable.
+The circuit does not oscillate. The same gear deck ran past 12.391 ns when one breakpoint outside the circuit moved the time grid by a fraction of a step. Each stop is a single Newton failure on one 4 ps step at one of the two events above. ngspice then retries at smaller steps, none of which converges, and the run ends. Why the retries never recover was not found, so the circuit has to keep every step of these events solvable.
 
-To measure that, we ran short decks of the whole TDC with a dummy breakpoint at a random phase before the event, 60 phases each (ff unless noted):
+To measure that, short decks of the whole TDC were run with a dummy breakpoint at a random phase before the event, 60 phases each (ff unless noted):
 
 | Event | As drawn | Changed |
 |---|---|---|
@@ -35,16 +35,16 @@ To measure that, we ran short decks of the whole TDC with a dummy breakpoint at 
 
 A 10 fF gate load on the bench's input drivers and a counter with its Schmitt feedback disconnected stopped at the same events.
 
-## A fix, tried and taken back
+## Fix
 
-- tdc_arbiter. Nnm1 and Nnm3, the pull-downs through which the reset forces the mutex outputs low, at two fins. refwon and ckvwon then fall before the delayed edges reach the routing, so at reset only one gate of each routing stack moves at a time.
-- tdc_ring. 0.15 fF on every header and footer node besides its wire. The free-running periods at the trimmed words moved by 0.2% and the step by 0.003 ps at ff.
-- tdc_calmux. A wire load on fastb, cal1b and d2, which had none. They are static in every mode.
+The three changes below are in the TDC, together with the counter hold of doc/notes/tdc-lap-miscount.md.
 
-With these changes:
+- tdc_arbiter. Nnm1 and Nnm3, the pull-downs through which the reset forces the mutex outputs low, have two fins. refwon and ckvwon then fall before the delayed edges reach the routing, so at reset only one gate of each routing stack moves at a time.
+- tdc_ring. Every header and footer node carries 0.15 fF besides its wire. The free-running periods at the trimmed words moved by 0.2% and the step by 0.003 ps at ff.
+- tdc_calmux. fastb, cal1b and d2 carry a wire load, which they lacked. They are static in every mode.
 
-- Spectrum records 0 and 1 of the tdc bench (64 codes each, ff, trim word 4, 4 ps) ran through without a stop, in decks built as the bench builds them but run outside sign-off. Every conversion advanced 8 to 13 positions, REF first and unflagged, within 0.29 to 0.51 ns, at about 1,550 s of CPU a record. Held errors of +30 and -300 ps (3 codes each, ff) ran through as well.
-- The loop bench at ff (`signoff sim`, schematic) ran its 96-cycle settling run to the end for the first time, with lock asserted at cycle 42, and its cycles run counted right, corrected with the right sign and read a spur of -54.5 dBc. The same bench at tt locked at cycle 72 and met every row.
-- At ss the settling run locked at cycle 41, but in the cycles run the eighth conversion read 109 with no flag, where its neighbours read about 4. That is 105 = 7 × 15 too much, a lap count one less modulo eight, as if the counter and the held phase were read on either side of a counter edge. The loop took the code, the fine word fell by 107/32, and the cycles before the step read a spur of -29.5 dBc and a drift of 17.5 ps, against -32 and 4 ps, both met before the change.
+The changes were first tried with the counter as it then was. Spectrum records 0 and 1 of the tdc bench (64 codes each, ff, trim word 4, 4 ps) then ran through, at about 1,550 s of CPU a record, and so did held errors of +30 and -300 ps (3 codes each, ff). The loop bench at ff ran its 96-cycle settling run to the end for the first time, with lock at cycle 42, and met its cycles rows, and at tt it met every row. At ss the cycles run read one code a lap short, which the lap miscount note traces to the counter. The changes were taken back until the counter was mended.
 
-The change was taken back, so the ff records and the ff settling run stop as before, and the ff loop rows stay on the pending list. The lap miscount is a hazard of the TDC itself that the change only uncovered at ss. It must be mended first (count and held phase taken consistently near a counter edge), and the three changes above then applied again. The missing wire loads in tdc_calmux go back in with them.
+## Runs as landed
+
+With the changes and the counter hold (schematic, 2 ps limit, outside sign-off), held records of 6 codes at +30 and -20 ps, the lead and zero-input calibrations and both ring-period modes ran through at ff and ss, at 5,000 to 5,400 iterations a reference cycle. Their codes are in doc/notes/tdc-lap-miscount.md. The loop bench ran at ss and met every row, with no lap miscount (figures in the same note). The tdc bench then ran to its end at tt, ss and ff with no record stopped, and the spectrum records at tt ran through too (doc/notes/tdc-bench-ci.md). The loop bench at tt and ff was not run with the changes outside CI.
