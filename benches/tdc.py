@@ -469,6 +469,10 @@ def main(argv):
     # spectrum takes about 1.4 million Newton iterations a corner, more than CI holds beside the other
     # benches (pending, tdc_shaping), so sign-off runs the bench without it.
     with_spectrum = "--spectrum" in argv[1:]
+
+    # At normal priority the queued records held the dco and divider benches' short runs past those
+    # benches' 30-minute limits.
+    spice.set_priority(spice.LOW)
     folder = spice.work_folder()
     _, netlist = spice.signoff_files()
     text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "tdc.sp"))

@@ -23,8 +23,9 @@ class SimulationError(RuntimeError):
 
 
 # Slot priorities (rasvel/slots.py). The loop bench's settling and cycles runs set the sign-off's wall
-# time, so their runs are served first.
-NORMAL, HIGH = 500, 900
+# time, so their runs are served first. The tdc bench's records hold a slot for about ten minutes each,
+# so they are served last, behind the short runs of the block benches.
+LOW, NORMAL, HIGH = 100, 500, 900
 _priority = NORMAL
 
 

@@ -279,7 +279,7 @@ def test_run_takes_the_priority_set_for_its_process(monkeypatch, tmp_path):
     finally:
         spice.set_priority(spice.NORMAL)
     assert taken == [spice.NORMAL, 300, spice.HIGH]
-    assert spice.NORMAL < spice.HIGH
+    assert spice.LOW < spice.NORMAL < spice.HIGH
 
 
 @pytest.mark.parametrize("priority", [-1, 1000])

@@ -104,7 +104,7 @@ That .ci/run took 4341 s (about 72 minutes) of wall time, the sign-off's benches
 
 ### Simulator slots
 
-Every ngspice and Icarus run of the sign-off, the planted faults' copies included, takes a slot of one pool for the whole machine (rasvel/slots.py): a lock file a slot in one folder outside the project, as many slots as the cores unless RASVEL_SLOTS says otherwise. Waiting runs are served by priority, then by how long they have waited. The loop bench's settling run and its cycles run's chain go first, since they set the sign-off's wall time; the tdc bench goes last, since it cannot end within CI yet (pending, tdc_cost); every other run is in between. signoff starts every bench at once (`-j 64`), and the pool, not signoff, sets how many simulations run.
+Every ngspice and Icarus run of the sign-off, the planted faults' copies included, takes a slot of one pool for the whole machine (rasvel/slots.py): a lock file a slot in one folder outside the project, as many slots as the cores unless RASVEL_SLOTS says otherwise. Waiting runs are served by priority, then by how long they have waited. The loop bench's settling run and its cycles run's chain go first, since they set the sign-off's wall time, and the tdc bench's records go last, since each holds a slot for about ten minutes; every other run is in between. signoff starts every bench at once (`-j 64`), and the pool, not signoff, sets how many simulations run.
 
 The pool has as many slots as the cores because of this benchmark (`make throughput`, benches/throughput.py): one held TDC record of three codes at tt (word 7, +30 ps held, 4 ps step limit, 722 devices) run as 1 to 16 copies at once, each its own ngspice and run folder, started together outside the pool, on a machine with 8 cores. It ran with the code of commit ee8a1cc on an otherwise idle machine; it is a benchmark, not a timed test.
 
@@ -120,7 +120,7 @@ Past one run a core the machine gains 6% and every run takes twice the wall time
 
 ### Step limits
 
-The tdc bench, the loop bench's TDC trim, settling run and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A TDC or cycles run that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit; a settling run that stops fails, since a repeat would not end within the loop bench's time. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
+The tdc bench, the loop bench's TDC trim, settling run and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A cycles run, or a TDC record at tt or ss, that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit; a settling run that stops fails, since a repeat would not end within the loop bench's time. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
 
 ## Design
 

@@ -232,19 +232,19 @@ Nothing analog is drawn on this kit, so the analog area is an estimate from the 
 | divn | 1 | 143 | 245 | 21 | 21 | 0.71 | 0.0 | 0.00 | 0 | 1.4 |
 | retime | 1 | 11 | 23 | 21 | 21 | 0.07 | 0.0 | 0.00 | 0 | 0.1 |
 | outbuf | 1 | 4 | 48 | 21 | 21 | 0.10 | 0.0 | 0.00 | 0 | 0.2 |
-| tdc | 1 | 722 | 1609 | 35 | 1700 | 5.76 | 0.8 | 0.38 | 0 | 11.9 |
+| tdc | 1 | 731 | 1623 | 35 | 1700 | 5.82 | 9.8 | 4.88 | 0 | 16.5 |
 | dcc | 1 | 52 | 2499 | 21 | 42 | 3.96 | 240.0 | 120.00 | 118 | 139.7 |
-| total |  | 1053 | 7662 | 28 | 1700 | 16.83 | 1036.6 | 518.31 | 118 | 563.8 |
+| total |  | 1062 | 7676 | 28 | 1700 | 16.89 | 1045.6 | 522.81 | 118 | 568.4 |
 
-Most of the analog estimate is capacitor area, from the DCO's band capacitors (756 fF) and the corrector's integrator and averaging capacitors (240 fF). The capacitor area goes inversely with the assumed density, so at 1 fF/µm² the analog total would be about 1,080 µm².
+Most of the analog estimate is capacitor area, from the DCO's band capacitors (756 fF) and the corrector's integrator and averaging capacitors (240 fF). The capacitor area goes inversely with the assumed density, so at 1 fF/µm² the analog total would be about 1,090 µm².
 
 The logic (rasvel_ctrl) is 18,319 standard cells of 2,117.6 µm² after global routing in the kit's stock OpenROAD flow, without fill, decap and tap cells. This is not a finished route, because the detailed router had 250 violations left after its third pass when it was stopped. At the flow's 45% core utilization the logic's core region is about 4,700 µm².
 
 | Part | Area (µm²) | Source |
 |---|---|---|
-| analog blocks | 563.8 | estimate, benches/area.py |
+| analog blocks | 568.4 | estimate, benches/area.py |
 | logic, standard cells | 2,117.6 | OpenROAD flow after global routing |
-| total | 2,681 | |
+| total | 2,686 | |
 
 ## Plots
 

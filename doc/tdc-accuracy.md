@@ -45,7 +45,7 @@ What this check does not settle:
 
 - At 16 codes the figure's own resolution is 0.05 to 0.11 LSB, so the moves at 2 to 1 ps (0.005 at tt and ss, 0.045 at ff) all lie inside the scatter of two records, and 0.03 LSB cannot be resolved with records of this length. A record long enough to resolve it (about a hundred codes at 1 ps, about two hours of CPU each) has not been run. The ff miss and this resolution stay on the pending list (step_limit_check).
 - The 1 ps reference was not itself halved.
-- At ff three conversions of the held record, the 5th, 10th and 15th, end late at 2 ps (1.24 ns against 1.09 to 1.12), and one of them, the 5th, at 1.58 ns at 1 ps. Read from the record's waves, in those conversions q0 (the slow ring's node 0 as the counter sees it) and then the count bits toggle late, q0 at 1.51 ns after REF at 1 ps and 1.17 ns at 2 ps against about 1.04 ns in the others: the late counter edge in the hold of doc/notes/tdc-lap-miscount.md, when node 0 stops near the clock inverter's trip point, and it moves with the limit as that node's drift does. It moves the maximum conversion time by 338 ps between 2 and 1 ps, and the mean by 3.7 ps. The mend is the later issue that lands the ff repairs.
+- At ff three conversions of the held record, the 5th, 10th and 15th, end late at 2 ps (1.24 ns against 1.09 to 1.12), and one of them, the 5th, at 1.58 ns at 1 ps. Read from the record's waves, in those conversions q0 (the slow ring's node 0 as the counter sees it) and then the count bits toggle late, q0 at 1.51 ns after REF at 1 ps and 1.17 ns at 2 ps against about 1.04 ns in the others: the late counter edge in the hold of doc/notes/tdc-lap-miscount.md, when node 0 stops near the clock inverter's trip point, and it moves with the limit as that node's drift does. It moves the maximum conversion time by 338 ps between 2 and 1 ps, and the mean by 3.7 ps. The counter hold of that note has since been put in the TDC, and this check was not run again with it.
 
 ## Trace at tt: the mean code's gain and its bend
 

@@ -20,3 +20,7 @@ The iterations count the TDC records only, and a cycle is a record's simulated t
 In the CI run of commit 2b99b5e the other benches took 16,051 s of CPU. The tdc bench adds about 11,100 s at three corners, and the spectrum would add about 15,200 s more. With the spectrum the benches alone would need at least 88 minutes of the 8-core machine at perfect packing, before the planted faults (716 s) and the tests, against CI's hard limit of 120 minutes and the plan's 50. Without it they need at least 57 minutes. The settling runs of the loop bench already take about 53 minutes each, so that is near the floor anyway.
 
 The spectrum needs at least 256 codes, so only a cheaper TDC cycle brings it back into sign-off. doc/notes/tdc-simulation-cost.md lists the settings tried. None reached the plan's 1,500 iterations a cycle at the accuracy of the 2 ps limit.
+
+## Slot priority
+
+The first .ci/run with the bench at normal slot priority (commit cd50372, on a clean clone, 8 cores) was stopped by hand after 52 minutes, because the dco and divider benches had been killed at their 30-minute limits at every corner. Their runs are short and many, and each waited behind the tdc bench's queued records, which hold a slot for about ten minutes each. The tdc bench in that run ended at every corner (4,244, 3,840 and 3,911 s of CPU). Its runs are now served last again, behind every other bench's.
