@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit 944e5bd on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit 73db282 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -23,56 +23,58 @@ Every figure below comes from a `.ci/run` of commit 944e5bd on a clean clone on 
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | dco | met |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.94 | 39.59 | 42.93 | divider | met |
-| tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | tdc | pending |
-| tdc_range (ps) | at least 100 | not measured | not measured | not measured | tdc | pending |
-| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc | pending |
-| tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | tdc | pending |
-| tdc_step (ps), stretch at ss | at most 2 | | not measured | | tdc | stretch, gates nothing |
-| bandwidth (MHz) | 6 to 10 | 10.16 | 9.419 | 8.224 | model | missed at tt, pending |
-| peaking (dB) | at most 2 | 0.9972 | 1.179 | 0.9825 | model | met |
-| relock_up (us) | at most 1.5 | 0.78 | 1.02 | 0.848 | model | met |
-| relock_down (us) | at most 1.5 | 1.184 | 0.916 | 0.924 | model | met |
-| jitter (ps rms), at tt | at most 5 | 0.7463 | | | model, estimate | met |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.7463 | | | model, estimate | stretch, met |
+| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.317 | tdc | missed, pending |
+| tdc_range (ps) | at least 100 | 3 | 8 | 8 | tdc | missed, pending |
+| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc (spectrum outside sign-off) | pending |
+| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.876 | 1.237 | tdc | met |
+| tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | tdc | stretch, missed, gates nothing |
+| bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | model | missed at ss, pending |
+| peaking (dB) | at most 2 | 1.013 | 1.055 | 0.9785 | model | met |
+| relock_up (us) | at most 1.5 | 0.78 | 0.988 | 0.848 | model | met |
+| relock_down (us) | at most 1.5 | 1.036 | 0.912 | 0.924 | model | met |
+| jitter (ps rms), at tt | at most 5 | 0.7462 | | | model, estimate | met |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | model, estimate | stretch, met |
 | lock_tt, lock | locked (1) | 1 | 1 | 1 | loop, settle | met |
 | count_tt, count (count errors) | 0 | 0 | 0 | 0 | loop, cycles | met |
 | correction_tt, correction | right sign (1) | 1 | 1 | 1 | loop, cycles | met |
-| spur (dBc) | at most -32 | -51.81 | -51.44 | -67.97 | loop, cycles | met |
-| phase_error (ps), at ss | at most 8 | | 1.728 | | loop, cycles | met |
-| phase_drift (ps), own row at ss | at most 4 | | 1.994 | | loop, cycles | met |
-| power (mW), at tt | at most 32 | 1.581 | | | loop, cycles run plus corrector | met |
+| spur (dBc) | at most -32 | -51.81 | -45.70 | -73.91 | loop, cycles | met |
+| phase_error (ps), at ss | at most 8 | | 1.365 | | loop, cycles | met |
+| phase_drift (ps), own row at ss | at most 4 | | 1.650 | | loop, cycles | met |
+| power (mW), at tt | at most 32 | 1.580 | | | loop, cycles run plus corrector | met |
 | duty (%), at ss | 47.5 to 52.5 | | 51.19 | | dcc, five seeds | met |
 | logic_failures | 0 | 0 | | | logic, no corner | met |
 | logic_cases | at least 6 | 10 | | | logic, no corner | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
-| agreement (%) | at most 20 | 9.518 | 7.131 | 16.37 | loop, settle and model | met |
+| agreement (%) | at most 20 | 8.07 | 13.06 | 12.72 | loop, settle and model | met |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-With the settling run at the 2 ps limit that the TDC needs (doc/tdc-accuracy.md) it runs through and locks at ff too, where at 5 and 4 ps it stopped with "timestep too small" and voided the loop bench's whole run at that corner (doc/notes/signoff-loop-voided-ff.md), and agreement falls from 17.15% at tt and 21.3% at ss in the CI run of commit 06d94a0, at 5 ps, to 9.5% and 7.1%. The bandwidth at tt and ratio 24 reads 10.16 MHz where the sampled-loop equations with the logic's gains give 9.22, while every other ratio and corner lies within 6% of its equations; the model bench now reads its TDC step law from ring decks at 2 ps (2.948 ps at word 8, the word the logic's trim found at tt here as in the CI run of commit 06d94a0, where ratio 24 read 8.97 MHz), and the gap at ratio 24 is not traced (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
+The TDC now holds and latches its counter's clock once both rings stop (doc/notes/tdc-lap-miscount.md) and carries the mutex and ring changes that cured the stops at ff (doc/notes/tdc-timestep-ff.md). The settling run locks at every corner (cycles 43, 40 and 56) and agreement reads 8.07, 13.06 and 12.72%. The tdc bench ends at every corner and its rows are judged for the first time: conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). Its spectrum records run outside sign-off on cost (doc/notes/tdc-bench-ci.md), and one such run at tt read a shaping of 13.47 dB/decade (pending, tdc_shaping). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31; the logic's trim found word 13 at ss with the TDC as landed, against 12 before (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
 
-Other figures of the same run. The tdc figures were printed in the tdc bench's log before it stopped, so signoff did not judge them.
+Other figures of the same run.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | TDC trim word | 8 | 13 | 4 | tdc |
-| TDC step from free-running rings (ps) | 2.948 | 2.931 | 2.980 | tdc |
-| largest local-step spread (ps) | 0.231 | 0.364 | 0.323 | tdc |
-| held lead, lead mode (LSB) | 7.375 | 9.75 | 5.375 | tdc |
-| zero-input code less the lead (LSB) | 3.375 | 4.125 | 3.125 | tdc |
-| step from ring-period mode, 4 windows (ps) | 2.867 | 3.021 | 2.889 | tdc |
+| TDC step from free-running rings (ps) | 2.946 | 2.930 | 2.978 | tdc |
+| largest local-step spread (ps) | 0.224 | 0.361 | 0.341 | tdc |
+| held lead, lead mode (LSB) | 7.375 | 10.0 | 5.375 | tdc |
+| zero-input code less the lead (LSB) | 3.375 | 4.0 | 3.125 | tdc |
+| step from ring-period mode, 4 windows (ps) | 2.950 | 3.167 | 3.014 | tdc |
+| held errors' best line: step (ps), offset (LSB), largest residual (LSB) | 2.830, 3.414, 0.967 | 3.156, 2.945, 4.135 | 2.934, 3.117, 1.109 | tdc |
+| tdc bench: Newton iterations, a reference cycle | 1,060,921; 5,447 | 1,035,717; 5,318 | 1,044,726; 5,364 | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
 | loop power, cycles run (mW) | 1.017 | 0.635 | 1.703 | loop |
 | corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.564 | 0.5378 | 0.600 | loop |
-| settling run: lock cycle | 43 | 42 | 58 | loop |
-| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.78 | -1.49 | -1.58 | loop |
-| settling run, cycles run: Newton iterations a reference cycle | 6,264; 7,668 | 6,175; 7,227 | 6,317; 8,174 | loop |
-| model: bandwidth at ratios 14, 24, 28 (MHz) | 9.01, 10.16, 8.99 | 9.42, 8.91, 7.42 | 8.22, 8.07, 8.15 | model |
-| model: sampled-loop bandwidth at 14, 24, 28 (MHz) | 9.54, 9.22, 8.93 | 9.59, 8.58, 7.88 | 8.12, 7.93, 7.85 | model |
-| model: trim word the logic found | 8 | 12 | 4 | model |
+| settling run: lock cycle | 43 | 40 | 56 | loop |
+| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.85 | -0.94 | -1.77 | loop |
+| settling run, cycles run: Newton iterations a reference cycle | 6,272; 7,666 | 6,180; 7,231 | 6,320; 8,172 | loop |
+| model: bandwidth at ratios 14, 24, 28 (MHz) | 9.38, 9.37, 8.81 | 10.22, 9.16, 8.00 | 8.25, 8.15, 8.22 | model |
+| model: sampled-loop bandwidth at 14, 24, 28 (MHz) | 9.55, 9.23, 8.93 | 10.31, 9.20, 8.42 | 8.12, 7.93, 7.85 | model |
+| model: trim word the logic found | 8 | 13 | 4 | model |
 | jitter by source at tt: DCO, modulator, reference, TDC (ps rms) | 0.722, 0.129, 0.102, 0.093 | | | model |
 | duty, five seeds at 40, 50 and 60% input (%) | | 49.12 to 51.19 | | dcc |
-| devices: TDC, DCO and clkbuf, corrector, cycles run | 722, 95, 52, 1061 | | | tdc, dco, dcc, loop |
+| devices: TDC, DCO and clkbuf, corrector, cycles run | 731, 95, 52, 1070 | | | tdc, dco, dcc, loop |
 
 The logic bench ran its ten cases against rasvel_ctrl and failed no check (doc/logic.md). The ratio changes 14 to 28 and 28 to 14 are within 50 ppm 208 and 226 cycles after the write.
 
@@ -84,23 +86,23 @@ The jitter is an estimate from the DCO's simulated impulse sensitivity and BSIM-
 
 ![Phase noise by source at tt](doc/img/phase_noise_tt.png)
 
-The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3d (benches/plot_dco.py), whose dco figures this run repeats, and the lock plot from the settling run's table at tt of this run (benches/plot_lock.py). The phase noise plot comes from a stand-alone run of benches/jitter.py at tt on the schematic (benches/plot_noise.py), with gains a little different from the model bench's, which gave 0.774 ps.
+The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3d (benches/plot_dco.py), whose dco figures this run repeats, and the lock plot from the settling run's table at tt of the CI run of commit 944e5bd (benches/plot_lock.py), which was not drawn again. The phase noise plot comes from a stand-alone run of benches/jitter.py at tt on the schematic (benches/plot_noise.py), with gains a little different from the model bench's, which gave 0.774 ps.
 
 ### Cost
 
-A second `.ci/run` on a clean clone, of commit 2b99b5e, which changed only the pending list after the run above, printed the same figures for every bench and ended SIGNOFF OPEN. CPU time of each bench in that run (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
+CPU time of each bench in the .ci/run of commit 73db282 (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 120 s | 170 s | 133 s |
-| divider | 80 s | 87 s | 92 s |
-| tdc | not printed | not printed | not printed |
-| loop | 4422 s | 4331 s | 4604 s |
-| model | 658 s | 548 s | 524 s |
-| dcc (ss only) | | 274 s | |
-| logic (no corner) | 8 s | | |
+| dco | 128 s | 170 s | 135 s |
+| divider | 86 s | 94 s | 100 s |
+| tdc | 4090 s | 4087 s | 3912 s |
+| loop | 4393 s | 4346 s | 4564 s |
+| model | 634 s | 516 s | 502 s |
+| dcc (ss only) | | 278 s | |
+| logic (no corner) | 9 s | | |
 
-That .ci/run took 4341 s (about 72 minutes) of wall time, the sign-off's benches 3600 s of it and the planted faults 716 s, and .ci/run's total of the bench CPU times it read is 16,051 s. The run of commit 944e5bd took 4576 s, with 19,013 s of bench CPU, so CPU times still move by up to 20% between runs of the same decks; the Newton iterations, which do not, are the costs the plan counts in. The loop bench's settling runs, 109 reference cycles each at the 2 ps limit and about 6,300 Newton iterations a cycle, set the sign-off's wall time. The tdc bench prints its CPU time only when it ends; it runs at the lowest slot priority and stopped at its 60-minute limit at every corner. The plan's budgets are 40 CPU-minutes a corner for the tdc bench, 45 for the loop bench, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). On a machine with 2 cores this CI would take over two hours.
+That .ci/run took 4168 s (about 69 minutes) of wall time, the sign-off's benches 3576 s of it and the planted faults 568 s, and .ci/run's total of the bench CPU times it read is 28,044 s. CPU times move by up to 20% between runs of the same decks; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench now ends at every corner: about 194 reference cycles (trim, calibration, ring-period mode, eight held errors of 16 codes and six saturating errors of 4) at about 5,400 iterations a cycle, 1.04 to 1.06 million iterations a corner. Its spectrum records, another 1.45 million iterations a corner, run outside sign-off (`make tdc-spectrum`, doc/notes/tdc-bench-ci.md). The loop bench's settling runs, 109 reference cycles each at about 6,300 iterations a cycle, set the sign-off's wall time, and the tdc bench's records fill the slots they leave. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2 hours on 4 cores and about 4 hours on 2, past CI's hard limit of 120 minutes.
 
 ### Simulator slots
 

@@ -79,7 +79,7 @@ The analog blocks are joined in the subcircuit rasvel_core. The corrector (dcc) 
 | mod[3:0] | out | divn modulus |
 | trim[4:0], cal[2:0], realign | out | TDC trim, mode and realignment |
 | div_restart | out | high for one cycle to restart the divider from the next REF edge |
-| lock | locked | 1 (cycle 44) | 1 (cycle 40) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| lock | locked | 1 (cycle 43) | 1 (cycle 40) | 1 (cycle 56) | met | schematic TDC, behavioural DCO, loop bench, settling | CI |
 
 Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only.
 
@@ -143,7 +143,8 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit 06d94a0 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| CI | `.ci/run` of commit 73db282 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| spectrum | `make tdc-spectrum` at tt on the cells of commit cd50372, outside sign-off |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 
@@ -156,27 +157,27 @@ The loop figures come from two runs that together stand in for one transistor ru
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | 5.14 points (ff) | schematic, dco bench | CI |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | 11.8 GHz (ss) | schematic, divider bench | CI |
 | retime_margin (ps) | at least 10 | 56.94 | 39.59 | 42.93 | 29.6 ps (ss) | schematic, divider bench | CI |
-| spur (dBc) | at most -32 | -55.91 | -52.55 | voided (-67.97 in the log) | 20.55 dB (ss) | schematic, loop bench, cycles | CI |
-| phase_error (ps), at ss | at most 8 | 0.559 | 1.556 | 0.186 | 6.44 ps (ss) | schematic, loop bench, cycles | CI |
-| phase_drift (ps), at ss | at most 4 | 0.831 | 1.841 | 0.107 | 2.16 ps (ss) | schematic, loop bench, cycles | CI |
-| lock | locked | 1 (cycle 44) | 1 (cycle 40) | not measured | met at tt and ss | schematic TDC, behavioural DCO, loop bench, settling | CI |
-| count (errors) | 0 | 0 | 0 | voided (0 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
-| correction | right sign | 1 | 1 | voided (1 in the log) | met at tt and ss | schematic, loop bench, cycles | CI |
-| power (mW), at tt | at most 32 | 1.581 | 1.173 | 2.303 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
+| spur (dBc) | at most -32 | -51.81 | -45.70 | -73.91 | 13.70 dB (ss) | schematic, loop bench, cycles | CI |
+| phase_error (ps), at ss | at most 8 | 0.004 | 1.365 | 0.186 | 6.64 ps (ss) | schematic, loop bench, cycles | CI |
+| phase_drift (ps), at ss | at most 4 | 0.647 | 1.650 | 0.021 | 2.35 ps (ss) | schematic, loop bench, cycles | CI |
+| lock | locked | 1 (cycle 43) | 1 (cycle 40) | 1 (cycle 56) | met | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| count (errors) | 0 | 0 | 0 | 0 | met | schematic, loop bench, cycles | CI |
+| correction | right sign | 1 | 1 | 1 | met | schematic, loop bench, cycles | CI |
+| power (mW), at tt | at most 32 | 1.580 | 1.173 | 2.303 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
 | duty (%), at ss | 47.5 to 52.5 | | 51.19 | | 1.31 points (ss) | schematic, dcc bench, 5 seeds | CI |
-| bandwidth (MHz) | 6 to 10 | 9.596 | 9.620 | 8.323 | 0.38 MHz (ss) | model | CI |
-| peaking (dB) | at most 2 | 0.9414 | 1.176 | 0.969 | 0.82 dB (ss) | model | CI |
-| relock_up (µs) | at most 1.5 | 0.768 | 1.084 | 0.868 | 0.42 µs (ss) | model | CI |
-| relock_down (µs) | at most 1.5 | 1.028 | 0.92 | 0.896 | 0.47 µs (tt) | model | CI |
-| jitter (ps rms), at tt | at most 5 | 0.7450 | | | 4.26 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
-| jitter_stretch (ps rms), at tt | at most 4 | 0.7450 | | | 3.26 ps | estimate, as above | CI |
-| agreement (%) | at most 20 | 17.15 | 21.3 | not measured | missed by 1.3 points (ss) | model against settling run, loop bench | CI |
-| tdc_linearity (LSB) | at most 0.1 | not measured | not measured | not measured | | schematic, tdc bench | CI |
-| tdc_range (ps) | at least 100 | not measured | not measured | not measured | | schematic, tdc bench | CI |
-| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | | schematic, tdc bench | CI |
-| tdc_conversion (ns) | at most 2.0 | not measured | not measured | not measured | | schematic, tdc bench | CI |
+| bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | missed by 0.22 MHz (ss) | model | CI |
+| peaking (dB) | at most 2 | 1.013 | 1.055 | 0.9785 | 0.94 dB (ss) | model | CI |
+| relock_up (µs) | at most 1.5 | 0.78 | 0.988 | 0.848 | 0.51 µs (ss) | model | CI |
+| relock_down (µs) | at most 1.5 | 1.036 | 0.912 | 0.924 | 0.46 µs (tt) | model | CI |
+| jitter (ps rms), at tt | at most 5 | 0.7462 | | | 4.25 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
+| jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | 3.25 ps | estimate, as above | CI |
+| agreement (%) | at most 20 | 8.07 | 13.06 | 12.72 | 6.94 points (ss) | model against settling run, loop bench | CI |
+| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.317 | missed by 7.53 LSB (ss) | schematic, tdc bench | CI |
+| tdc_range (ps) | at least 100 | 3 | 8 | 8 | missed by 97 ps (tt) | schematic, tdc bench | CI |
+| tdc_shaping (dB/decade) | 17 to 23 | 13.47 | not measured | not measured | missed by 3.53 dB/decade (tt) | schematic, tdc bench spectrum records | spectrum |
+| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.876 | 1.237 | 0.124 ns (ss) | schematic, tdc bench | CI |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not measured | | | bench not built | |
-| tdc_step (ps), stretch at ss | at most 2 | | not measured | | | schematic, tdc bench | CI |
+| tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | missed by 0.93 ps | schematic, tdc bench | CI |
 | logic_failures | 0 | 0 | | | met | logic bench | CI |
 | logic_cases | at least 6 | 10 | | | 4 cases | logic bench | CI |
 | logic_reset (unknown outputs) | 0 | 0 | | | met | Icarus reset test | CI |
@@ -185,18 +186,17 @@ The loop figures come from two runs that together stand in for one transistor ru
 | flow_hold (ns), slow and fast | at least 0 | 0.060 (slow), 0.022 (fast) | | | 0.022 ns, not routed | OpenROAD flow, after global routing | flow |
 | flow_derate (%) | at least 5 | 5 | | | met | flow constraints | flow |
 
-Rows judged at one corner hold the other corners' figures for reference only. In CI the loop bench's run at ff is voided, because its settling run stops with "timestep too small" at 230.6 ns, so lock, count, correction, spur and agreement are not judged there. A TDC change that cures the stop was tried and taken back, because at ss it uncovered a lap miscount in the cycles run (doc/notes/tdc-timestep-ff.md).
+Rows judged at one corner hold the other corners' figures for reference only. With the mutex and ring changes of doc/notes/tdc-timestep-ff.md and the counter hold of doc/notes/tdc-lap-miscount.md in the TDC, the settling run runs through and the loop rows are judged at every corner.
 
 ### Notes on the rows
 
-- lock, count, correction and spur at ff. The loop bench's run at ff is voided by the settling run's stop with "timestep too small", so these rows are not judged at ff. The cycles run's own log at ff reads 0 count errors, a correction of the right sign and -67.97 dBc.
-- bandwidth. Met at every corner, every ratio (14, 24 and 28) within 4% of the sampled-loop equations with the logic's own gains. Ratio 14 is widest (9.60 and 9.62 MHz at tt and ss), as the sampled-loop equations with the logic's gains at that ratio also give. Before the modulator took the fine fraction with the integer, the model read 11.45 MHz at tt (doc/notes/logic-fraction-lag.md).
-- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench needs several CPU-hours a corner and stops at its limit in CI before its held errors end, so no TDC row is measured there. Outside CI, a short run at tt with two codes a held error (before the stop-timer change) read 1.55 LSB of linearity and a longest conversion of 1.41 ns. At ss a +100 ps error catches after the stop timer and reads saturated. Two 64-code spectrum records at ff ran through with a TDC change since taken back (doc/notes/tdc-timestep-ff.md), with conversions of 0.29 to 0.51 ns, but no full spectrum has been read.
+- bandwidth. Missed at ss, where ratio 14 reads 10.22 MHz and the sampled-loop equations with the logic's own gains give 10.31 MHz, so the loop's gains are too high there. The logic's trim found word 13 at ss with the TDC as landed, against 12 before, when that ratio read 9.42 MHz. Every other ratio and corner reads 8.0 to 9.4 MHz. Before the modulator took the fine fraction with the integer, the model read 11.45 MHz at tt (doc/notes/logic-fraction-lag.md).
+- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench holds eight errors from -100 to +100 ps for 16 codes each. The mean codes follow a line whose step is 2.83 ps at tt against 2.946 ps from the free-running rings (3.16 against 2.930 at ss, 2.93 against 2.978 at ff), and leave it by up to 0.97 LSB at tt, so linearity and range miss. At ss a +100 ps error catches after the stop timer and reads saturated, which sets the 7.63 LSB there. The spectrum records run outside sign-off on cost (doc/notes/tdc-bench-ci.md), and at tt they read 13.47 dB/decade. The longest conversion is 1.88 ns at ss.
 - tdc_mismatch. The five-seed bench at ss is not built yet.
-- tdc_step (stretch). The tdc bench's log in CI gave a step of 3.067 ps at ss from the free-running rings, close to the design's 3.0 ps target and above the 2 ps stretch. The bench did not end, so signoff did not judge it.
-- jitter. Met at 0.745 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).
-- agreement. The largest gap between the settling run's and the model's responses to the same 20 ps phase step, over the 12 cycles after it, is 17.15% of the step at tt and 21.3% at ss, where the transistor TDC pulls the phase back faster than its model. It is not measured at ff, where the settling run stops. The cause of the gap at ss has not been traced.
-- power. Met at 1.581 mW at tt: the loop bench's cycles run (1.017 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.564 mW). The logic's power is not included.
+- tdc_step (stretch). The step trimmed from the free-running rings is 2.930 ps at ss, close to the design's 3.0 ps target and above the 2 ps stretch.
+- jitter. Met at 0.746 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).
+- agreement. The largest gap between the settling run's and the model's responses to the same 20 ps phase step, over the 12 cycles after it, is 8.07% of the step at tt, 13.06% at ss and 12.72% at ff.
+- power. Met at 1.580 mW at tt: the loop bench's cycles run (1.016 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.564 mW). The logic's power is not included.
 - duty. Met at 51.19% at ss over five seeds. At the four crossed corners the corrector reads 47.78 to 48.95% at its worst case, inside the row (doc/crossed-corners.md).
 - flow_violations, flow_setup, flow_hold. The detailed routing of about 18,300 cells did not end within 71 minutes on 2 cores, so the flow is not in CI and no routed figure has been read. Setup fails in the RTL itself: the TDC decode lies between the code inputs, valid 1.8 ns after REF rises, and the code flop at REF's fall (Logic through the stock flow, section Failing paths).
 
@@ -260,4 +260,4 @@ Settling run at tt from a 30 ps phase error to lock, then a 20 ps phase step at 
 
 Phase noise at 6.0 GHz by source at tt, with the integration band in grey (jitter run, an estimate).
 
-There is no plot of the TDC code spectrum yet, because the tdc bench has not ended at any corner.
+There is no plot of the TDC code spectrum yet; its records run outside sign-off (make tdc-spectrum).

@@ -23,4 +23,4 @@ The spectrum needs at least 256 codes, so only a cheaper TDC cycle brings it bac
 
 ## Slot priority
 
-The first .ci/run with the bench at normal slot priority (commit cd50372, on a clean clone, 8 cores) was stopped by hand after 52 minutes, because the dco and divider benches had been killed at their 30-minute limits at every corner. Their runs are short and many, and each waited behind the tdc bench's queued records, which hold a slot for about ten minutes each. The tdc bench in that run ended at every corner (4,244, 3,840 and 3,911 s of CPU). Its runs are now served last again, behind every other bench's.
+The first .ci/run with the bench at normal slot priority (commit cd50372, on a clean clone, 8 cores) was stopped after 52 minutes, because the dco and divider benches had been killed at their 30-minute limits at every corner. Their runs are short and many, and each waited behind the tdc bench's queued records, which hold a slot for about ten minutes each. The tdc bench in that run ended at every corner (4,244, 3,840 and 3,911 s of CPU). Its runs are now served last again, behind every other bench's.
