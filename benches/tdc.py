@@ -463,7 +463,6 @@ def spectrum(folder, word, step, lead, offset):
     return errors
 
 
-
 def main(argv):
     # With --spectrum the bench runs the trim, the calibration and the spectrum records only. The
     # spectrum takes about 1.4 million Newton iterations a corner, more than CI holds beside the other
