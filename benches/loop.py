@@ -453,6 +453,8 @@ def main():
         print(f"settle_lock_cycle = {settle['lock_cycle']}")
         print(f"settle_end_phase_ps = {settle['tail_mean_phase_error_ps']:.4g}")
         print(f"settle_iterations_per_cycle = {settle['iterations_per_cycle']:.0f}")
+        print(f"settle_max_step_ps = {settle['max_step_ps']:g}")
+        print(f"settle_pace_ghz = {settle['pace_ghz']:g}")
 
     # MODEL AGAINST SETTLING RUN
     if "failed" in model:

@@ -19,9 +19,9 @@ SETTLE_CYCLES = 10
 CYCLES_EDGES = 3         # REF edges of the cycles deck's start run, placed on the pre-roll's CKV
 WORKERS = 2
 SETTINGS = ("base", "xtrtol", "sources")
-# The settling deck also at the 2 ps limit that the TDC needs while its rings run (doc/tdc-accuracy.md);
-# the cycles deck runs at 2 ps already
-SETTLE_SETTINGS = SETTINGS + ("limit_2ps",)
+# The settling deck also at the 2 ps limit that the TDC needs while its rings run (doc/tdc-accuracy.md),
+# and paced as the loop bench runs it; the cycles deck runs at 2 ps already
+SETTLE_SETTINGS = SETTINGS + ("limit_2ps", "paced")
 XTRTOL = 7               # ngspice's own trtol, which the XSPICE devices otherwise cut to 1
 SETTLE_LIMIT = 5e-12     # the settling run's limit when the study ran (doc/notes/loop-simulation-cost.md)
 
@@ -103,13 +103,16 @@ def settle_run(folder, setting):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cycles.txt").unlink(missing_ok=True)
+    limit = {"limit_2ps": 2e-12, "paced": model_loop.SETTLE_PACED_STEP}.get(setting, SETTLE_LIMIT)
     deck, stop = model_loop.settle_deck(folder, header, netlist, dco, divider, presets, vdd, SETTLE_CYCLES, 30e-12,
-                                        2e-12 if setting == "limit_2ps" else SETTLE_LIMIT,
-                                        xtrtol=XTRTOL if setting == "xtrtol" else None)
+                                        limit, xtrtol=XTRTOL if setting in ("xtrtol", "paced") else None,
+                                        pace_hz=model_loop.SETTLE_PACE_HZ if setting == "paced" else None)
     if setting == "sources":
         deck = settle_sources(deck)
-    log = spice.run(deck, folder, "settle")
+    log = spice.run(deck, folder, "settle", reversal_s=model_loop.PACED_REVERSAL if setting == "paced" else 0.0)
     result = counts(log, stop)
+    if setting == "paced":
+        result.update(max_step_ps=limit * 1e12, pace_ghz=model_loop.SETTLE_PACE_HZ / 1e9)
     table = model_loop.cycle_table(folder, stop, vdd, SETTLE_CYCLES)
     result["phases_ps"] = table["phase_error_ps"].tolist()
     result["codes"] = table["code"].tolist()

@@ -48,13 +48,21 @@ SATURATION_ERROR = 300e-12
 RANGE_TOLERANCE_LSB = 0.5
 # 2 ps while the rings run, the limit from which halving moves a held record's figure by less than
 # 0.03 LSB and its conversion time by less than 10 ps (doc/tdc-accuracy.md); 4 ps moved the conversion
-# time by 20 ps at tt. ngspice has one limit for a run, so the stopped rings take it too. A run that
-# stops with "timestep too small" is repeated at 1.5 ps.
+# time by 20 ps at tt. The trim and calibration decks take it for the whole run. A run that stops with
+# "timestep too small" is repeated at 1.5 ps.
 MAX_STEPS = (2e-12, 1.5e-12)
-# At ff a record that stops with "timestep too small" ends the bench rather than running again at
-# 1.5 ps, which would not fit the bench's time. Before the mutex and ring ballast of
-# doc/notes/tdc-timestep-ff.md ff records stopped every few to few tens of cycles at 4, 3 and 2 ps.
-HELD_STEPS = {"ff": MAX_STEPS[:1]}
+# Held, saturating and spectrum records run under a 4 ps limit with the pacer below holding the step
+# under 2 ps from 40 ps before each input rise until both rings stop, about 30% fewer iterations.
+# With the pacer the means matched a 2 ps limit carrying the same pacer, so the longer steps while the
+# rings are stopped move no code (doc/notes/tdc-simulation-cost.md, Paced records after the ff repair).
+PACED = "paced"
+PACED_LIMIT = 4e-12
+PACER_HZ = 70e9          # ring-run steps 1.78 ps median, 1.92 ps largest at ff
+HELD_STEPS = (PACED,) + MAX_STEPS
+# At ff a record that stops twice ends the bench rather than running again at 1.5 ps, which would
+# not fit the bench's time. Before the mutex and ring ballast of doc/notes/tdc-timestep-ff.md ff
+# records stopped every few to few tens of cycles at 4, 3 and 2 ps.
+HELD_STEPS_AT = {"ff": HELD_STEPS[:2]}
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
 # iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
@@ -114,12 +122,57 @@ def ring_ic(instance, vdd):
     return ic
 
 
+# PACER
+def pacer(hz, rises, stop):
+    """Eight sines across 1 pF whose amplitude is high from 40 ps before every REF or CKV rise until both
+    rings have stopped.
+
+    Their truncation error holds the step near the pacer's while the start paths and the rings run, and
+    the .tran limit holds it elsewhere. Both start paths must see the fine step from before the first
+    input edge: a window that opens only at the ring enables leaves the slow ring's start 2 ps late at
+    +100 ps, and the ring run amplifies that about twelvefold. Apart from the PWL window, the amplitude
+    comes from B-sources that read the TDC's nodes and adds no breakpoints. It is smoothed over 10 ps so
+    that turning on and off costs no rejected points. With four phases instead of eight, a fifth of the
+    pacer's own points are rejected.
+    """
+    window = [(0.0, 0)]
+    for edge in sorted(rises):
+        window += [(edge - 42e-12, 0), (edge - 40e-12, 1), (edge + 20e-12, 1), (edge + 22e-12, 0)]
+    window = [point for point in window if point[0] < stop] + [(stop, 0)]
+    rise = "max(0, v(pace_ref) - v(pace_refd)) + max(0, v(pace_ckv) - v(pace_ckvd))"
+    run = "max(v(pace_run), v(pace_hold))"
+    lines = [
+        "Vwindow pace_window 0 PWL(" + " ".join(f"{t:.6e} {level}" for t, level in window) + ")",
+        "Bpref pace_ref 0 V = v(ref)",
+        "Bpckv pace_ckv 0 V = v(ckv)",
+        "Rpref pace_ref pace_refd 100k",
+        "Cpref pace_refd 0 1f",
+        "Rpckv pace_ckv pace_ckvd 100k",
+        "Cpckv pace_ckvd 0 1f",
+        "Brun pace_run 0 V = max(v(xtdc.en_s), v(xtdc.en_f))",
+        "Rrun pace_run pace_hold 30k",
+        "Crun pace_hold 0 1f",
+        f"Bamp pace_amp 0 V = min(1, max(0, 2*v(pace_window) + ({rise} - 0.05*vdd)/(0.05*vdd)"
+        f" + ({run} - 0.1*vdd)/(0.2*vdd)))",
+        "Ramp pace_amp pace_smooth 10k",
+        "Camp pace_smooth 0 1f",
+    ]
+    for phase in range(8):
+        lines += [f"Bpace{phase} pace{phase} 0 V = v(pace_smooth)*sin({2 * np.pi * hz:.6e}*time + {phase * np.pi / 8:.6f})",
+                  f"Cpace{phase} pace{phase} 0 1p"]
+    return lines
+
+
 # DECKS
 def read_delay(mode):
     return PERIOD_READ if mode.endswith("_period") else SAMPLE_DELAY
 
 
 def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
+    """A TDC record at a fixed step limit, or at PACED_LIMIT with the pacer when max_step is PACED."""
+    paced = max_step == PACED
+    if paced:
+        max_step = PACED_LIMIT
     header, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]
     lines = [
@@ -146,6 +199,8 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
               "Rrealign realign_src realign {1k*rscale}"]
     lines += ["", "* TDC, ITS OUTPUTS WIRED TO THE LOGIC", "Xtdc vdd 0 " + " ".join(PORTS) + " tdc"]
     lines += [f"Cw_{name} {name} 0 {{cwire}}" for name in OUTPUTS]
+    if paced:
+        lines += ["", "* PACER"] + pacer(PACER_HZ, list(ref_edges) + list(ckv_edges), stop_s)
     lines += ["", ".ic " + " ".join(ring_ic("xtdc", vdd)), SOLVER,
               f".tran 1p {stop_s:.6e} 0 {max_step:g} uic", ""]
 
@@ -160,16 +215,20 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     return "\n".join(lines)
 
 
-# Newton iterations and simulated time of every TDC record this process ran
+# Newton iterations and simulated time of every TDC record this process ran, and the paced records
+# that stopped and ran again at a fixed limit
 RECORD_COSTS = []
+FALLBACKS = []
 
 
 def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode, limits=MAX_STEPS):
     folder = Path(folder) / name
     stop_s = ref_edges[-1] + read_delay(mode) + LATE_EDGES
-    text, _ = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
-                               folder, name, limits)
+    text, limit = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
+                                   folder, name, limits)
     RECORD_COSTS.append((spice.iterations(text)[0], stop_s))
+    if limits[0] == PACED and limit != PACED:
+        FALLBACKS.append(name)
     vdd = spice.corner()["vdd"]
     samples = read_samples(text, len(ref_edges), vdd)
     if mode in ("normal", "zero", "lead"):
@@ -406,7 +465,7 @@ def held(folder, name, error_s, codes, word, dither_s=None):
     ckv_edges = [edge + error_s for edge in ref_edges]
     if dither_s is not None:
         ref_edges = [edge + shift for edge, shift in zip(ref_edges, dither_s)]
-    limits = HELD_STEPS.get(spice.corner()["name"], MAX_STEPS)
+    limits = HELD_STEPS_AT.get(spice.corner()["name"], HELD_STEPS)
     samples = run_tdc(folder, name, f"tdc held error {error_s * 1e12:.1f} ps", ref_edges, ckv_edges, word, "normal",
                       limits)
     return samples
@@ -447,12 +506,16 @@ def report(name, figure):
         print(f"{name} not measured: {error}", file=sys.stderr)
 
 
-def spectrum(folder, word, step, lead, offset):
-    """Shaping from SPECTRUM_RECORDS dithered records of SPECTRUM_CODES codes at a small held error."""
+def spectrum_jobs(step):
+    """SPECTRUM_RECORDS dithered records of SPECTRUM_CODES codes at a small held error, and their dithers."""
     rng = np.random.default_rng(SPECTRUM_SEED)
     dithers = dither_steps(rng.uniform(-DITHER_LSB, DITHER_LSB, (SPECTRUM_RECORDS, SPECTRUM_CODES + 1)) * step)
     jobs = [(f"spectrum_{index}", SPECTRUM_ERROR, SPECTRUM_CODES, dither) for index, dither in enumerate(dithers)]
-    results = run_jobs(folder, jobs, word)
+    return jobs, dithers
+
+
+def shaping(results, jobs, dithers, step, lead, offset):
+    """Print the slope of the quantization error's spectrum over the spectrum records."""
     vdd = spice.corner()["vdd"]
     # the code less the known input over the step holds the quantization error alone
     errors = []
@@ -463,11 +526,19 @@ def spectrum(folder, word, step, lead, offset):
     return errors
 
 
+def print_costs():
+    per_cycle, iterations = cycles_cost()
+    print(f"iterations_per_cycle = {per_cycle:.0f}")
+    print(f"iterations = {iterations}")
+    print(f"paced_fallbacks = {len(FALLBACKS)}")
+    if FALLBACKS:
+        print(f"records run again at a fixed limit after a paced run stopped: {sorted(FALLBACKS)}", file=sys.stderr)
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
 def main(argv):
-    # With --spectrum the bench runs the trim, the calibration and the spectrum records only. The
-    # spectrum takes about 1.4 million Newton iterations a corner, more than CI holds beside the other
-    # benches (pending, tdc_shaping), so sign-off runs the bench without it.
-    with_spectrum = "--spectrum" in argv[1:]
+    # With --spectrum the bench runs the trim, the calibration and the spectrum records only
+    only_spectrum = "--spectrum" in argv[1:]
 
     # At normal priority the queued records held the dco and divider benches' short runs past those
     # benches' 30-minute limits.
@@ -484,7 +555,7 @@ def main(argv):
     local = np.array(chosen["local_s"])
     with ThreadPoolExecutor(2) as pool:
         calibrating = pool.submit(calibrate, folder / "cal", word)
-        windowing = None if with_spectrum else pool.submit(period_mode, folder / "period", word)
+        windowing = None if only_spectrum else pool.submit(period_mode, folder / "period", word)
         means = calibrating.result()
         windowed = None if windowing is None else windowing.result()[0]
     lead, offset = means["lead"], means["zero"] - means["lead"]
@@ -493,24 +564,23 @@ def main(argv):
     print(f"local_step_spread_ps = {np.max(np.abs(local - local.mean())) * 1e12:.4f}")
     print(f"lead_lsb = {lead:.4f}")
     print(f"offset_lsb = {offset:.4f}")
-    if with_spectrum:
-        spectrum(folder / "spectrum", word, step, lead, offset)
-        per_cycle, iterations = cycles_cost()
-        print(f"iterations_per_cycle = {per_cycle:.0f}")
-        print(f"iterations = {iterations}")
-        print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    spectral, dithers = spectrum_jobs(step)
+    if only_spectrum:
+        results = run_jobs(folder / "spectrum", spectral, word)
+        shaping(results, spectral, dithers, step, lead, offset)
+        print_costs()
         return 0
     print(f"period_mode_step_ps = {windowed * 1e12:.4f}")
-    print("shaping_db_per_decade not measured: the spectrum runs outside sign-off (make tdc-spectrum)",
-          file=sys.stderr)
 
-    # HELD AND SATURATING ERRORS
+    # HELD, SATURATING AND SPECTRUM RECORDS
+    # The spectrum records are the longest, so they are queued first.
     period_slow = chosen["slow_s"]
     saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, period_slow, -period_slow,
                          2 * period_slow, -2 * period_slow})
     jobs = [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(HELD_ERRORS)]
     jobs += [(f"sat_{index:02d}", error, SATURATING_CODES, None) for index, error in enumerate(saturating)]
-    results = run_jobs(folder / "held", jobs, word)
+    results = run_jobs(folder / "held", spectral + jobs, word)
+    shaping(results, spectral, dithers, step, lead, offset)
 
     rows, spread = [], []
     for name, error, codes_wanted, _ in jobs:
@@ -559,10 +629,7 @@ def main(argv):
     print(f"misread_saturations = {len(misread)}")
     if misread:
         print(f"errors that did not read as saturated (ps): {misread}", file=sys.stderr)
-    per_cycle, iterations = cycles_cost()
-    print(f"iterations_per_cycle = {per_cycle:.0f}")
-    print(f"iterations = {iterations}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    print_costs()
     (folder / "tdc.json").write_text(json.dumps({
         "word": word, "step_ps": step * 1e12, "lead": lead, "offset_code": offset,
         "trim_table": {key: value for key, value in table.items()}, "held": rows, "catch_spread": spread},

@@ -76,44 +76,7 @@ def driver_stages(name, node):
 
 
 # PACER
-def pacer(hz, rises, stop):
-    """Eight sines across 1 pF whose amplitude is high from 40 ps before every REF or CKV rise until both
-    rings have stopped.
-
-    Their truncation error holds the step near the pacer's while the start paths and the rings run, and
-    the .tran limit holds it elsewhere. Both start paths must see the fine step from before the first
-    input edge: a window that opens only at the ring enables leaves the slow ring's start 2 ps late at
-    +100 ps, and the ring run amplifies that about twelvefold. Apart from the PWL window, the amplitude
-    comes from B-sources that read the TDC's nodes and adds no breakpoints. It is smoothed over 10 ps so
-    that turning on and off costs no rejected points. With four phases instead of eight, a fifth of the
-    pacer's own points are rejected.
-    """
-    window = [(0.0, 0)]
-    for edge in sorted(rises):
-        window += [(edge - 42e-12, 0), (edge - 40e-12, 1), (edge + 20e-12, 1), (edge + 22e-12, 0)]
-    window = [point for point in window if point[0] < stop] + [(stop, 0)]
-    rise = "max(0, v(pace_ref) - v(pace_refd)) + max(0, v(pace_ckv) - v(pace_ckvd))"
-    run = "max(v(pace_run), v(pace_hold))"
-    lines = [
-        "Vwindow pace_window 0 PWL(" + " ".join(f"{t:.6e} {level}" for t, level in window) + ")",
-        "Bpref pace_ref 0 V = v(ref)",
-        "Bpckv pace_ckv 0 V = v(ckv)",
-        "Rpref pace_ref pace_refd 100k",
-        "Cpref pace_refd 0 1f",
-        "Rpckv pace_ckv pace_ckvd 100k",
-        "Cpckv pace_ckvd 0 1f",
-        "Brun pace_run 0 V = max(v(xtdc.en_s), v(xtdc.en_f))",
-        "Rrun pace_run pace_hold 30k",
-        "Crun pace_hold 0 1f",
-        f"Bamp pace_amp 0 V = min(1, max(0, 2*v(pace_window) + ({rise} - 0.05*vdd)/(0.05*vdd)"
-        f" + ({run} - 0.1*vdd)/(0.2*vdd)))",
-        "Ramp pace_amp pace_smooth 10k",
-        "Camp pace_smooth 0 1f",
-    ]
-    for phase in range(8):
-        lines += [f"Bpace{phase} pace{phase} 0 V = v(pace_smooth)*sin({2 * np.pi * hz:.6e}*time + {phase * np.pi / 8:.6f})",
-                  f"Cpace{phase} pace{phase} 0 1p"]
-    return lines
+pacer = tdc.pacer
 
 
 # DECKS

@@ -31,6 +31,15 @@ LOCK_TAIL = 32
 # and 4 ps the run stopped at ff with "timestep too small" (note "Settling run stopped at ff"). A
 # repeat at a finer limit would not end within the loop bench's time, so a run that stops fails.
 SETTLE_STEPS = (2e-12,)
+# The paced settling deck runs first, and a run of it that stops falls back to SETTLE_STEPS. Its
+# pacer holds the step under 2 ps from 40 ps before every REF and CKV rise until both rings have
+# stopped, and the 4 ps limit holds elsewhere (note "Loop bench simulation cost", "Paced settling deck").
+# At 6 ps the ff run stopped in its first reset.
+SETTLE_PACED_STEP = 4e-12
+SETTLE_PACE_HZ = 72e9
+PACE_LEAD = 40e-12
+XTRTOL = 7                # ngspice's own trtol, which the XSPICE devices otherwise cut to 1
+PACED_REVERSAL = 2e-12    # d_cosim step-back allowed among the pacer's rejected points; the logic acts 2 ns from REF
 BUFFER = "BUFx2_ASAP7_75t_R"
 RECORD = ["time_ps", "code", "error_32", "fine_32", "saturated", "valid", "lock"]
 
@@ -281,13 +290,61 @@ def behavioural_deck(folder, dco, divider, tdc, presets, vdd, cycles, phase_erro
 
 
 # SETTLE RUN
+def ref_rises(cycles, step=None):
+    """REF source rises at mid-swing before the run's stop, as ref_source places them."""
+    return [FIRST_EDGE + cycle * REF_PERIOD + (step[1] if step and cycle >= step[0] else 0.0)
+            for cycle in range(cycles)]
+
+
+def settle_pacer(hz, rises, stop, vdd):
+    """Eight sines across 1 pF, whose truncation error at trtol=7 holds the step near 0.124 ns over hz in GHz.
+
+    Their amplitude is up from PACE_LEAD before every REF rise, while div_out is high and CKV is still
+    low (the next retime edge will raise CKV, about 0.12 ns later), through every REF and CKV rise and
+    while either ring runs. It is smoothed over 10 ps, so turning it on and off costs few rejected
+    points, and with fewer than eight phases the pacer rejects many of its own points.
+    """
+    # A time point on each side of the clock start, so that trap integrates the oscillator's phase,
+    # which starts there as a step of frequency, over a step centred on it. A step that straddles
+    # the start moves CKV by up to half of that step.
+    window = [(0.0, 0), (CLOCK_START - 10e-15, 0), (CLOCK_START + 10e-15, 0)]
+    for edge in sorted(rises):
+        window += [(edge - PACE_LEAD - 2e-12, 0), (edge - PACE_LEAD, 1), (edge + 20e-12, 1), (edge + 22e-12, 0)]
+    window = [point for point in window if point[0] < stop] + [(stop, 0)]
+    half, tenth, twentieth = 0.5 * vdd, 0.1 * vdd, 0.05 * vdd
+    pending = f"min(1, max(0, (v(div_out) - {half:g})/{tenth:g}))*min(1, max(0, ({half:g} - v(ckv))/{tenth:g}))"
+    rise = "max(0, v(pace_ref) - v(pace_refd)) + max(0, v(pace_ckv) - v(pace_ckvd))"
+    run = "max(v(pace_run), v(pace_hold))"
+    lines = [
+        "* PACER",
+        "Vpace_window pace_window 0 PWL(" + " ".join(f"{t:.6e} {level}" for t, level in window) + ")",
+        "Bpace_ref pace_ref 0 V = v(ref)",
+        "Bpace_ckv pace_ckv 0 V = v(ckv)",
+        "Rpace_ref pace_ref pace_refd 100k",
+        "Cpace_ref pace_refd 0 1f",
+        "Rpace_ckv pace_ckv pace_ckvd 100k",
+        "Cpace_ckv pace_ckvd 0 1f",
+        "Bpace_run pace_run 0 V = max(v(xtdc.en_s), v(xtdc.en_f))",
+        "Rpace_run pace_run pace_hold 30k",
+        "Cpace_run pace_hold 0 1f",
+        f"Bpace_amp pace_amp 0 V = min(1, max(0, 2*v(pace_window) + 2*{pending}"
+        f" + ({rise} - {twentieth:g})/{twentieth:g} + ({run} - {tenth:g})/{2 * tenth:g}))",
+        "Rpace_amp pace_amp pace_smooth 10k",
+        "Cpace_amp pace_smooth 0 1f",
+    ]
+    for phase in range(8):
+        sine = f"sin({2 * np.pi * hz:.6e}*time + {phase * np.pi / 8:.6f})"
+        lines += [f"Bpace{phase} pace{phase} 0 V = v(pace_smooth)*{sine}", f"Cpace{phase} pace{phase} 0 1p"]
+    return lines
+
+
 def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, phase_error_s,
-                max_step=SETTLE_STEPS[0], step=None, xtrtol=None):
+                max_step=SETTLE_STEPS[0], step=None, xtrtol=None, pace_hz=None):
     """The loop with the transistor TDC and retime flop around the Verilog-A oscillator and dividers.
 
     The XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and xtrtol, when given,
-    overrides that. Nearly every point sits at the step limit, so it saves nothing and the loop
-    bench leaves it out.
+    overrides that. With pace_hz the deck takes settle_pacer, whose step follows the truncation
+    error at trtol=7, so xtrtol must then be XTRTOL.
     """
     stop = run_stop(cycles)
     band, fine_code = presets["band"], presets["fine"]
@@ -350,6 +407,7 @@ def settle_deck(folder, header, netlist, dco, divider, presets, vdd, cycles, pha
         *[f"C{name}_d {name}_d 0 {{cwire}}" for name in held + ["realign"]],
         "Crealign_b realign_b 0 {cwire}",
         "",
+        *(settle_pacer(pace_hz, ref_rises(cycles, step), stop, vdd) + [""] if pace_hz else []),
         "* The rings have no DC solution, so the run starts with uic from their start pattern.",
         ".ic " + " ".join(tdc_bench.ring_ic("xtdc", vdd)),
         "",
@@ -508,13 +566,14 @@ def run_behavioural(folder, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-1
 
 
 def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase_error_s=30e-12, max_step=None,
-               step=None):
+               step=None, pace_hz=None):
     """Settle run at the corner of the environment.
 
     dco and divider hold the Verilog-A instance parameters fitted at the corner, tdc what the TDC
     bench found: trim (word 0 to 31), step_s (trimmed step), offset_code (mean zero-input code as
     the decode gives it, LSB) and lead (steps the decode subtracts). step = (cycle, seconds) moves
-    REF late from that cycle on, and the lock is then judged on the cycles before it.
+    REF late from that cycle on, and the lock is then judged on the cycles before it. Without
+    max_step the paced deck runs first and SETTLE_STEPS follow it, else max_step with pace_hz.
     Writes settle_cycles.txt and returns the judgement and the per-cycle table.
     """
     header, netlist = spice.signoff_files()
@@ -531,27 +590,43 @@ def run_settle(folder, dco, divider, tdc, f_hz=6.0e9, ratio=24, cycles=96, phase
 
     # START ERROR
     # The REF driver and the retime flop move the first edges at the pins, so one cycle is run
-    # first and the start phase is corrected by what it shows.
-    cpu, iterations, reference_cycles = 0.0, 0, 0.0
-    trial = phase_error_s
-    limits = SETTLE_STEPS if max_step is None else (max_step,)
-    for name, length in (("settle_start", 1), ("settle", cycles)):
-        def make_deck(limit):
+    # first and the start phase is corrected by what it shows. Both runs take the same setting.
+    def runs(limit, hz):
+        cost = {"cpu_s": 0.0, "iterations": 0, "reference_cycles": 0.0}
+        trial = phase_error_s
+        for name, length in (("settle_start", 1), ("settle", cycles)):
             (folder / "cycles.txt").unlink(missing_ok=True)
-            return settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit, step)[0]
+            deck = settle_deck(folder, header, netlist, dco, divider, presets, vdd, length, trial, limit, step,
+                               xtrtol=XTRTOL if hz else None, pace_hz=hz)[0]
+            log = spice.run(deck, folder, name, reversal_s=PACED_REVERSAL if hz else 0.0)
+            cost["cpu_s"] += analysis_time(log)
+            cost["iterations"] += spice.iterations(log)[0]
+            cost["reference_cycles"] += run_stop(length) / REF_PERIOD
+            table = cycle_table(folder, run_stop(length), vdd, length)
+            trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
+        return table, cost
 
-        log, _ = spice.run_ladder(make_deck, folder, name, limits)
-        cpu += analysis_time(log)
-        iterations += spice.iterations(log)[0]
-        reference_cycles += run_stop(length) / REF_PERIOD
-        table = cycle_table(folder, run_stop(length), vdd, length)
-        trial += phase_error_s - table["phase_error_ps"][0] * 1e-12
+    # SETTINGS
+    # A run that stops with "timestep too small" moves both runs to the next setting.
+    settings = [(max_step, pace_hz)]
+    if max_step is None:
+        settings = [(SETTLE_PACED_STEP, SETTLE_PACE_HZ)] + [(limit, None) for limit in SETTLE_STEPS]
+    for index, (limit, hz) in enumerate(settings):
+        try:
+            table, cost = runs(limit, hz)
+            break
+        except spice.SimulationError as error:
+            if index == len(settings) - 1 or not spice.TIMESTEP.search(str(error)):
+                raise
+
     write_table(folder / "settle_cycles.txt", table)
     result = judge(before_step(table, step))
     result.update({"kp": gains["kp"], "ki": gains["ki"], "bandwidth_mhz": gains["bandwidth_hz"] / 1e6,
                    "peaking_db": gains["peaking_db"], "kfine_mhz": kfine / 1e6, "band": band,
                    "fine_preset": fine_code / 32, "initial_phase_error_ps": float(table["phase_error_ps"][0]),
-                   "cpu_s": cpu, "iterations": iterations, "iterations_per_cycle": iterations / reference_cycles})
+                   "max_step_ps": limit * 1e12, "pace_ghz": hz / 1e9 if hz else 0.0, "cpu_s": cost["cpu_s"],
+                   "iterations": cost["iterations"],
+                   "iterations_per_cycle": cost["iterations"] / cost["reference_cycles"]})
     return result, table
 
 

@@ -80,3 +80,50 @@ def test_outputs_that_settle_before_the_stop_leave_the_stop():
     sample = {}
     tdc.timing(waves(stop=2.7e-9, count_edges=[2.4e-9, 2.5e-9]), [REF], [sample], VDD)
     assert sample["conversion_s"] == pytest.approx(0.6e-9, abs=2 * STEP)
+
+
+# PACED RECORDS
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setattr(spice, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "tt", "vdd": VDD})
+
+
+def test_a_paced_deck_carries_the_pacer_under_the_paced_limit(corner):
+    edges = [REF, REF + tdc.PERIOD]
+    deck = tdc.tdc_deck("held", edges, [edge + 30e-12 for edge in edges], 6.5e-9, 8, "normal", tdc.PACED)
+    assert f".tran 1p 6.500000e-09 0 {tdc.PACED_LIMIT:g} uic" in deck
+    assert sum(line.startswith("Bpace") for line in deck.split("\n")) == 8
+    assert deck.index("Vwindow pace_window") < deck.index("\n.ic ")
+    window = deck.split("Vwindow pace_window 0 PWL(")[1].split(")")[0].split()
+    opened = [float(window[index]) for index in range(2, len(window), 2) if window[index + 1] == "1"
+              and window[index - 1] == "0"]
+    assert opened == pytest.approx(sorted(edges + [edge + 30e-12 for edge in edges]) - np.float64(40e-12), abs=1e-15)
+
+
+def test_a_fixed_limit_deck_has_no_pacer(corner):
+    deck = tdc.tdc_deck("held", [REF], [REF], 2.6e-9, 8, "normal", 2e-12)
+    assert "pace" not in deck
+    assert ".tran 1p 2.600000e-09 0 2e-12 uic" in deck
+
+
+def test_a_stopped_paced_record_is_counted_as_a_fallback(corner, monkeypatch, tmp_path):
+    def ladder(make_deck, folder, name, limits):
+        make_deck(limits[1])
+        return "log", limits[1]
+
+    monkeypatch.setattr(spice, "run_ladder", ladder)
+    monkeypatch.setattr(spice, "iterations", lambda text: (100, 10))
+    monkeypatch.setattr(tdc, "read_samples", lambda text, conversions, vdd: [])
+    monkeypatch.setattr(tdc, "timing", lambda *args: None)
+    monkeypatch.setattr(spice, "read_wrdata", lambda *args, **kwargs: {})
+    monkeypatch.setattr(tdc, "FALLBACKS", [])
+    monkeypatch.setattr(tdc, "RECORD_COSTS", [])
+    tdc.run_tdc(tmp_path, "held_00", "held", [REF], [REF], 8, "normal", tdc.HELD_STEPS)
+    tdc.run_tdc(tmp_path, "cal", "cal", [REF], [REF], 8, "zero", tdc.MAX_STEPS)
+    assert tdc.FALLBACKS == ["held_00"]
+
+
+def test_ff_records_stop_after_the_fixed_limit():
+    assert tdc.HELD_STEPS[0] == tdc.PACED
+    assert tdc.HELD_STEPS_AT["ff"] == (tdc.PACED, tdc.MAX_STEPS[0])

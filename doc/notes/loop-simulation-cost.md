@@ -63,3 +63,43 @@ The whole settling run costs about 334,000 iterations, about 28 minutes at 5 ms,
 ## Later: the settling deck at 2 ps
 
 The runs above used the settling deck's limit of the time, 5 ps. The TDC's step-limit check (doc/tdc-accuracy.md) then chose 2 ps while the rings run, and the settling deck now runs at 2 ps: about 6,300 iterations a cycle, twice the figures above (the limit_2ps setting of `make loop-cost`; benches/loop_cost.py keeps its other settling runs at 5 ps so that this note's table can be run again).
+
+## Paced settling deck
+
+In lock the TDC's input error is a few picoseconds, so its rings run for only 0.2 to 0.5 ns of each 4 ns cycle, and at a 2 ps limit nearly every point of the settling run sits at the limit while nothing in the TDC moves. The paced deck raises the limit and holds the step under 2 ps only where the TDC's step-limit check set it, with the eight-phase sine pacer of the TDC cost note ("TDC simulation cost", Chosen settings). Its amplitude is up:
+
+- from 40 ps before every REF rise to 20 ps after it, from a PWL window on the REF source's times (the 20 ps step included),
+- while div_out is high and CKV is still low, which opens the window about 0.12 ns before every CKV rise, because the retime flop raises CKV on the DCO edge after div_out rises,
+- for about 0.2 ns after every rise of REF or CKV at the TDC, and while either ring enable (xtdc.en_s, xtdc.en_f) is high, with a 30 ps hold.
+
+The sines run at 72 GHz across 1 pF. Their step follows the truncation error at trtol=7, so the deck sets `set xtrtol=7`. While the rings ran the step was 1.71 ps on average and never over 1.83 ps, and in the 40 ps before an input edge it never exceeded 1.93 ps. A 10-cycle trial at 96 GHz gave 1.29 ps on average and at most 1.37 ps.
+
+The window also places a time point 10 fs either side of the DCO's clock start (50 ps). The DCO's phase starts there with a step of frequency, and trap integrates it over the step that straddles the start as if the frequency began at that step's midpoint, so CKV moves with the time grid near 50 ps by up to half a step. Our first paced runs had a single time point at the start itself, where the frequency already counts, and they started 0.25 ps (4 ps limit) and 0.68 ps (6 ps limit) off the reference's phase and moved codes from cycles 3 and 2 on. The reference's step straddled the start 0.005 ps off centre. In the loop bench the one-cycle start run corrects such an offset anyway, since it uses the same deck.
+
+### Runs against the reference
+
+The reference is the settling run of the .ci/run of commit 73db282 at tt (schematic, 96 + 12 cycles from a 30 ps start error, the 20 ps step after cycle 96, lock at cycle 43). Each run below is its deck with only the step limit, xtrtol, the pacer and the saved vectors changed, so it has the same start phase, logic image and Verilog-A models. The runs were made outside sign-off through the simulator pool, two at a time. A cycle's iterations are the run's divided by its length in reference cycles (108.625 for the full runs). The CPU times were read with two runs at a time on a shared machine, and the reference's in CI.
+
+| Run | Iterations a cycle | Accepted points | Rejected points | Largest step: rings running, before REF, before CKV | Lock cycle | Codes unlike the reference | Largest phase move before the step, after it | CPU |
+|---|---|---|---|---|---|---|---|---|
+| Reference: 2 ps, trtol cut to 1 | 6,271 | 219,978 | 5 | 2.0 ps | 43 | | | 2,600 s (CI) |
+| 4 ps limit, 72 GHz pacer | 4,317 | 136,062 | 2,136 | 1.83, 1.78, 1.83 ps | 43 | 32 of 108, first at cycle 19 | 1.17 ps, 0.78 ps | 1,679 s |
+| 6 ps limit, 72 GHz pacer | 3,575 | 105,863 | 2,916 | 1.83, 1.77, 1.93 ps | 43 | 26 of 108, first at cycle 38 | 1.23 ps, 0.68 ps | 1,325 s |
+| Reference deck as is, first 12 cycles | 6,384 | 25,697 | 5 | 2.0 ps | | none | 0 | 274 s |
+| 2 ps, xtrtol=7 only, first 48 cycles | 6,287 | 98,521 | 0 | 2.0 ps | 43 | 24 of 48, first at cycle 4 | 0.95 ps | 1,340 s |
+
+Neither paced run stopped, and d_cosim was never asked to step back. Every code that moved did so by exactly one LSB, nearly always in pairs (one code low and the next high, or the reverse), because the TDC carries the residue of one conversion into the next. The mean code over all 108 cycles is 4.2315 in all three runs, and the mean phase over the last 32 cycles before the step is −1.85 ps in the reference, −1.67 ps at 4 ps and −1.66 ps at 6 ps. Over cycles 100 to 107 it is −6.33, −6.07 and −6.33 ps.
+
+Up to its first moved code each paced run's phase at the pins stays within 0.06 ps of the reference's (0.03 ps at cycle 0). The conversion times were compared over the first 12 cycles against a 12-cycle rerun of the reference deck, which gave the reference's phases and codes exactly. In both paced runs the ring enables rose 0.12 to 0.15 ps earlier on average, and their mean high time (316 to 644 ps in a conversion) moved by less than 0.1 ps, by at most 3.6 ps in a single conversion. After the first moved code the loop follows a slightly different path, as the full settling runs above did with any change to the deck.
+
+The run with only `set xtrtol=7` at 2 ps is a control. Its time grid straddled the clock start 0.23 ps off centre, its phase at cycle 0 was 0.21 ps above the reference's, and its first code moved at cycle 4. A start shift of a few tenths of a picosecond thus moves codes within a few cycles, so no change to the deck can be expected to keep every code, and the paced runs kept them longer than this control did. We therefore take codes that move by one LSB in pairs, with the same lock cycle and mean code, as the deck's own scatter and not as a loss of accuracy.
+
+### Chosen setting
+
+The loop bench's settling run now takes the 4 ps limit, the 72 GHz pacer and xtrtol=7, in its one-cycle start run and its main run. At tt it costs 4,317 iterations a cycle against 6,271, 31% less. The 6 ps limit saves more at tt, but the paced copy of the ff settling deck of the same CI run stopped with "timestep too small" at 0.78 ns, in the first reset, at 6 ps, while the 4 ps copy ran past it (that run was ended at cycle 29 to free the machine for CI, with no stop until then). If either run stops with "timestep too small", both are repeated without the pacer on the ladder of plain limits (today 2 ps only). A paced run may step d_cosim back by up to 2 ps, as the cycles run may, because of the pacer's rejected points. The loop bench prints the limit and pacer its settling run ended with (settle_max_step_ps, settle_pace_ghz). `make loop-cost` also runs the paced deck for its 10 cycles (the paced setting).
+
+### Not run
+
+- ss with the paced deck, and ff past cycle 29 outside CI.
+- An 8 ps limit, and pacer frequencies other than 72 GHz over the whole run.
+- The whole loop bench with the paced deck outside CI, `make loop-cost` with the paced setting, and the step-response gap.

@@ -1,6 +1,6 @@
 # The tdc bench in sign-off
 
-The tdc bench now runs to its end at every corner in sign-off. It trims from the free-running rings, takes the lead and zero-input codes (8 codes each) and the ring-period step (4 windows a ring), then holds eight errors for 16 codes each (-100, -40, -8, -3, +3, +8, +40 and +100 ps) and six saturating errors for 4 codes each (±300 ps, one and two slow-ring periods of either sign). Its spectrum records run outside sign-off (`make tdc-spectrum`), and the shaping row stays on the pending list.
+The tdc bench now runs to its end at every corner in sign-off. It trims from the free-running rings, takes the lead and zero-input codes (8 codes each) and the ring-period step (4 windows a ring), then holds eight errors for 16 codes each (-100, -40, -8, -3, +3, +8, +40 and +100 ps) and six saturating errors for 4 codes each (±300 ps, one and two slow-ring periods of either sign), and four dithered spectrum records of 64 codes. The held, saturating and spectrum records run paced, under a 4 ps limit (below). `make tdc-spectrum` runs the trim, the calibration and the spectrum records alone.
 
 ## Cost
 
@@ -13,13 +13,17 @@ Runs with `signoff sim` on the schematic, the TDC with the counter hold, 2 ps st
 | tdc bench | ff | 1,041,634 | 5,369 | 3,809 s | 22 min |
 | make tdc-spectrum (trim, calibration, 4 records of 64 codes) | tt | 1,446,250 | 5,191 | 5,052 s | 30 min |
 
-The iterations count the TDC records only, and a cycle is a record's simulated time over 4 ns. The loop bench at ss and the other runs shared the 8 slots, so the wall times are those of a loaded machine. The bench is over the plan's 45 CPU-minutes a corner by about a third. Its budget is therefore the case list times the iterations a cycle measured at the step limit it needs, about 194 cycles and 1.1 million iterations a corner.
+The iterations count the TDC records only, and a cycle is a record's simulated time over 4 ns. The loop bench at ss and the other runs shared the 8 slots, so the wall times are those of a loaded machine. The bench is over the plan's 45 CPU-minutes a corner by about a third. Its budget is therefore the case list times the iterations a cycle measured at the step limit it needs, about 194 cycles and 1.1 million iterations a corner without the spectrum.
 
-## Why the spectrum runs outside sign-off
+In the .ci/run of commit ad4f3ee, with the spectrum records in and the held, saturating and spectrum records paced, the bench took 1,763,937, 1,840,379 and 1,688,734 iterations at tt, ss and ff (3,875, 4,043 and 3,710 a reference cycle over about 450 cycles) and 6,845, 7,293 and 6,441 s of CPU, with no paced record falling back to a fixed limit. Its budget is now about 1.8 million iterations a corner. Its records are served last in the pool, so it ends the sign-off, the last at tt 81 minutes after the start, and its time limit in the sign-off configuration is 110 minutes.
 
-In the CI run of commit 2b99b5e the other benches took 16,051 s of CPU. The tdc bench adds about 11,100 s at three corners, and the spectrum would add about 15,200 s more. With the spectrum the benches alone would need at least 88 minutes of the 8-core machine at perfect packing, before the planted faults (716 s) and the tests, against CI's hard limit of 120 minutes and the plan's 50. Without it they need at least 57 minutes. The settling runs of the loop bench already take about 53 minutes each, so that is near the floor anyway.
+## The spectrum records and their cost
 
-The spectrum needs at least 256 codes, so only a cheaper TDC cycle brings it back into sign-off. doc/notes/tdc-simulation-cost.md lists the settings tried. None reached the plan's 1,500 iterations a cycle at the accuracy of the 2 ps limit.
+Up to commit 73db282 the spectrum ran outside sign-off. In the CI run of commit 2b99b5e the other benches took 16,051 s of CPU. The tdc bench adds about 11,100 s at three corners, and the spectrum would add about 15,200 s more. With the spectrum the benches alone would need at least 88 minutes of the 8-core machine at perfect packing, before the planted faults (716 s) and the tests, against CI's hard limit of 120 minutes and the plan's 50. Without it they need at least 57 minutes. The settling runs of the loop bench already take about 53 minutes each, so that is near the floor anyway.
+
+The spectrum needs at least 256 codes, so only a cheaper TDC cycle brings it back into sign-off. The TDC simulation cost note lists the settings tried. None reached the plan's 1,500 iterations a cycle at the accuracy of the 2 ps limit.
+
+Since the ff repair, records at a 4 ps limit with a 70 GHz sine pacer that holds the step while the rings run no longer stopped at ff. On copies of the decks of the .ci/run of commit 73db282 and of `make tdc-spectrum` at tt it took 27 to 31% fewer iterations (3,899 a cycle over the ff held and saturating records, 3,581 over the tt spectrum records), with no stop, every saturating conversion flagged, the conversion-time figure within 1.1 ps and the spectrum's means unchanged. Four of the eight held means at ff moved by 0.06 to 0.19 LSB, as they do under a plain 1.9 ps limit, because the pacer runs the rings at about 1.8 ps rather than 2 ps. The larger steps while the rings are stopped moved none (TDC simulation cost, Paced records after the ff repair). The bench therefore runs its held, saturating and spectrum records paced, and the spectrum records are back in the sign-off run.
 
 ## Slot priority
 

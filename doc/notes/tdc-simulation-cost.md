@@ -365,3 +365,96 @@ Held records ran with three codes at +30 and +100 ps and a −300 ps record with
 ### What the benches took
 
 The step-halving check (doc/tdc-accuracy.md) chose 2 ps while the rings run. The benches take the plain 2 ps limit for the whole run, not the 2 ps pacer under a 4 ps limit of the table above: the pacer saves 19 to 27% at tt but stops at ff, where the limit must be 2 ps anyway, and the halving check was made with plain limits. Sources behind resistors and the primed start are not taken either, since at a fixed limit they saved no iterations. The cost problem stays open (pending, tdc_cost).
+
+## Paced records after the ff repair
+
+The mutex and ring ballast of the note on TDC records stopped at ff by two start events removed the stops at reset and ring start, so we tried the sine pacer under a 4 ps limit again, this time on the tdc bench's own held, saturating and spectrum records. Each paced deck is the reference deck's text with the `.tran` limit raised to 4 ps and the eight-phase pacer of tdc_cost's `pacer()` placed before the `.ic` line. Its window opens 40 ps before every REF and CKV rise of the source, and it is held while either ring enable is high. The references were not rerun:
+
+- ff: the decks and logs of the .ci/run of commit 73db282 (2 ps limit, trim word 4, lead 5.375, offset 3.125).
+- tt: the four spectrum records of `make tdc-spectrum` on the same cells (2 ps limit, trim word 8, lead 7.375, offset 3.375, step 2.9457 ps, slope 13.47 dB/decade).
+
+Codes were decoded as the tdc bench decodes them, and the step sizes were read from the time points of each run's timing.txt. All figures come from the schematic. The runs went through the simulator pool, at most four at once, from a scratch script under build/paced.
+
+### Pacer frequency
+
+Four runs of the ff +100 ps record cut to 5 cycles set the frequency:
+
+| Pacer | Largest step while a ring runs | Iterations a cycle |
+|---|---|---|
+| 62 GHz | 2.12 ps | 4,363 |
+| 80 GHz | 1.65 ps | 4,976 |
+| 90 GHz | 1.48 ps | 5,260 |
+| 100 GHz | 1.34 ps | 5,544 |
+
+The step sat at about 0.124 ns divided by the frequency in GHz, and its largest value was only about 6% above that, not the 25 to 40% noted under Larger steps while the rings are stopped. At 70 GHz the step while a ring runs has a median of 1.78 ps, and its largest value was 1.85 to 1.92 ps in every record except at one event of the saturating records described below. Before an input edge it stayed at or under 1.86 ps.
+
+### Held and saturating records at ff
+
+70 GHz pacer under a 4 ps limit, against the 2 ps limit of the CI run:
+
+| Record | Error (ps) | Iterations a cycle, 2 ps | Paced | Accepted / rejected points (2 ps: points) | Mean code, 2 ps | Paced | Codes unlike the reference | Mean conversion time moves |
+|---|---|---|---|---|---|---|---|---|
+| held_00 | -100 | 5,688 | 4,445 | 24,115 / 347 (34,829) | -30.9375 | -31.0000 | 3 of 16 | -0.8 ps |
+| held_01 | -40 | 5,272 | 3,689 | 21,500 / 312 (34,796) | -11.6250 | -11.5000 | 2 of 16 | -7.5 ps |
+| held_02 | -8 | 5,048 | 3,297 | 20,398 / 289 (34,824) | 0.6875 | 0.5000 | 7 of 16 | +6.7 ps |
+| held_03 | -3 | 5,055 | 3,346 | 20,512 / 267 (34,603) | 2.1250 | 2.1250 | 0 of 16 | -11.1 ps |
+| held_04 | +3 | 5,103 | 3,425 | 20,718 / 263 (34,603) | 4.6250 | 4.5000 | 2 of 16 | +4.0 ps |
+| held_05 | +8 | 5,166 | 3,467 | 20,802 / 266 (34,824) | 6.2500 | 6.2500 | 2 of 16 | -0.9 ps |
+| held_06 | +40 | 5,375 | 3,879 | 22,193 / 319 (34,796) | 17.2500 | 17.2500 | 2 of 16 | +1.9 ps |
+| held_07 | +100 | 5,755 | 4,612 | 24,770 / 354 (34,796) | 36.5625 | 36.5625 | 2 of 16 | -0.3 ps |
+| sat_00 | -713.8 | 5,610 | 4,368 | 7,203 / 101 (10,339) | -28.3750 | -28.3750 | 0 of 4 | -0.7 ps |
+| sat_01 | -356.9 | 5,351 | 3,849 | 6,627 / 87 (10,339) | -13.3750 | -13.3750 | 0 of 4 | -0.4 ps |
+| sat_02 | -300 | 5,545 | 4,120 | 6,891 / 86 (10,444) | -23.3750 | -23.3750 | 0 of 4 | -1.4 ps |
+| sat_03 | +300 | 5,284 | 3,875 | 6,714 / 151 (10,439) | 13.8750 | 13.8750 | 0 of 4 | -0.3 ps |
+| sat_04 | +356.9 | 5,900 | 5,049 | 7,916 / 148 (10,333) | 55.1250 | 54.6250 | 2 of 4 | -8.1 ps |
+| sat_05 | +713.8 | 6,038 | 5,591 | 8,746 / 192 (10,333) | -72.3750 | -72.3750 | 0 of 4 | -0.8 ps |
+
+No record stopped, and every saturating conversion was still flagged. Over the 14 records the iterations fell from 898,112 to 652,688, or from 5,365 to 3,899 a reference cycle (27% less). The bench's conversion-time figure, the longest held conversion, moved from 1.2367 to 1.2356 ns, and the mean over all held conversions by -1.2 ps. Each record's mean conversion time moved by 11.1 ps at most (held_03). Single conversions moved by up to 78 ps where a late q0 or count edge after the stop came or went, the late counter edge that the step-limit accuracy page describes at ff.
+
+Four held means moved by one to three codes in 16 (0.06 to 0.19 LSB), so the setting misses the 0.03 LSB rule. We ran further copies of the four records that moved:
+
+| Setting | held_00 | held_01 | held_02 | held_04 | Iterations a cycle |
+|---|---|---|---|---|---|
+| 2 ps limit (reference) | -30.9375 | -11.6250 | 0.6875 | 4.6250 | 5,048 to 5,688 |
+| 4 ps limit, 70 GHz pacer | -31.0000 | -11.5000 | 0.5000 | 4.5000 | 3,297 to 4,445 |
+| 2 ps limit, 70 GHz pacer | -31.0000 | -11.5000 | 0.5000 | 4.5000 | 5,204 to 6,035 |
+| 4 ps limit, 68 GHz pacer | -30.9375 | -11.5000 | 0.6250 | 4.5000 | 3,273 to 4,371 |
+| 1.9 ps limit, no pacer | -30.9375 | -11.5625 | 0.6250 | 4.6250 | 5,264 to 5,938 |
+
+With the pacer under the plain 2 ps limit, only the steps while a ring runs and before an input edge differ from the reference, and every mean came out as in the paced run under 4 ps. The moves therefore come from the ring-run step (about 1.8 ps against 2 ps) and not from the 4 ps steps while the rings are stopped. At 68 GHz (largest ring-run step 1.93 ps) three of the four still moved, and a plain limit of 1.9 ps, 5% under the reference's, moved two of them by one code. These records hold a residue close to a decision, so any ring-run step other than exactly 2 ps moves a few of their codes, and a pacer cannot hold its step at exactly the limit. A record of 16 codes resolves only about 0.1 LSB (step-limit accuracy page, Chosen limit), so the 0.03 LSB rule can only be met by equal code sums.
+
+In the saturating records at +300 ps and above the slow ring also runs for about 55 ps, 0.34 ns after REF falls, where no window is open. The first steps of that run were up to 4 ps long before the pacer took over. It did not unflag any conversion.
+
+### Spectrum records at tt
+
+| Record | Iterations a cycle, 2 ps | Paced | Accepted / rejected points (2 ps: points) | Mean code, both | Codes unlike the reference |
+|---|---|---|---|---|---|
+| spectrum_0 | 5,193 | 3,581 | 81,446 / 1,040 (132,040) | 4.9531 | 12 of 64 |
+| spectrum_1 | 5,194 | 3,579 | 81,391 / 1,052 (132,039) | 4.9844 | 8 of 64 |
+| spectrum_2 | 5,193 | 3,579 | 81,385 / 1,051 (132,013) | 5.0156 | 14 of 64 |
+| spectrum_3 | 5,196 | 3,585 | 81,523 / 1,072 (132,086) | 4.9844 | 14 of 64 |
+
+All four ran through at 31% fewer iterations, 932,506 against 1,352,481. Every code that moved is one of a pair of opposite moves one or two conversions apart, so each record's mean is unchanged. The shaping slope, computed as the tdc bench computes it, read 14.28 dB/decade against 13.47, inside the estimator's scatter of about 2 dB/decade over four records of 64 (note on the spectrum slope from short code records). The largest step while a ring ran was 1.89 ps.
+
+### Outcome
+
+The halving check of the step-limit accuracy page set 2 ps as the longest step the rings may run at, and the paced records run them at 1.78 ps (median) and at most 1.92 ps. Their larger steps while the rings are stopped moved no mean against the same pacer under the plain 2 ps limit. What moved the four held means is the ring-run step itself, by as much as a plain 1.9 ps limit moves them, which is inside what a record of 16 codes resolves and what the unresolved halving check (pending, step_limit_check) leaves open. The paced setting is therefore no coarser than the bench's own, and the tdc bench takes it for its held, saturating and spectrum records, with the plain 2 ps limit (and at tt and ss then 1.5 ps) as the fallback when a paced record stops. The bench prints how many records fell back (paced_fallbacks). The trim, calibration and ring-period decks keep the plain 2 ps limit, since they were not run paced.
+
+The saturating records' short slow-ring run after REF falls still starts at 4 ps steps, since no window is open there. It unflagged no conversion. Not run: ss, held records at tt, a 6 or 8 ps limit, and the trim, calibration and ring-period decks with the pacer. The whole bench with the paced records is in the section below.
+
+### The whole bench, paced
+
+`signoff sim signoff/rasvel.toml tdc --corner ff` with the paced held, saturating and spectrum records (schematic, trim word 4) ran every record through at the 4 ps limit with no fallback. Its held and saturating means were those of the paced copies above. Against the .ci/run of commit 73db282 at ff:
+
+| Figure | 73db282, 2 ps | Paced, spectrum in |
+|---|---|---|
+| Newton iterations | 1,044,726 | 1,688,700 |
+| Iterations a reference cycle | 5,364 | 3,710 |
+| CPU | 3,912 s | 6,264 s (beside the loop bench's settling runs of another study) |
+| tdc_linearity | 1.317 LSB | 1.192 LSB |
+| tdc_range | 8 ps | 8 ps |
+| tdc_conversion | 1.2367 ns | 1.2356 ns |
+| tdc_shaping | not run | 14.25 dB/decade |
+| Best line (step, offset, largest residual) | 2.934 ps, 3.117, 1.109 LSB | 2.933 ps, 3.086, 0.949 LSB |
+
+The spectrum records add about 0.93 million iterations a corner and the pacer takes about 0.3 million off the rest.
