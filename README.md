@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit 73db282 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit ad4f3ee on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -23,10 +23,10 @@ Every figure below comes from a `.ci/run` of commit 73db282 on a clean clone on 
 | band_overlap (%) | at least 10 | 17.29 | 17.74 | 15.14 | dco | met |
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.94 | 39.59 | 42.93 | divider | met |
-| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.317 | tdc | missed, pending |
+| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | tdc | missed, pending |
 | tdc_range (ps) | at least 100 | 3 | 8 | 8 | tdc | missed, pending |
-| tdc_shaping (dB/decade) | 17 to 23 | not measured | not measured | not measured | tdc (spectrum outside sign-off) | pending |
-| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.876 | 1.237 | tdc | met |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | tdc | missed, pending |
+| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | tdc | met |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | tdc | stretch, missed, gates nothing |
 | bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | model | missed at ss, pending |
 | peaking (dB) | at most 2 | 1.013 | 1.055 | 0.9785 | model | met |
@@ -45,11 +45,11 @@ Every figure below comes from a `.ci/run` of commit 73db282 on a clean clone on 
 | logic_failures | 0 | 0 | | | logic, no corner | met |
 | logic_cases | at least 6 | 10 | | | logic, no corner | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic, no corner | met |
-| agreement (%) | at most 20 | 8.07 | 13.06 | 12.72 | loop, settle and model | met |
+| agreement (%) | at most 20 | 10.9 | 10.43 | 12.83 | loop, settle and model | met |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-The TDC now holds and latches its counter's clock once both rings stop (doc/notes/tdc-lap-miscount.md) and carries the mutex and ring changes that cured the stops at ff (doc/notes/tdc-timestep-ff.md). The settling run locks at every corner (cycles 43, 40 and 56) and agreement reads 8.07, 13.06 and 12.72%. The tdc bench ends at every corner and its rows are judged for the first time: conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). Its spectrum records run outside sign-off on cost (doc/notes/tdc-bench-ci.md), and one such run at tt read a shaping of 13.47 dB/decade (pending, tdc_shaping). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31; the logic's trim found word 13 at ss with the TDC as landed, against 12 before (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
+The tdc bench's held, saturating and spectrum records and the loop bench's settling run now run under a 4 ps limit, with a sine pacer that holds the step under 2 ps from 40 ps before each input edge until both rings stop (doc/notes/tdc-simulation-cost.md, doc/notes/loop-simulation-cost.md). That takes about 30% of their Newton iterations off, and it brought the tdc bench's spectrum records back into the sign-off run, so shaping is judged at every corner for the first time. It misses at 14.28, 4.49 and 14.25 dB/decade (pending, tdc_shaping). At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole there. Conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). The settling run locks at every corner (cycles 43, 41 and 66) and agreement reads 10.9, 10.43 and 12.83%. At ff it locks at cycle 66 against 56 in the 2 ps run of commit 73db282, since any change to the settling deck moves single codes and the loop then follows a slightly different path (doc/notes/loop-simulation-cost.md). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31 (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
 
 Other figures of the same run.
 
@@ -61,14 +61,14 @@ Other figures of the same run.
 | held lead, lead mode (LSB) | 7.375 | 10.0 | 5.375 | tdc |
 | zero-input code less the lead (LSB) | 3.375 | 4.0 | 3.125 | tdc |
 | step from ring-period mode, 4 windows (ps) | 2.950 | 3.167 | 3.014 | tdc |
-| held errors' best line: step (ps), offset (LSB), largest residual (LSB) | 2.830, 3.414, 0.967 | 3.156, 2.945, 4.135 | 2.934, 3.117, 1.109 | tdc |
-| tdc bench: Newton iterations, a reference cycle | 1,060,921; 5,447 | 1,035,717; 5,318 | 1,044,726; 5,364 | tdc |
+| held errors' best line: step (ps), offset (LSB), largest residual (LSB) | 2.833, 3.398, 0.967 | 3.154, 2.938, 4.146 | 2.933, 3.086, 0.949 | tdc |
+| tdc bench: Newton iterations, a reference cycle | 1,763,937; 3,875 | 1,840,379; 4,043 | 1,688,734; 3,710 | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
 | loop power, cycles run (mW) | 1.017 | 0.635 | 1.703 | loop |
 | corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.564 | 0.5378 | 0.600 | loop |
-| settling run: lock cycle | 43 | 40 | 56 | loop |
-| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.85 | -0.94 | -1.77 | loop |
-| settling run, cycles run: Newton iterations a reference cycle | 6,272; 7,666 | 6,180; 7,231 | 6,320; 8,172 | loop |
+| settling run: lock cycle | 43 | 41 | 66 | loop |
+| settling run: CKV - REF over the 32 cycles before the step (ps) | -1.70 | -1.18 | -1.60 | loop |
+| settling run, cycles run: Newton iterations a reference cycle | 4,322; 7,666 | 4,462; 7,231 | 4,263; 8,172 | loop |
 | model: bandwidth at ratios 14, 24, 28 (MHz) | 9.38, 9.37, 8.81 | 10.22, 9.16, 8.00 | 8.25, 8.15, 8.22 | model |
 | model: sampled-loop bandwidth at 14, 24, 28 (MHz) | 9.55, 9.23, 8.93 | 10.31, 9.20, 8.42 | 8.12, 7.93, 7.85 | model |
 | model: trim word the logic found | 8 | 13 | 4 | model |
@@ -90,19 +90,19 @@ The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3
 
 ### Cost
 
-CPU time of each bench in the .ci/run of commit 73db282 (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
+CPU time of each bench in the .ci/run of commit ad4f3ee (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 128 s | 170 s | 135 s |
-| divider | 86 s | 94 s | 100 s |
-| tdc | 4090 s | 4087 s | 3912 s |
-| loop | 4393 s | 4346 s | 4564 s |
-| model | 634 s | 516 s | 502 s |
-| dcc (ss only) | | 278 s | |
-| logic (no corner) | 9 s | | |
+| dco | 158 s | 220 s | 169 s |
+| divider | 106 s | 126 s | 127 s |
+| tdc | 6845 s | 7293 s | 6441 s |
+| loop | 3992 s | 4099 s | 4102 s |
+| model | 698 s | 595 s | 575 s |
+| dcc (ss only) | | 363 s | |
+| logic (no corner) | 12 s | | |
 
-That .ci/run took 4168 s (about 69 minutes) of wall time, the sign-off's benches 3576 s of it and the planted faults 568 s, and .ci/run's total of the bench CPU times it read is 28,044 s. CPU times move by up to 20% between runs of the same decks; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench now ends at every corner: about 194 reference cycles (trim, calibration, ring-period mode, eight held errors of 16 codes and six saturating errors of 4) at about 5,400 iterations a cycle, 1.04 to 1.06 million iterations a corner. Its spectrum records, another 1.45 million iterations a corner, run outside sign-off (`make tdc-spectrum`, doc/notes/tdc-bench-ci.md). The loop bench's settling runs, 109 reference cycles each at about 6,300 iterations a cycle, set the sign-off's wall time, and the tdc bench's records fill the slots they leave. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2 hours on 4 cores and about 4 hours on 2, past CI's hard limit of 120 minutes.
+That .ci/run took 5157 s (about 86 minutes) of wall time, the sign-off's benches 4590 s of it and the planted faults 528 s, and .ci/run's total of the bench CPU times it read is 35,921 s. CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench runs about 450 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes, six saturating errors of 4 and four spectrum records of 64) at 3,710 to 4,043 iterations a cycle, 1.69 to 1.84 million iterations a corner. The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took about 1,900 to 2,000 s of CPU each, against about 2,600 s at the plain 2 ps limit. The tdc bench's records are served last in the pool and end the sign-off, the last at tt 81 minutes after it started. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2.5 hours on 4 cores and about 5 hours on 2, past CI's hard limit of 120 minutes.
 
 ### Simulator slots
 

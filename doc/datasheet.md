@@ -79,7 +79,7 @@ The analog blocks are joined in the subcircuit rasvel_core. The corrector (dcc) 
 | mod[3:0] | out | divn modulus |
 | trim[4:0], cal[2:0], realign | out | TDC trim, mode and realignment |
 | div_restart | out | high for one cycle to restart the divider from the next REF edge |
-| lock | locked | 1 (cycle 43) | 1 (cycle 40) | 1 (cycle 56) | met | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| lock | out | lock flag, also the corrector's enable |
 
 Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only.
 
@@ -143,8 +143,7 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit 73db282 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
-| spectrum | `make tdc-spectrum` at tt on the cells of commit cd50372, outside sign-off |
+| CI | `.ci/run` of commit ad4f3ee on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 
@@ -160,7 +159,7 @@ The loop figures come from two runs that together stand in for one transistor ru
 | spur (dBc) | at most -32 | -51.81 | -45.70 | -73.91 | 13.70 dB (ss) | schematic, loop bench, cycles | CI |
 | phase_error (ps), at ss | at most 8 | 0.004 | 1.365 | 0.186 | 6.64 ps (ss) | schematic, loop bench, cycles | CI |
 | phase_drift (ps), at ss | at most 4 | 0.647 | 1.650 | 0.021 | 2.35 ps (ss) | schematic, loop bench, cycles | CI |
-| lock | locked | 1 (cycle 43) | 1 (cycle 40) | 1 (cycle 56) | met | schematic TDC, behavioural DCO, loop bench, settling | CI |
+| lock | locked | 1 (cycle 43) | 1 (cycle 41) | 1 (cycle 66) | met | schematic TDC, behavioural DCO, loop bench, settling | CI |
 | count (errors) | 0 | 0 | 0 | 0 | met | schematic, loop bench, cycles | CI |
 | correction | right sign | 1 | 1 | 1 | met | schematic, loop bench, cycles | CI |
 | power (mW), at tt | at most 32 | 1.580 | 1.173 | 2.303 | 30.4 mW | schematic, loop bench cycles run plus corrector | CI |
@@ -171,11 +170,11 @@ The loop figures come from two runs that together stand in for one transistor ru
 | relock_down (µs) | at most 1.5 | 1.036 | 0.912 | 0.924 | 0.46 µs (tt) | model | CI |
 | jitter (ps rms), at tt | at most 5 | 0.7462 | | | 4.25 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
 | jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | 3.25 ps | estimate, as above | CI |
-| agreement (%) | at most 20 | 8.07 | 13.06 | 12.72 | 6.94 points (ss) | model against settling run, loop bench | CI |
-| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.317 | missed by 7.53 LSB (ss) | schematic, tdc bench | CI |
+| agreement (%) | at most 20 | 10.9 | 10.43 | 12.83 | 7.17 points (ff) | model against settling run, loop bench | CI |
+| tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | missed by 7.53 LSB (ss) | schematic, tdc bench | CI |
 | tdc_range (ps) | at least 100 | 3 | 8 | 8 | missed by 97 ps (tt) | schematic, tdc bench | CI |
-| tdc_shaping (dB/decade) | 17 to 23 | 13.47 | not measured | not measured | missed by 3.53 dB/decade (tt) | schematic, tdc bench spectrum records | spectrum |
-| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.876 | 1.237 | 0.124 ns (ss) | schematic, tdc bench | CI |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | missed by 12.5 dB/decade (ss) | schematic, tdc bench spectrum records | CI |
+| tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | 0.125 ns (ss) | schematic, tdc bench | CI |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not measured | | | bench not built | |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | missed by 0.93 ps | schematic, tdc bench | CI |
 | logic_failures | 0 | 0 | | | met | logic bench | CI |
@@ -191,11 +190,11 @@ Rows judged at one corner hold the other corners' figures for reference only. Wi
 ### Notes on the rows
 
 - bandwidth. Missed at ss, where ratio 14 reads 10.22 MHz and the sampled-loop equations with the logic's own gains give 10.31 MHz, so the loop's gains are too high there. The logic's trim found word 13 at ss with the TDC as landed, against 12 before, when that ratio read 9.42 MHz. Every other ratio and corner reads 8.0 to 9.4 MHz. Before the modulator took the fine fraction with the integer, the model read 11.45 MHz at tt (doc/notes/logic-fraction-lag.md).
-- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench holds eight errors from -100 to +100 ps for 16 codes each. The mean codes follow a line whose step is 2.83 ps at tt against 2.946 ps from the free-running rings (3.16 against 2.930 at ss, 2.93 against 2.978 at ff), and leave it by up to 0.97 LSB at tt, so linearity and range miss. At ss a +100 ps error catches after the stop timer and reads saturated, which sets the 7.63 LSB there. The spectrum records run outside sign-off on cost (doc/notes/tdc-bench-ci.md), and at tt they read 13.47 dB/decade. The longest conversion is 1.88 ns at ss.
+- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench holds eight errors from -100 to +100 ps for 16 codes each. The mean codes follow a line whose step is 2.83 ps at tt against 2.946 ps from the free-running rings (3.15 against 2.930 at ss, 2.93 against 2.978 at ff), and leave it by up to 0.97 LSB at tt, so linearity and range miss. At ss a +100 ps error catches after the stop timer and reads saturated, which sets the 7.63 LSB there. Four dithered records of 64 codes read 14.28, 4.49 and 14.25 dB/decade. At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole from one conversion to the next there. The longest conversion is 1.88 ns at ss.
 - tdc_mismatch. The five-seed bench at ss is not built yet.
 - tdc_step (stretch). The step trimmed from the free-running rings is 2.930 ps at ss, close to the design's 3.0 ps target and above the 2 ps stretch.
 - jitter. Met at 0.746 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).
-- agreement. The largest gap between the settling run's and the model's responses to the same 20 ps phase step, over the 12 cycles after it, is 8.07% of the step at tt, 13.06% at ss and 12.72% at ff.
+- agreement. The largest gap between the settling run's and the model's responses to the same 20 ps phase step, over the 12 cycles after it, is 10.9% of the step at tt, 10.43% at ss and 12.83% at ff.
 - power. Met at 1.580 mW at tt: the loop bench's cycles run (1.016 mW, every analog block of rasvel_core and the kit buffers that drive the changing DCO bits) plus its own run of the corrector and spine driven by outbuf (0.564 mW). The logic's power is not included.
 - duty. Met at 51.19% at ss over five seeds. At the four crossed corners the corrector reads 47.78 to 48.95% at its worst case, inside the row (doc/crossed-corners.md).
 - flow_violations, flow_setup, flow_hold. The detailed routing of about 18,300 cells did not end within 71 minutes on 2 cores, so the flow is not in CI and no routed figure has been read. Setup fails in the RTL itself: the TDC decode lies between the code inputs, valid 1.8 ns after REF rises, and the code flop at REF's fall (Logic through the stock flow, section Failing paths).
@@ -260,4 +259,4 @@ Settling run at tt from a 30 ps phase error to lock, then a 20 ps phase step at 
 
 Phase noise at 6.0 GHz by source at tt, with the integration band in grey (jitter run, an estimate).
 
-There is no plot of the TDC code spectrum yet; its records run outside sign-off (make tdc-spectrum).
+There is no plot of the TDC code spectrum yet.
