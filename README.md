@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit ad4f3ee on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -90,19 +90,19 @@ The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3
 
 ### Cost
 
-CPU time of each bench in the .ci/run of commit ad4f3ee (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
+CPU time of each bench in the .ci/run of commit 210bf1b (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 158 s | 220 s | 169 s |
-| divider | 106 s | 126 s | 127 s |
-| tdc | 6845 s | 7293 s | 6441 s |
-| loop | 3992 s | 4099 s | 4102 s |
-| model | 698 s | 595 s | 575 s |
-| dcc (ss only) | | 363 s | |
-| logic (no corner) | 12 s | | |
+| dco | 129 s | 189 s | 148 s |
+| divider | 97 s | 101 s | 110 s |
+| tdc | 6113 s | 6387 s | 6046 s |
+| loop | 3573 s | 3719 s | 3676 s |
+| model | 643 s | 543 s | 515 s |
+| dcc (ss only) | | 312 s | |
+| logic (no corner) | 9 s | | |
 
-That .ci/run took 5157 s (about 86 minutes) of wall time, the sign-off's benches 4590 s of it and the planted faults 528 s, and .ci/run's total of the bench CPU times it read is 35,921 s. CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench runs about 450 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes, six saturating errors of 4 and four spectrum records of 64) at 3,710 to 4,043 iterations a cycle, 1.69 to 1.84 million iterations a corner. The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took about 1,900 to 2,000 s of CPU each, against about 2,600 s at the plain 2 ps limit. The tdc bench's records are served last in the pool and end the sign-off, the last at tt 81 minutes after it started. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2.5 hours on 4 cores and about 5 hours on 2, past CI's hard limit of 120 minutes.
+That .ci/run took 4622 s (about 77 minutes) of wall time, the sign-off's benches 4086 s of it and the planted faults 502 s, and .ci/run's total of the bench CPU times it read is 32,310 s. Its figures and Newton iterations are those of an earlier run of the same decks (86 minutes, 35,921 s of CPU), whose commit did not land. CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench runs about 450 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes, six saturating errors of 4 and four spectrum records of 64) at 3,710 to 4,043 iterations a cycle, 1.69 to 1.84 million iterations a corner. The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took 1,760 to 1,848 s of CPU each, against about 2,600 s at the plain 2 ps limit. The tdc bench's records are served last in the pool and end the sign-off, the last at ss 68 minutes after it started. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2.2 hours on 4 cores for the benches alone (32,310 s over 4), about 2.5 with the planted faults, and about 4.5 and 5 hours on 2, past CI's hard limit of 120 minutes.
 
 ### Simulator slots
 
@@ -122,7 +122,7 @@ Past one run a core the machine gains 6% and every run takes twice the wall time
 
 ### Step limits
 
-The tdc bench, the loop bench's TDC trim, settling run and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). A cycles run, or a TDC record at tt or ss, that stops with "timestep too small" is repeated at 1.5 ps, never at a coarser limit; a settling run that stops fails, since a repeat would not end within the loop bench's time. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
+The tdc bench's trim, calibration and ring-period decks, the loop bench's TDC trim and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). The tdc bench's held, saturating and spectrum records and the loop bench's settling run run under a 4 ps limit with the pacer, which holds the step under 2 ps while the start paths and the rings run. A paced record that stops with "timestep too small" runs again at 2 ps, then at 1.5 ps (at ff a stop at 2 ps ends the bench), and a paced settling run that stops runs again at 2 ps, whose stop fails the bench, since a repeat at a finer limit would not end within the loop bench's time. A cycles run or a 2 ps TDC deck that stops is repeated at 1.5 ps, never at a coarser limit. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps and 3,700 to 4,000 paced; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
 
 ## Design
 

@@ -143,7 +143,7 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit ad4f3ee on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| CI | `.ci/run` of commit 210bf1b on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 

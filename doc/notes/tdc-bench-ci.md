@@ -15,7 +15,7 @@ Runs with `signoff sim` on the schematic, the TDC with the counter hold, 2 ps st
 
 The iterations count the TDC records only, and a cycle is a record's simulated time over 4 ns. The loop bench at ss and the other runs shared the 8 slots, so the wall times are those of a loaded machine. The bench is over the plan's 45 CPU-minutes a corner by about a third. Its budget is therefore the case list times the iterations a cycle measured at the step limit it needs, about 194 cycles and 1.1 million iterations a corner without the spectrum.
 
-In the .ci/run of commit ad4f3ee, with the spectrum records in and the held, saturating and spectrum records paced, the bench took 1,763,937, 1,840,379 and 1,688,734 iterations at tt, ss and ff (3,875, 4,043 and 3,710 a reference cycle over about 450 cycles) and 6,845, 7,293 and 6,441 s of CPU, with no paced record falling back to a fixed limit. Its budget is now about 1.8 million iterations a corner. Its records are served last in the pool, so it ends the sign-off, the last at tt 81 minutes after the start, and its time limit in the sign-off configuration is 110 minutes.
+In the .ci/run of commit 210bf1b, with the spectrum records in and the held, saturating and spectrum records paced, the bench took 1,763,937, 1,840,379 and 1,688,734 iterations at tt, ss and ff (3,875, 4,043 and 3,710 a reference cycle over about 450 cycles) and 6,113, 6,387 and 6,046 s of CPU, with no paced record falling back to a fixed limit. An earlier run of the same decks, whose commit did not land, gave the same iterations and 6,845, 7,293 and 6,441 s. Its budget is now about 1.8 million iterations a corner. Its records are served last in the pool, so it ends the sign-off, the last at ss 68 minutes after the start (81 minutes at tt in the earlier run), and its time limit in the sign-off configuration is 110 minutes.
 
 ## The spectrum records and their cost
 

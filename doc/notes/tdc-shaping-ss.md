@@ -1,10 +1,10 @@
 # TDC shaping at ss
 
-With the spectrum records back in the sign-off run, the .ci/run of commit ad4f3ee read a shaping of 14.28 dB/decade at tt, 4.49 at ss and 14.25 at ff (schematic, four dithered records of 64 codes at +3.7 ps, paced), against 17 to 23.
+With the spectrum records back in the sign-off run, the .ci/run of commit 210bf1b read a shaping of 14.28 dB/decade at tt, 4.49 at ss and 14.25 at ff (schematic, four dithered records of 64 codes at +3.7 ps, paced), against 17 to 23.
 
 ## What was seen
 
-The quantization error of a record is its code less the known input over the trimmed step. For a first-order shaped TDC it is the difference of two held residues, each under one LSB, so it stays inside ±1 LSB. At ss, read from the four records' logs with the bench's own decode:
+The quantization error of a record is its code less the known input over the trimmed step. For a first-order shaped TDC it is the difference of two held residues, each under one LSB, so it stays inside ±1 LSB. At ss, read with the bench's own decode from the four records' logs of an earlier run of the same decks, whose commit did not land and which printed the same figures:
 
 | Record | Flagged codes | Mean error (LSB) | rms error (LSB) |
 |---|---|---|---|
@@ -13,7 +13,7 @@ The quantization error of a record is its code less the known input over the tri
 | spectrum_2 | 0 | 0.16 | 0.52 |
 | spectrum_3 | 0 | 0.10 | 0.57 |
 
-Single errors reach 1.05 to 1.37 LSB in every record, which a carried residue cannot give. The held records of the same run agree: at ss the fast-ring catch position of a held error spreads over 1.69 LSB, against 1.19 at ff and 0.64 at tt, where a residue alone would keep it under one.
+Single errors reach 1.05 to 1.37 LSB in every record, which a carried residue cannot give. The held records agree (the catch spreads below are also those of the run of commit 210bf1b): at ss the fast-ring catch position of a held error spreads over 1.69 LSB, against 1.19 at ff and 0.64 at tt, where a residue alone would keep it under one.
 
 ## Cause
 
