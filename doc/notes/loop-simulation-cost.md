@@ -74,7 +74,7 @@ In lock the TDC's input error is a few picoseconds, so its rings run for only 0.
 
 The sines run at 72 GHz across 1 pF. Their step follows the truncation error at trtol=7, so the deck sets `set xtrtol=7`. While the rings ran the step was 1.71 ps on average and never over 1.83 ps, and in the 40 ps before an input edge it never exceeded 1.93 ps. A 10-cycle trial at 96 GHz gave 1.29 ps on average and at most 1.37 ps.
 
-The window also places a time point 10 fs either side of the DCO's clock start (50 ps). The DCO's phase starts there with a step of frequency, and trap integrates it over the step that straddles the start as if the frequency began at that step's midpoint, so CKV moves with the time grid near 50 ps by up to half a step. Our first paced runs had a single time point at the start itself, where the frequency already counts, and they started 0.25 ps (4 ps limit) and 0.68 ps (6 ps limit) off the reference's phase and moved codes from cycles 3 and 2 on. The reference's step straddled the start 0.005 ps off centre. In the loop bench the one-cycle start run corrects such an offset anyway, since it uses the same deck.
+The window also places a time point 10 fs either side of the DCO's clock start (50 ps). The DCO's phase starts there with a step of frequency, and trap integrates it over the step that straddles the start as if the frequency began at that step's midpoint, so CKV moves with the time grid near 50 ps by up to half a step. The first paced runs had a single time point at the start itself, where the frequency already counts, and they started 0.25 ps (4 ps limit) and 0.68 ps (6 ps limit) off the reference's phase and moved codes from cycles 3 and 2 on. The reference's step straddled the start 0.005 ps off centre. In the loop bench the one-cycle start run corrects such an offset anyway, since it uses the same deck.
 
 ### Runs against the reference
 

@@ -368,7 +368,7 @@ The step-halving check (doc/tdc-accuracy.md) chose 2 ps while the rings run. The
 
 ## Paced records after the ff repair
 
-The mutex and ring ballast of the note on TDC records stopped at ff by two start events removed the stops at reset and ring start, so we tried the sine pacer under a 4 ps limit again, this time on the tdc bench's own held, saturating and spectrum records. Each paced deck is the reference deck's text with the `.tran` limit raised to 4 ps and the eight-phase pacer of tdc_cost's `pacer()` placed before the `.ic` line. Its window opens 40 ps before every REF and CKV rise of the source, and it is held while either ring enable is high. The references were not rerun:
+The mutex and ring ballast of the note on TDC records stopped at ff by two start events removed the stops at reset and ring start, so the sine pacer under a 4 ps limit was tried again, this time on the tdc bench's own held, saturating and spectrum records. Each paced deck is the reference deck's text with the `.tran` limit raised to 4 ps and the eight-phase pacer of benches/tdc.py's `pacer()` (which benches/tdc_cost.py also uses) placed before the `.ic` line. Its window opens 40 ps before every REF and CKV rise of the source, and it is held while either ring enable is high. The references were not rerun:
 
 - ff: the decks and logs of the .ci/run of commit 73db282 (2 ps limit, trim word 4, lead 5.375, offset 3.125).
 - tt: the four spectrum records of `make tdc-spectrum` on the same cells (2 ps limit, trim word 8, lead 7.375, offset 3.375, step 2.9457 ps, slope 13.47 dB/decade).
@@ -411,7 +411,7 @@ The step sat at about 0.124 ns divided by the frequency in GHz, and its largest 
 
 No record stopped, and every saturating conversion was still flagged. Over the 14 records the iterations fell from 898,112 to 652,688, or from 5,365 to 3,899 a reference cycle (27% less). The bench's conversion-time figure, the longest held conversion, moved from 1.2367 to 1.2356 ns, and the mean over all held conversions by -1.2 ps. Each record's mean conversion time moved by 11.1 ps at most (held_03). Single conversions moved by up to 78 ps where a late q0 or count edge after the stop came or went, the late counter edge that the step-limit accuracy page describes at ff.
 
-Four held means moved by one to three codes in 16 (0.06 to 0.19 LSB), so the setting misses the 0.03 LSB rule. We ran further copies of the four records that moved:
+Four held means moved by one to three codes in 16 (0.06 to 0.19 LSB), so the setting misses the 0.03 LSB rule. Further copies of the four records that moved were run:
 
 | Setting | held_00 | held_01 | held_02 | held_04 | Iterations a cycle |
 |---|---|---|---|---|---|
