@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rasvel import spice  # noqa: E402
+from rasvel import shared, spice  # noqa: E402
 from rasvel.measure import MeasurementError, band_overlaps, clock_frequency, crossings, mean_power  # noqa: E402
 from rasvel.netlist import device_count, subcircuits  # noqa: E402
 
@@ -22,6 +22,7 @@ FIND_SETTLE = 1.5e-9
 RETRIES = 2
 TARGET_HZ = 6.0e9
 LOAD_CELLS = ("div2", "retime", "outbuf")
+DCO_CELLS = ("dco", "clkbuf")   # the cells under test, which every bench that measures the DCO holds
 
 # The kick starts the ring with its output low. The operating point fails with the TSPC flops'
 # dynamic nodes left free, so the clock chain and the next stages start at their levels for that.
@@ -147,9 +148,15 @@ def simulate_many(folder, points, workers=WORKERS):
 # BAND SWEEP
 
 def measure_bands(folder, workers=WORKERS):
-    """Every band at fine 0 and fine 63, as a list of {band, f_fine0_hz, f_fine63_hz}."""
-    folder = Path(folder)
+    """Every band at fine 0 and fine 63, as a list of {band, f_fine0_hz, f_fine63_hz}.
 
+    The dco, loop and model benches all read the bands; in a sign-off run the first to ask measures
+    them and the others read its result (rasvel/shared.py).
+    """
+    return shared.once("dco_bands", DCO_CELLS, lambda: _measure_bands(Path(folder), workers))
+
+
+def _measure_bands(folder, workers):
     # The top band runs first, and its period sizes the window of the bottom band. The
     # bottom is at most 7.5 top periods at every corner.
     top = 1 / simulate(folder, 0, 0, period_guess=150e-12)["f_hz"]
@@ -183,7 +190,15 @@ def nearest_codes(table, f_target):
 # MODEL PARAMETERS
 
 def fit(table, folder, workers=WORKERS):
-    """Parameters of the behavioural DCO, period linear in the fine code within a band."""
+    """Parameters of the behavioural DCO, period linear in the fine code within a band.
+
+    The loop and model benches both fit the bands of measure_bands; in a sign-off run the first to ask
+    runs the fit and the other reads its result (rasvel/shared.py).
+    """
+    return shared.once("dco_fit", DCO_CELLS, lambda: _fit(table, folder, workers))
+
+
+def _fit(table, folder, workers):
     bands = [{"band": row["band"],
               "period_fine0_s": 1 / row["f_fine0_hz"],
               "period_per_lsb_s": (1 / row["f_fine63_hz"] - 1 / row["f_fine0_hz"]) / FINE_MAX}

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rasvel import spice  # noqa: E402
+from rasvel import shared, spice  # noqa: E402
 from rasvel.measure import (MeasurementError, crossings, edge_count, flip_point, mean_power,  # noqa: E402
                             periods_between, retime_margins, worst_runt)
 from rasvel.netlist import device_count  # noqa: E402
@@ -406,8 +406,16 @@ def retime_figures(folder, vdd):
 
 
 def measure(folder):
-    """Run the divider bench at the current corner in folder; returns the figures as a dict."""
-    folder = Path(folder)
+    """Run the divider bench at the current corner in folder; returns the figures as a dict.
+
+    The divider, loop and model benches all take these figures; in a sign-off run the first to ask runs
+    the bench and the others read its result (rasvel/shared.py), so the runs and divider.json lie in
+    the folder of the bench that ran them.
+    """
+    return shared.once("divider", ("div2", "divn", "retime"), lambda: _measure(Path(folder)))
+
+
+def _measure(folder):
     folder.mkdir(parents=True, exist_ok=True)
     _, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]

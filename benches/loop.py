@@ -422,14 +422,17 @@ def main():
     model_loop.build()
     cpu = {}
 
-    # The TDC trim (two ngspice runs at a time), the DCO bands, the divider and the corrector go side
-    # by side, then the settling run and its model beside the cycles run's chain. Parts that run side
-    # by side each take a process of their own, so that each one's CPU time can be read apart.
+    # The TDC trim (two ngspice runs at a time), the DCO bands (three), the divider and the corrector go
+    # side by side, then the settling run and its model beside the cycles run's chain. Parts that run
+    # side by side each take a process of their own, so that each one's CPU time can be read apart. In
+    # a sign-off run the tdc, dco and divider benches need the same trim, bands and divider figures,
+    # and whichever bench asks first runs them (rasvel/shared.py), so this bench's CPU time for them
+    # is that of the runs it made itself.
     with ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("spawn")) as pool:
 
         # BLOCK BENCHES AT THE CORNER
         trimming = pool.submit(timed, tdc.trim, folder / "tdc")
-        bands = pool.submit(timed, dco.measure_bands, folder / "dco", workers=1)
+        bands = pool.submit(timed, dco.measure_bands, folder / "dco", workers=3)
         dividers = pool.submit(timed, divider.measure, folder / "divider")
         corrector = pool.submit(timed, dcc.power_run, folder / "dcc", spice.corner()["vdd"])
         (table, cpu["dco"]), (div_figures, cpu["divider"]) = bands.result(), dividers.result()

@@ -1,6 +1,7 @@
 import json
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -299,16 +300,20 @@ def divider_model(figures):
 
 
 def blocks(folder):
-    """Block benches one after another, at most two ngspice runs at a time."""
-    cpu = {}
+    """Block benches side by side, the DCO at most four ngspice runs at a time and the others two.
+
+    In a sign-off run the dco, divider and tdc benches measure the same blocks at the same time, and
+    whichever asks first runs them (rasvel/shared.py), so this bench mostly waits for their results.
+    The three go side by side so that a planted fault's run of this bench alone, with nothing to wait
+    for, is not three block benches long. Their CPU time is read together.
+    """
     start = spice.cpu_seconds()
-    div_figures = divider.measure(folder / "divider")
-    cpu["divider"] = spice.cpu_seconds() - start
-    table = dco.measure_bands(folder / "dco", workers=2)
-    fit = dco.fit(table, folder / "dco", workers=2)
-    cpu["dco"] = spice.cpu_seconds() - start - cpu["divider"]
-    chosen, rings = tdc.trim_word(folder / "tdc")
-    cpu["tdc_rings"] = spice.cpu_seconds() - start - cpu["divider"] - cpu["dco"]
+    with ThreadPoolExecutor(3) as pool:
+        dividing = pool.submit(divider.measure, folder / "divider")
+        fitting = pool.submit(lambda: dco.fit(dco.measure_bands(folder / "dco", workers=4), folder / "dco", workers=4))
+        trimming = pool.submit(tdc.trim_word, folder / "tdc")
+        div_figures, fit, (chosen, rings) = dividing.result(), fitting.result(), trimming.result()
+    cpu = {"blocks": spice.cpu_seconds() - start}
     return {"dco": loop_bench.dco_params(fit), "divider": divider_model(div_figures), "tdc": tdc_params(chosen, rings),
             "divider_figures": div_figures, "fit": fit, "cpu": cpu}
 

@@ -8,9 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rasvel import measure, spice  # noqa: E402
+from rasvel import measure, shared, spice  # noqa: E402
 from rasvel.netlist import device_count  # noqa: E402
 
+CELLS = ("tdc_arbiter", "tdc_ring", "tdc_sampler", "tdc_counter", "tdc_calmux")   # the netlist's TDC cells
 STAGES = 15
 COUNT_BITS = 3
 LAPS = 8
@@ -58,11 +59,22 @@ MAX_STEPS = (2e-12, 1.5e-12)
 PACED = "paced"
 PACED_LIMIT = 4e-12
 PACER_HZ = 70e9          # ring-run steps 1.78 ps median, 1.92 ps largest at ff
-HELD_STEPS = (PACED,) + MAX_STEPS
-# At ff a record that stops twice ends the bench rather than running again at 1.5 ps, which would
-# not fit the bench's time. Before the mutex and ring ballast of doc/notes/tdc-timestep-ff.md ff
+# They run first under a 10 ps limit (WIDE) with the same pacer and a second, coarse one that holds the
+# step near 4 ps from 40 ps before each REF or CKV fall until 1 ns after it, over the reset pulse and
+# the realignment. Only the stretches where the whole TDC is still, about half of every reference
+# cycle, then take longer steps: 15 to 19% fewer iterations, held means unchanged, and spectrum codes
+# equal or moved in +1/-1 pairs (doc/notes/tdc-simulation-cost.md, Wide steps while the TDC is still).
+# Without the coarse pacer 10 and 20 ps limits stopped in the first reset pulse, and with it a 20 ps
+# limit stopped a spectrum record. A record that stops runs again as before.
+WIDE = "wide"
+WIDE_LIMIT = 10e-12
+COARSE_HZ = 31e9         # about 4 ps steps, the paced records' limit
+COARSE_AFTER = 1.0e-9    # the reset pulse ends about 0.56 ns after REF falls at tt
+HELD_STEPS = (WIDE, PACED) + MAX_STEPS
+# At ff a record that stops at 4 ps too ends the bench rather than running again at 1.5 ps, which
+# would not fit the bench's time. Before the mutex and ring ballast of doc/notes/tdc-timestep-ff.md ff
 # records stopped every few to few tens of cycles at 4, 3 and 2 ps.
-HELD_STEPS_AT = {"ff": HELD_STEPS[:2]}
+HELD_STEPS_AT = {"ff": HELD_STEPS[:3]}
 # ngspice tests the currents of its voltage sources against abstol. At the default 1 pA the trim
 # capacitors' bits fail that test at points where nothing moves, and each failed point costs 100
 # iterations, so 0.1 nA cuts the iterations of a reference cycle to about a third.
@@ -157,10 +169,43 @@ def pacer(hz, rises, stop):
         "Ramp pace_amp pace_smooth 10k",
         "Camp pace_smooth 0 1f",
     ]
+    return lines + sines("pace", "pace_smooth", hz)
+
+
+def sines(name, amplitude, hz):
+    """Eight sines at hz, a phase of pi/8 apart, each across 1 pF, scaled by the node amplitude."""
+    lines = []
     for phase in range(8):
-        lines += [f"Bpace{phase} pace{phase} 0 V = v(pace_smooth)*sin({2 * np.pi * hz:.6e}*time + {phase * np.pi / 8:.6f})",
-                  f"Cpace{phase} pace{phase} 0 1p"]
+        lines += [f"B{name}{phase} {name}{phase} 0 V = v({amplitude})*sin({2 * np.pi * hz:.6e}*time + {phase * np.pi / 8:.6f})",
+                  f"C{name}{phase} {name}{phase} 0 1p"]
     return lines
+
+
+def coarse_pacer(hz, falls, stop):
+    """Eight sines across 1 pF whose amplitude is high from 40 ps before every REF or CKV fall until
+    COARSE_AFTER past it, for the WIDE records: their truncation error holds the step near the paced
+    records' limit over the reset pulse, where 10 and 20 ps limits stopped. Windows that overlap merge."""
+    spans = []
+    for fall in sorted(falls):
+        begin, end = fall - 40e-12, fall + COARSE_AFTER
+        if spans and begin <= spans[-1][1] + 4e-12:
+            spans[-1][1] = max(spans[-1][1], end)
+        else:
+            spans.append([begin, end])
+    window = [(0.0, 0)]
+    for begin, end in spans:
+        window += [(max(begin - 2e-12, window[-1][0] + 1e-13), 0), (max(begin, window[-1][0] + 2e-13), 1),
+                   (end, 1), (end + 2e-12, 0)]
+    window = [point for point in window if point[0] < stop] + [(stop, 0)]
+    lines = ["Vcoarse coarse_window 0 PWL(" + " ".join(f"{t:.6e} {level}" for t, level in window) + ")",
+             "Rcoarse coarse_window coarse_amp 10k",
+             "Ccoarse coarse_amp 0 1f"]
+    return lines + sines("coarse", "coarse_amp", hz)
+
+
+def clock_falls(edges_s):
+    """Where the falls of clock_pwl's clock end: the first at 0.1 ns, then half a period after each rise."""
+    return [0.1e-9 + EDGE] + [edge + PERIOD / 2 + EDGE for edge in edges_s]
 
 
 # DECKS
@@ -169,10 +214,12 @@ def read_delay(mode):
 
 
 def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
-    """A TDC record at a fixed step limit, or at PACED_LIMIT with the pacer when max_step is PACED."""
-    paced = max_step == PACED
+    """A TDC record at a fixed step limit, at PACED_LIMIT with the pacer when max_step is PACED, or at
+    WIDE_LIMIT with the pacer and the coarse pacer when it is WIDE."""
+    wide = max_step == WIDE
+    paced = max_step in (PACED, WIDE)
     if paced:
-        max_step = PACED_LIMIT
+        max_step = WIDE_LIMIT if wide else PACED_LIMIT
     header, netlist = spice.signoff_files()
     vdd = spice.corner()["vdd"]
     lines = [
@@ -201,6 +248,8 @@ def tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, max_step):
     lines += [f"Cw_{name} {name} 0 {{cwire}}" for name in OUTPUTS]
     if paced:
         lines += ["", "* PACER"] + pacer(PACER_HZ, list(ref_edges) + list(ckv_edges), stop_s)
+    if wide:
+        lines += ["", "* COARSE PACER"] + coarse_pacer(COARSE_HZ, clock_falls(ref_edges) + clock_falls(ckv_edges), stop_s)
     lines += ["", ".ic " + " ".join(ring_ic("xtdc", vdd)), SOLVER,
               f".tran 1p {stop_s:.6e} 0 {max_step:g} uic", ""]
 
@@ -227,7 +276,7 @@ def run_tdc(folder, name, title, ref_edges, ckv_edges, word, mode, limits=MAX_ST
     text, limit = spice.run_ladder(lambda step: tdc_deck(title, ref_edges, ckv_edges, stop_s, word, mode, step),
                                    folder, name, limits)
     RECORD_COSTS.append((spice.iterations(text)[0], stop_s))
-    if limits[0] == PACED and limit != PACED:
+    if limits[0] in (PACED, WIDE) and limit != limits[0]:
         FALLBACKS.append(name)
     vdd = spice.corner()["vdd"]
     samples = read_samples(text, len(ref_edges), vdd)
@@ -376,9 +425,13 @@ def trim_word(folder, target=TARGET_STEP):
 
     The step falls almost linearly with the word, so the search starts from the straight line between
     the two end words and walks one word at a time until the target is bracketed, in about four runs
-    where a bisection takes seven.
+    where a bisection takes seven. The tdc, loop and model benches all trim; in a sign-off run the
+    first to ask runs the rings and the others read its result (rasvel/shared.py).
     """
-    folder = Path(folder)
+    return shared.once(f"tdc_rings_{target * 1e12:.3f}ps", CELLS, lambda: _trim_word(Path(folder), target))
+
+
+def _trim_word(folder, target):
     with ThreadPoolExecutor(2) as pool:
         low, high = pool.map(lambda word: ring_run(folder, word), (0, WORDS - 1))
     table = {0: low, WORDS - 1: high}
@@ -405,8 +458,13 @@ def calibrate(folder, word):
     """Mean slow-ring advance in lead mode (no skew, routing forced) and in zero-input mode, CAL_CODES conversions each.
 
     The lead-mode mean is the held lead the decode subtracts. The zero-input mean less the lead is the
-    code the loop locks to, with REF and CKV aligned at the TDC's pins.
+    code the loop locks to, with REF and CKV aligned at the TDC's pins. The tdc and loop benches both
+    calibrate; in a sign-off run the first to ask runs the records and the other reads its result.
     """
+    return shared.once(f"tdc_calibration_{word:02d}", CELLS, lambda: _calibrate(Path(folder), word))
+
+
+def _calibrate(folder, word):
     edges = [FIRST_EDGE + k * PERIOD for k in range(CAL_CODES + 1)]
     vdd = spice.corner()["vdd"]
     with ThreadPoolExecutor(2) as pool:
@@ -532,12 +590,16 @@ def print_costs():
     print(f"iterations = {iterations}")
     print(f"paced_fallbacks = {len(FALLBACKS)}")
     if FALLBACKS:
-        print(f"records run again at a fixed limit after a paced run stopped: {sorted(FALLBACKS)}", file=sys.stderr)
+        print(f"records run again at the next limit after a wide or paced run stopped: {sorted(FALLBACKS)}",
+              file=sys.stderr)
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 def main(argv):
-    # With --spectrum the bench runs the trim, the calibration and the spectrum records only
+    # With --spectrum the bench runs the trim, the calibration and the spectrum records only. They
+    # take about 0.76 million Newton iterations a corner, and with them CI no longer ends within its
+    # 120 minutes on a machine whose iterations cost about twice those of the run that brought them in
+    # (pending, tdc_shaping), so sign-off runs the bench without them.
     only_spectrum = "--spectrum" in argv[1:]
 
     # At normal priority the queued records held the dco and divider benches' short runs past those
@@ -564,23 +626,23 @@ def main(argv):
     print(f"local_step_spread_ps = {np.max(np.abs(local - local.mean())) * 1e12:.4f}")
     print(f"lead_lsb = {lead:.4f}")
     print(f"offset_lsb = {offset:.4f}")
-    spectral, dithers = spectrum_jobs(step)
     if only_spectrum:
+        spectral, dithers = spectrum_jobs(step)
         results = run_jobs(folder / "spectrum", spectral, word)
         shaping(results, spectral, dithers, step, lead, offset)
         print_costs()
         return 0
     print(f"period_mode_step_ps = {windowed * 1e12:.4f}")
+    print("shaping_db_per_decade not measured: the spectrum records run outside sign-off (make tdc-spectrum)",
+          file=sys.stderr)
 
-    # HELD, SATURATING AND SPECTRUM RECORDS
-    # The spectrum records are the longest, so they are queued first.
+    # HELD AND SATURATING RECORDS
     period_slow = chosen["slow_s"]
     saturating = sorted({SATURATION_ERROR, -SATURATION_ERROR, period_slow, -period_slow,
                          2 * period_slow, -2 * period_slow})
     jobs = [(f"held_{index:02d}", error, HELD_CODES, None) for index, error in enumerate(HELD_ERRORS)]
     jobs += [(f"sat_{index:02d}", error, SATURATING_CODES, None) for index, error in enumerate(saturating)]
-    results = run_jobs(folder / "held", spectral + jobs, word)
-    shaping(results, spectral, dithers, step, lead, offset)
+    results = run_jobs(folder / "held", jobs, word)
 
     rows, spread = [], []
     for name, error, codes_wanted, _ in jobs:

@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The TDC bench was never costed and came to about two hours a corner.
      - serious
      - Benches are costed in device-cycles, the TDC bench runs its held errors in parallel workers and takes its spectrum at a small error, and planted faults aim at short benches.
-     - bench CPU times recorded in the README. The tdc bench does not end within CI and prints no CPU time; counted from its case list it needs about 230 CPU-minutes a corner against 40 (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The circuit fault frac_leg_three_units (the DCO's modulator leg drawn with three fine units) moves the model's bandwidth out of its row at every corner (12.84, 24.41 and 12.13 MHz at tt, ss and ff in signoff sim runs of the model bench on a patched copy, outside CI), and the layout fault does not apply, because nothing analog is drawn on this kit.
+     - bench CPU times recorded in the README. The tdc bench does not end within CI and prints no CPU time; counted from its case list it needs about 230 CPU-minutes a corner against 40 (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The circuit fault frac_leg_three_units (the DCO's modulator leg drawn with three fine units) moves the model's bandwidth out of its row at every corner (12.84, 24.41 and 12.13 MHz at tt, ss and ff in signoff sim runs of the model bench on a patched copy, outside CI), and the layout fault is not built: nothing analog is drawn, so it is a slip in the logic's layout flow, caught by a flow row, and comes with the flow in CI (pending layout_flow_fault).
    * - R13
      - Every logic output through a kit buffer is about 550 devices, more than the loop budget holds.
      - moderate
@@ -116,7 +116,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - A band search drives the tile's spine at up to 13 GHz through clkbuf, outbuf and the corrector, and a tile that polls lock can read the old lock after a ratio write.
      - serious
      - The spine clock is gated without glitches from a ratio write until lock, the corrector's integrator is held meanwhile, and the write clears lock.
-     - The logic clears lock at a ratio write (logic bench, change_14_to_28 and change_28_to_14). The corrector's latch-based clock gate stops the spine low while the logic's lock is low and holds the integrator meanwhile, and the dcc bench checks that enabling it gives no runt pulse and a duty in range at once (doc/dcc.md).
+     - The logic clears lock at a ratio write (logic bench, change_14_to_28 and change_28_to_14). The corrector's latch-based clock gate stops the spine low while the logic's lock is low and holds the integrator meanwhile, and the dcc bench checks that enabling it after a hold gives no runt pulse and a duty in range within four cycles (0 cycles at ss in the .ci/run of commit 5f88a7d). The first enable after power-up is not in the bench and fails (doc/dcc.md).
    * - S5
      - In lock REF leads by about 20 ps inside the TDC. If CKV comes 18 ps early at the pins, REF leads by only 2 ps inside, the fast ring catches up on its first edge, and the plan flags saturation with the arbiter's sign, the wrong way for the loop, and discards the residue.
      - serious
@@ -151,7 +151,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - A constant held error in a noiseless run gives a periodic code with no slope to fit.
      - serious
      - A held error of 3.7 ps plus a seeded dither of up to 2 steps on the REF edge. The slope is fitted to the code minus the known input over the step.
-     - tdc bench (tdc_shaping): not yet measured in a CI run, see the README
+     - tdc bench's spectrum records (tdc_shaping): judged in the .ci/run of commit 210bf1b, and since run outside sign-off (make tdc-spectrum) on CI's time, see the README
    * - R18
      - The mean code's gain was about 25% off the trimmed step.
      - serious
@@ -170,7 +170,7 @@ The first loop was reviewed again once it had run. The findings below come from 
    * - R21
      - The tdc bench took 106 CPU-minutes a corner and ran outside CI.
      - serious
-     - The tdc bench runs in CI again, with its held errors and spectrum records in parallel run folders.
+     - The tdc bench runs in CI again, with its held errors in parallel run folders. Its spectrum records run outside sign-off (make tdc-spectrum) until a cheaper TDC cycle makes room for them in CI's time.
      - CI run (bench CPU times in the README). The tdc bench is over its 40 CPU-minutes a corner, so tdc_cost is on the pending list.
    * - R22
      - A single periodogram over 128 codes fails a correct TDC about one time in three.

@@ -37,6 +37,11 @@ def set_priority(priority):
     _priority = priority
 
 
+def get_priority():
+    """The slot priority of this process's later runs that name none."""
+    return _priority
+
+
 def signoff_files():
     """The corner's model header and the cells' netlist that signoff hands a command bench."""
     found = []

@@ -125,5 +125,31 @@ def test_a_stopped_paced_record_is_counted_as_a_fallback(corner, monkeypatch, tm
 
 
 def test_ff_records_stop_after_the_fixed_limit():
-    assert tdc.HELD_STEPS[0] == tdc.PACED
-    assert tdc.HELD_STEPS_AT["ff"] == (tdc.PACED, tdc.MAX_STEPS[0])
+    assert tdc.HELD_STEPS[:2] == (tdc.WIDE, tdc.PACED)
+    assert tdc.HELD_STEPS_AT["ff"] == (tdc.WIDE, tdc.PACED, tdc.MAX_STEPS[0])
+
+
+def test_a_wide_deck_carries_both_pacers_under_the_wide_limit(corner):
+    edges = [REF, REF + tdc.PERIOD]
+    ckv = [edge - 100e-12 for edge in edges]
+    deck = tdc.tdc_deck("held", edges, ckv, 6.5e-9, 8, "normal", tdc.WIDE)
+    assert f".tran 1p 6.500000e-09 0 {tdc.WIDE_LIMIT:g} uic" in deck
+    assert sum(line.startswith("Bpace") for line in deck.split("\n")) == 8
+    assert sum(line.startswith("Bcoarse") for line in deck.split("\n")) == 8
+    window = deck.split("Vcoarse coarse_window 0 PWL(")[1].split(")")[0].split()
+    times = [float(value) for value in window[::2]]
+    assert times == sorted(times)
+    opened = [times[index] for index in range(1, len(times)) if window[2 * index + 1] == "1" and window[2 * index - 1] == "0"]
+    closed = [times[index - 1] for index in range(1, len(times)) if window[2 * index + 1] == "0" and window[2 * index - 1] == "1"]
+    # CKV falls first, 100 ps before REF: each window opens 40 ps before CKV's fall ends and closes
+    # COARSE_AFTER after REF's, the first fall of both at 0.1 ns (only the falls before the deck's end)
+    falls_ckv = [fall + tdc.EDGE for fall in [0.1e-9] + [edge + tdc.PERIOD / 2 for edge in ckv] if fall < 6.5e-9]
+    falls_ref = [fall + tdc.EDGE for fall in [0.1e-9] + [edge + tdc.PERIOD / 2 for edge in edges] if fall < 6.5e-9]
+    assert opened == pytest.approx([fall - 40e-12 for fall in falls_ckv], abs=1e-15)
+    assert closed[:len(falls_ref)] == pytest.approx([fall + tdc.COARSE_AFTER for fall in falls_ref], abs=1e-15)
+    assert deck.index("Vcoarse") < deck.index("\n.ic ")
+
+
+def test_a_paced_deck_has_no_coarse_pacer(corner):
+    deck = tdc.tdc_deck("held", [REF], [REF], 2.6e-9, 8, "normal", tdc.PACED)
+    assert "coarse" not in deck

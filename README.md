@@ -25,13 +25,13 @@ Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on 
 | retime_margin (ps), own row | at least 10 | 56.94 | 39.59 | 42.93 | divider | met |
 | tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | tdc | missed, pending |
 | tdc_range (ps) | at least 100 | 3 | 8 | 8 | tdc | missed, pending |
-| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | tdc | missed, pending |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | tdc, spectrum records | missed, pending; the records now run outside sign-off (make tdc-spectrum), so CI no longer judges the row |
 | tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | tdc | met |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | tdc | stretch, missed, gates nothing |
 | bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | model | missed at ss, pending |
 | peaking (dB) | at most 2 | 1.013 | 1.055 | 0.9785 | model | met |
-| relock_up (us) | at most 1.5 | 0.78 | 0.988 | 0.848 | model | met |
-| relock_down (us) | at most 1.5 | 1.036 | 0.912 | 0.924 | model | met |
+| relock_up (us) | at most 1.5 | 0.78 | 0.988 | 0.848 | model | met in the model only, whose divider restarts; fails with divn, which has no restart input yet (pending divider_restart) |
+| relock_down (us) | at most 1.5 | 1.036 | 0.912 | 0.924 | model | met in the model only, whose divider restarts; fails with divn, which has no restart input yet (pending divider_restart) |
 | jitter (ps rms), at tt | at most 5 | 0.7462 | | | model, estimate | met |
 | jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | model, estimate | stretch, met |
 | lock_tt, lock | locked (1) | 1 | 1 | 1 | loop, settle | met |
@@ -49,7 +49,7 @@ Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on 
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-The tdc bench's held, saturating and spectrum records and the loop bench's settling run now run under a 4 ps limit, with a sine pacer that holds the step under 2 ps from 40 ps before each input edge until both rings stop (doc/notes/tdc-simulation-cost.md, doc/notes/loop-simulation-cost.md). That takes about 30% of their Newton iterations off, and it brought the tdc bench's spectrum records back into the sign-off run, so shaping is judged at every corner for the first time. It misses at 14.28, 4.49 and 14.25 dB/decade (pending, tdc_shaping). At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole there. Conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). The settling run locks at every corner (cycles 43, 41 and 66) and agreement reads 10.9, 10.43 and 12.83%. At ff it locks at cycle 66 against 56 in the 2 ps run of commit 73db282, since any change to the settling deck moves single codes and the loop then follows a slightly different path (doc/notes/loop-simulation-cost.md). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31 (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
+The tdc bench's held, saturating and spectrum records and the loop bench's settling run now run under a 4 ps limit, with a sine pacer that holds the step under 2 ps from 40 ps before each input edge until both rings stop (doc/notes/tdc-simulation-cost.md, doc/notes/loop-simulation-cost.md). That takes about 30% of their Newton iterations off, and it brought the tdc bench's spectrum records back into the sign-off run, so shaping was judged at every corner for the first time. It missed at 14.28, 4.49 and 14.25 dB/decade (pending, tdc_shaping). On the slower machine of the later .ci/runs, CI did not end within its 120 minutes with them, so they run outside sign-off again (`make tdc-spectrum`), and no CI run judges shaping until a cheaper TDC cycle makes room for them. At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole there. Conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). The settling run locks at every corner (cycles 43, 41 and 66) and agreement reads 10.9, 10.43 and 12.83%. At ff it locks at cycle 66 against 56 in the 2 ps run of commit 73db282, since any change to the settling deck moves single codes and the loop then follows a slightly different path (doc/notes/loop-simulation-cost.md). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31 (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
 
 Other figures of the same run.
 
@@ -104,6 +104,8 @@ CPU time of each bench in the .ci/run of commit 210bf1b (ngspice and Icarus runs
 
 That .ci/run took 4622 s (about 77 minutes) of wall time, the sign-off's benches 4086 s of it and the planted faults 502 s, and .ci/run's total of the bench CPU times it read is 32,310 s. Its figures and Newton iterations are those of an earlier run of the same decks (86 minutes, 35,921 s of CPU), whose commit did not land. CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench runs about 450 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes, six saturating errors of 4 and four spectrum records of 64) at 3,710 to 4,043 iterations a cycle, 1.69 to 1.84 million iterations a corner. The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took 1,760 to 1,848 s of CPU each, against about 2,600 s at the plain 2 ps limit. The tdc bench's records are served last in the pool and end the sign-off, the last at ss 68 minutes after it started. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2.2 hours on 4 cores for the benches alone (32,310 s over 4), about 2.5 with the planted faults, and about 4.5 and 5 hours on 2, past CI's hard limit of 120 minutes.
 
+The last two .ci/runs before this README's, of commits f0920d1 and 20ce9cc (clean clones, 8 cores, empty HOME), ran on a machine whose Newton iterations cost about twice the CPU of that run's (5.9 ms an iteration for a held TDC record run alone, 7.8 ms beside seven others), and neither ended: the tdc bench stopped at its 110 minutes at every corner, so no TDC row had a value, and CI took 7,710 and 7,444 s, past its 7,200. In the second, with the block measurements shared and the tdc bench's wide records, the other benches took 22,658 s of CPU against 26,159 in the first (dco 241, 347 and 260 s at tt, ss and ff, divider 182, 201 and 229 s, loop 6,795, 6,652 and 5,978 s, model 576, 299 and 354 s, dcc 522 s, logic 22 s), with the same figures, the planted faults 792 s against 1,050, and the tdc bench had 33 of its 54 held, saturating and spectrum records done when it stopped (pending ci_time).
+
 ### Simulator slots
 
 Every ngspice and Icarus run of the sign-off, the planted faults' copies included, takes a slot of one pool for the whole machine (rasvel/slots.py): a lock file a slot in one folder outside the project, as many slots as the cores unless RASVEL_SLOTS says otherwise. Waiting runs are served by priority, then by how long they have waited. The loop bench's settling run and its cycles run's chain go first, since they set the sign-off's wall time, and the tdc bench's records go last, since each holds a slot for about ten minutes; every other run is in between. signoff starts every bench at once (`-j 64`), and the pool, not signoff, sets how many simulations run.
@@ -120,9 +122,13 @@ The pool has as many slots as the cores because of this benchmark (`make through
 
 Past one run a core the machine gains 6% and every run takes twice the wall time. Here the CPU time of an iteration did not grow with the load, unlike the plan's first measurement (Simulation cost), so a bench's CPU time read from a run with no more simulations than cores is a cost. Costs are counted in Newton iterations, which ngspice prints with `rusage` (rasvel/spice.py reads them).
 
+### Block measurements shared between benches
+
+The dco, loop and model benches all need the DCO's bands, the loop and model benches its fit, the divider, loop and model benches the divider's figures, the tdc, loop and model benches the TDC's trim from its free-running rings, and the tdc and loop benches its lead and zero-input calibration. In a sign-off run the first bench to ask runs each of these at its corner, at normal slot priority at least, and the others wait on a lock and read its result (rasvel/shared.py). The results lie under the run's own build folder, which signoff empties at the start of every run, under a key made of the corner and a hash of the model header, of the measured cells' subcircuits as the asking bench's own netlist holds them, and of every source the benches read, so the same decks are never run twice in one run and no result is read by a bench whose circuit or sources differ. Every bench that asks reads its own netlist for that key: in the .ci/run of commit 20ce9cc, before the key read it, the model bench at ss read all its blocks from the others and never read its netlist, so signoff took none of its figures there. A bench run alone with `signoff sim` measures for itself. A bench's CPU time counts the runs it made itself, so which bench carries a shared measurement's CPU time depends on which asked first; the total does not.
+
 ### Step limits
 
-The tdc bench's trim, calibration and ring-period decks, the loop bench's TDC trim and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). The tdc bench's held, saturating and spectrum records and the loop bench's settling run run under a 4 ps limit with the pacer, which holds the step under 2 ps while the start paths and the rings run. A paced record that stops with "timestep too small" runs again at 2 ps, then at 1.5 ps (at ff a stop at 2 ps ends the bench), and a paced settling run that stops runs again at 2 ps, whose stop fails the bench, since a repeat at a finer limit would not end within the loop bench's time. A cycles run or a 2 ps TDC deck that stops is repeated at 1.5 ps, never at a coarser limit. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps and 3,700 to 4,000 paced; the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
+The tdc bench's trim, calibration and ring-period decks, the loop bench's TDC trim and cycles run, and the model bench's ring decks run at a 2 ps step limit, the limit from which halving moves a held TDC record's figure by less than 0.03 LSB and its mean conversion time by less than 10 ps at tt and ss (doc/tdc-accuracy.md, `make tdc-accuracy`; at ff it misses by 0.015 LSB, pending step_limit_check). The loop bench's settling run runs under a 4 ps limit with the pacer, which holds the step under 2 ps while the start paths and the rings run. The tdc bench's held, saturating and spectrum records run first under a 10 ps limit with the same pacer and a coarse one that holds the step near 4 ps from 40 ps before each REF or CKV fall until 1 ns after it, so that only the stretches where the whole TDC is still take longer steps (doc/notes/tdc-simulation-cost.md, Wide steps while the TDC is still). A record that stops with "timestep too small" runs again paced under 4 ps, then at 2 ps and 1.5 ps (at ff a stop at 2 ps ends the bench), and a paced settling run that stops runs again at 2 ps, whose stop fails the bench, since a repeat at a finer limit would not end within the loop bench's time. A cycles run or a 2 ps TDC deck that stops is repeated at 1.5 ps, never at a coarser limit. A TDC reference cycle costs 5,000 to 5,900 Newton iterations at 2 ps, 3,700 to 4,000 paced, and on the records that were run both ways 15 to 21% fewer under the wide setting (4% on a saturating record); the settings tried to cut it, none of which reached the plan's 1,500 at that accuracy, are in doc/notes/tdc-simulation-cost.md (`make tdc-cost`), and those for the loop decks in doc/notes/loop-simulation-cost.md (`make loop-cost`).
 
 ## Design
 
@@ -175,7 +181,7 @@ Logic outputs that change during the cycles run (the modulator bit and the fine 
 
 ## Model
 
-The model bench (benches/model_bench.py) runs the dco and divider block benches and the TDC's free-running rings at its corner, fits the Verilog-A DCO and divider to them, and runs rasvel_ctrl in Icarus around them in one ngspice run of about 8,200 reference cycles, so the trims, band search, fine-gain measurement and gain scaling are the logic's own. It gives the bandwidth and peaking at ratios 14, 24 and 28 from 80 ps phase steps, and the relocks from 14 to 28 and back at eight CKV phases spread over a reference period (doc/model.md). At tt it also runs the noise budget: the DCO's impulse sensitivity from charge kicks in a transient of the transistor ring, its device noise from .noise at bias points of the cycle, and the TDC, modulator and reference terms through the loop's transfer functions (doc/jitter.md). The kit's model cards carry no noise parameters, so BSIM-CMG's default noise sets the device terms, and the jitter is an estimate from simulated sensitivities, not a measured random jitter.
+The model bench (benches/model_bench.py) runs the dco and divider block benches and the TDC's free-running rings at its corner, side by side (in a sign-off run they are shared with the dco, divider and tdc benches, see Block measurements shared between benches), fits the Verilog-A DCO and divider to them, and runs rasvel_ctrl in Icarus around them in one ngspice run of about 8,200 reference cycles, so the trims, band search, fine-gain measurement and gain scaling are the logic's own. It gives the bandwidth and peaking at ratios 14, 24 and 28 from 80 ps phase steps, and the relocks from 14 to 28 and back at eight CKV phases spread over a reference period (doc/model.md). At tt it also runs the noise budget: the DCO's impulse sensitivity from charge kicks in a transient of the transistor ring, its device noise from .noise at bias points of the cycle, and the TDC, modulator and reference terms through the loop's transfer functions (doc/jitter.md). The kit's model cards carry no noise parameters, so BSIM-CMG's default noise sets the device terms, and the jitter is an estimate from simulated sensitivities, not a measured random jitter.
 
 The logic also goes through the kit's stock OpenROAD flow (`make flow`, doc/flow.md). Its detailed routing takes over an hour on two cores, so it runs outside CI, and the flow rows stand on the pending list.
 
@@ -188,7 +194,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | gain_ratio_inverted | rtl/gain_scale.sv scales the gains by the ratio the wrong way up | logic bench, logic_failures |
 | dcc_complement_from_driver | spice/dcc.sp takes the complement's average from the driver node instead of the complement | dcc bench at ss, duty |
 | frac_leg_three_units | spice/dco.sp draws the modulator's leg like a band leg, with a fine unit on each of the three stages, so the toggled bit carries three fine units; the fine-gain measurement counts at whole words and never sees it | model bench at tt, ss and ff, bandwidth |
-| layout fault | not applicable: nothing analog is drawn on this kit, so there is no layout for a fault to act on | |
+| layout fault | not built: nothing analog is drawn, but the logic goes through the kit's OpenROAD flow to a routed layout that the flow rows judge, so the fourth fault is a slip in that flow (for example a setting that leaves the 5% derate out), caught by a flow row; it comes with the flow in CI (pending layout_flow_fault) | |
 
 The three patches were each caught in the .ci/run of commit 06d94a0 (faults check, 1117 s). In the .ci/run of commit 944e5bd (faults check, 660 s) gain_ratio_inverted and dcc_complement_from_driver were caught, and frac_leg_three_units could catch nothing, since the bandwidth row it fails already failed without it (pending).
 

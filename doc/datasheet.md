@@ -81,7 +81,7 @@ The analog blocks are joined in the subcircuit rasvel_core. The corrector (dcc) 
 | div_restart | out | high for one cycle to restart the divider from the next REF edge |
 | lock | out | lock flag, also the corrector's enable |
 
-Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only.
+Every output leaves from a flop on clk, so the words change 2 ns away from any REF rise. frac leaves from the modulator's flop on ckd4. Note that divn has no restart input yet, so div_restart acts on the behavioural divider of the model only, and so the chip cannot yet relock within 1.5 µs.
 
 ### dcc
 
@@ -121,7 +121,7 @@ After reset the loop is parked (lock low, spine gated) until CTRL is written wit
 6. Frequency acquisition on 64-cycle ckd4 counts.
 7. Divider restart from a REF edge, then phase acquisition in the wide gear and the nominal gear.
 
-With the logic bench's behavioural plant a cold start locks 1592 to 1676 reference cycles (6.4 to 6.7 µs) after the write. The start-up sequence has run on the logic bench and in the model bench, but not in the transistor closed-loop runs, which start from preset codes.
+With the logic bench's behavioural plant a cold start locks 1592 to 1676 reference cycles (6.4 to 6.7 µs) after the write. These lock times need the divider restart. divn has no restart input yet, and without it a relock misses 1.5 µs and a cold start can end in cal_fail. The start-up sequence has run on the logic bench and in the model bench, but not in the transistor closed-loop runs, which start from preset codes.
 
 ### Lock and loss of lock
 
@@ -135,7 +135,7 @@ Writing enable 0 parks the loop and keeps the trims, the gain and the stored ban
 
 ### Spine gating
 
-The corrector gates the spine with a latch-based clock gate on en (lock). The latch is transparent while in is low, so a change of en while in is high waits for the next low phase and the spine never carries a shortened pulse. While en is low the spine stays low and the integrator and both RC averages are held, so the duty is right from the first pulse after lock. In the dcc bench at tt and ss the duty was back within 47.5 to 52.5% no later than the fourth cycle after the enable, for holds of 30 cycles. At two crossed corners (slow and cold, and fast and hot at low supply) it took 6 and 5 cycles (note Duty after the enable at the crossed corners). A hold as long as a relock (1.5 µs) was not simulated. By the measured drift of vctl (1.8 mV/µs at ss) it would cost about 0.6% of duty for the first cycles (Duty-cycle corrector, section Limits).
+The corrector gates the spine with a latch-based clock gate on en (lock). The latch is transparent while in is low, so a change of en while in is high waits for the next low phase and the spine never carries a shortened pulse. While en is low the spine stays low and the integrator and both RC averages are held, so the duty is right from the first pulse after lock. This holds after a hold. At the first enable after power-up the integrator starts from its power-up level, and the first spine cycles are far from 50% duty (this case fails). In the dcc bench at tt and ss the duty was back within 47.5 to 52.5% no later than the fourth cycle after the enable, for holds of 30 cycles. At two crossed corners (slow and cold, and fast and hot at low supply) it took 6 and 5 cycles (note Duty after the enable at the crossed corners). A hold as long as a relock (1.5 µs) was not simulated. By the measured drift of vctl (1.8 mV/µs at ss) it would cost about 0.6% of duty for the first cycles (Duty-cycle corrector, section Limits).
 
 ## Performance
 
@@ -166,14 +166,14 @@ The loop figures come from two runs that together stand in for one transistor ru
 | duty (%), at ss | 47.5 to 52.5 | | 51.19 | | 1.31 points (ss) | schematic, dcc bench, 5 seeds | CI |
 | bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | missed by 0.22 MHz (ss) | model | CI |
 | peaking (dB) | at most 2 | 1.013 | 1.055 | 0.9785 | 0.94 dB (ss) | model | CI |
-| relock_up (µs) | at most 1.5 | 0.78 | 0.988 | 0.848 | 0.51 µs (ss) | model | CI |
-| relock_down (µs) | at most 1.5 | 1.036 | 0.912 | 0.924 | 0.46 µs (tt) | model | CI |
+| relock_up (µs) | at most 1.5 | 0.78 | 0.988 | 0.848 | 0.51 µs (ss), met in the model only, whose divider restarts; fails with divn, which has no restart input yet (pending divider_restart) | model | CI |
+| relock_down (µs) | at most 1.5 | 1.036 | 0.912 | 0.924 | 0.46 µs (tt), met in the model only, whose divider restarts; fails with divn, which has no restart input yet (pending divider_restart) | model | CI |
 | jitter (ps rms), at tt | at most 5 | 0.7462 | | | 4.25 ps | estimate, model loop with schematic DCO sensitivity and .noise | CI |
 | jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | 3.25 ps | estimate, as above | CI |
 | agreement (%) | at most 20 | 10.9 | 10.43 | 12.83 | 7.17 points (ff) | model against settling run, loop bench | CI |
 | tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | missed by 7.53 LSB (ss) | schematic, tdc bench | CI |
 | tdc_range (ps) | at least 100 | 3 | 8 | 8 | missed by 97 ps (tt) | schematic, tdc bench | CI |
-| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | missed by 12.5 dB/decade (ss) | schematic, tdc bench spectrum records | CI |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | missed by 12.5 dB/decade (ss) | schematic, tdc bench spectrum records | CI of commit 210bf1b; since then outside CI (make tdc-spectrum) |
 | tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | 0.125 ns (ss) | schematic, tdc bench | CI |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not measured | | | bench not built | |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | missed by 0.93 ps | schematic, tdc bench | CI |

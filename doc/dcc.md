@@ -1,6 +1,6 @@
 # Duty-cycle corrector
 
-The corrector (spice/dcc.sp, subcircuit dcc) takes the clock from outbuf and drives the tile's 100 fF clock spine. Its last stage is a current-starved inverter whose pull-up and pull-down are both set by one control voltage, vctl. A differential integrator compares the RC averages of the spine and of its complement and moves vctl until they are equal, which puts the spine's duty at 50% whatever the duty at its input. A latch-based clock gate stops the spine low while the loop relocks, and the integrator and both averages are held meanwhile, so the duty is right from the first pulse after the enable.
+The corrector (spice/dcc.sp, subcircuit dcc) takes the clock from outbuf and drives the tile's 100 fF clock spine. Its last stage is a current-starved inverter whose pull-up and pull-down are both set by one control voltage, vctl. A differential integrator compares the RC averages of the spine and of its complement and moves vctl until they are equal, which puts the spine's duty at 50% whatever the duty at its input. A latch-based clock gate stops the spine low while the loop relocks, and the integrator and both averages are held meanwhile, so the duty is right from the first pulse after the enable. This holds after a hold. At the first enable after power-up the integrator starts from its power-up level, and the first spine cycles are far from 50% duty (this case fails).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -11,7 +11,7 @@ The corrector (spice/dcc.sp, subcircuit dcc) takes the clock from outbuf and dri
 
 ## Design
 
-We kept the device count low, because every device costs simulation time in the loop and dcc benches. The corrector has 52 devices, 24 of them in the integrator.
+The device count is kept low, because every device costs simulation time in the loop and dcc benches. The corrector has 52 devices, 24 of them in the integrator.
 
 - Clock gate. A pass-gate latch with a weak keeper is transparent while in is low, so the latched enable (held) can only change between pulses. A NOR of the inverted clock and the inverted latched enable gives in AND held, and a 96-fin inverter drives the output switches from it. A change of en while in is high waits for the next low phase, so the spine never carries a shortened pulse. When disabled, the spine stays low.
 - Starved output stage. The switches (400 fins each) sit between the output and the starving devices, an slvt pmos head of 600 fins and an rvt nmos foot of 700 fins, whose gates are both on vctl. A rise in vctl weakens the head and strengthens the foot, so the rising edge comes later and the falling edge earlier, and the duty falls.
@@ -127,5 +127,6 @@ The planted fault tests/faults/dcc_complement_from_driver.patch feeds the comple
 ## Limits
 
 - Holds were simulated for 30 cycles (5 ns). vctl drifted by up to 1.8 mV/µs at ss. A hold of 1.5 µs, the relock time, would move vctl by about 3 mV, which by the range vctl spans from 40% to 60% input is about 0.6% of duty for the first cycles after the enable. Longer holds were not simulated.
+- The held integrator and averages keep the duty right after a hold only. At the first enable after power-up vctl starts from its power-up level, and the first spine cycles are far from 50% duty (this case fails, note Duty at the first enable after power-up).
 - The enable case releases en at two phases of the clock, away from its rising edge. An en edge at the moment the latch closes can leave the latch metastable, as in any latch-based clock gate.
 - The bench took 557 s of CPU at ss and 605 s at tt, on a machine shared with other simulations.

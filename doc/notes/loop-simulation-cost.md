@@ -98,6 +98,10 @@ The run with only `set xtrtol=7` at 2 ps is a control. Its time grid straddled t
 
 The loop bench's settling run now takes the 4 ps limit, the 72 GHz pacer and xtrtol=7, in its one-cycle start run and its main run. At tt it costs 4,317 iterations a cycle against 6,271, 31% less. The 6 ps limit saves more at tt, but the paced copy of the ff settling deck of the same CI run stopped with "timestep too small" at 0.78 ns, in the first reset, at 6 ps, while the 4 ps copy ran past it (that run was ended at cycle 29 to free the machine for CI, with no stop until then). If either run stops with "timestep too small", both are repeated without the pacer on the ladder of plain limits (today 2 ps only). A paced run may step d_cosim back by up to 2 ps, as the cycles run may, because of the pacer's rejected points. The loop bench prints the limit and pacer its settling run ended with (settle_max_step_ps, settle_pace_ghz). `make loop-cost` also runs the paced deck for its 10 cycles (the paced setting).
 
+### Wider steps, tried once
+
+A ten-cycle copy of the tt settling deck of the .ci/run of commit f0920d1, with the limit raised to 10 ps and a coarse pacer (31 GHz, about 4 ps steps) from 0.3 ns before each REF fall until 1 ns after it, as the tdc bench's wide records have, stopped with "timestep too small" at 1.62 ns, before the first REF rise of the run, with the cause unrecorded. The settling run keeps the 4 ps limit. Unlike the tdc bench's records, this deck is never still: the retime flop is clocked by the oscillator's 6 GHz output all through the cycle.
+
 ### Not run
 
 - ss with the paced deck, and ff past cycle 29 outside CI.

@@ -1,6 +1,6 @@
 # The tdc bench in sign-off
 
-The tdc bench now runs to its end at every corner in sign-off. It trims from the free-running rings, takes the lead and zero-input codes (8 codes each) and the ring-period step (4 windows a ring), then holds eight errors for 16 codes each (-100, -40, -8, -3, +3, +8, +40 and +100 ps) and six saturating errors for 4 codes each (±300 ps, one and two slow-ring periods of either sign), and four dithered spectrum records of 64 codes. The held, saturating and spectrum records run paced, under a 4 ps limit (below). `make tdc-spectrum` runs the trim, the calibration and the spectrum records alone.
+The tdc bench now runs to its end at every corner in sign-off. It trims from the free-running rings, takes the lead and zero-input codes (8 codes each) and the ring-period step (4 windows a ring), then holds eight errors for 16 codes each (-100, -40, -8, -3, +3, +8, +40 and +100 ps) and six saturating errors for 4 codes each (±300 ps, one and two slow-ring periods of either sign), and, outside sign-off, four dithered spectrum records of 64 codes (`make tdc-spectrum`). The held, saturating and spectrum records run paced, first under a 10 ps limit with a coarse pacer over the REF and CKV falls and the reset pulse, and, where that stops, under a 4 ps limit (below, and TDC simulation cost, Wide steps while the TDC is still). Its trim and calibration are shared with the loop and model benches (rasvel/shared.py). `make tdc-spectrum` runs the trim, the calibration and the spectrum records alone.
 
 ## Cost
 
@@ -24,6 +24,10 @@ Up to commit 73db282 the spectrum ran outside sign-off. In the CI run of commit 
 The spectrum needs at least 256 codes, so only a cheaper TDC cycle brings it back into sign-off. The TDC simulation cost note lists the settings tried. None reached the plan's 1,500 iterations a cycle at the accuracy of the 2 ps limit.
 
 Since the ff repair, records at a 4 ps limit with a 70 GHz sine pacer that holds the step while the rings run no longer stopped at ff. On copies of the decks of the .ci/run of commit 73db282 and of `make tdc-spectrum` at tt it took 27 to 31% fewer iterations (3,899 a cycle over the ff held and saturating records, 3,581 over the tt spectrum records), with no stop, every saturating conversion flagged, the conversion-time figure within 1.1 ps and the spectrum's means unchanged. Four of the eight held means at ff moved by 0.06 to 0.19 LSB, as they do under a plain 1.9 ps limit, because the pacer runs the rings at about 1.8 ps rather than 2 ps. The larger steps while the rings are stopped moved none (TDC simulation cost, Paced records after the ff repair). The bench therefore runs its held, saturating and spectrum records paced, and the spectrum records are back in the sign-off run.
+
+The three .ci/runs after commit 210bf1b (commits 5f88a7d, f0920d1 and 20ce9cc) ran on a machine whose Newton iterations cost about twice as much CPU, and none ended within CI's 120 minutes: the tdc bench stopped at its 110 minutes at every corner, with the spectrum records' 0.76 million iterations a corner (wide records) still queued or running. The spectrum records therefore run outside sign-off again (`make tdc-spectrum`), as design review R48 asks of a part that takes CI past 50 minutes on 8 cores, and shaping is judged in no CI run until a cheaper TDC cycle makes room for them (pending, tdc_shaping). The bench prints that shaping was not measured and why, and signoff reads the row as without a value.
+
+Without them the bench at ss (`signoff sim signoff/rasvel.toml tdc --corner ss`, schematic, run alone on 8 slots) took 778,024 iterations (3,994 a reference cycle), 3,959 s of CPU and about 14 minutes, and read the same figures as the .ci/run of commit 210bf1b there: linearity 7.6266 LSB, range 8 ps, conversion 1.8747 ns, trim word 13 and step 2.9303 ps, with no record falling back from the wide setting.
 
 ## Slot priority
 

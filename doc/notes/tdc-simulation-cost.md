@@ -458,3 +458,42 @@ The saturating records' short slow-ring run after REF falls still starts at 4 ps
 | Best line (step, offset, largest residual) | 2.934 ps, 3.117, 1.109 LSB | 2.933 ps, 3.086, 0.949 LSB |
 
 The spectrum records add about 0.93 million iterations a corner and the pacer takes about 0.3 million off the rest.
+
+## Wide steps while the TDC is still
+
+With the paced records' fine pacer holding the step under 2 ps from 40 ps before each input rise until both rings stop, about 60% of a held record's time points still fell at the 4 ps limit, in the stretches where nothing in the TDC moves. A second, coarse pacer (eight sines at 31 GHz, about 4 ps steps) was therefore opened from 40 ps before each REF or CKV fall until 1 ns after it, over the reset pulse and the realignment, and the `.tran` limit raised, so that only the still stretches take longer steps. Every window opens at a PWL corner, which is a breakpoint and cuts the step, so a window does not open during a long step.
+
+The decks were the tdc bench's own: those of the .ci/run of commit f0920d1 (clean clone, its held_01, spectrum_0 and spectrum_1 at tt, held_00 and held_03 at ss, held_00 at ff), of commit 5f88a7d (spectrum_0 at ss), and for the others the same decks run here with the paced settings as the reference. Each was copied with the coarse pacer added and the limit raised, and run alone in ngspice, four to nine at once. Codes are the slow ring's advances with their sign and flag, read as the bench reads them (schematic).
+
+| Record | Corner | Paced, 4 ps | Coarse pacer, 20 ps | Coarse pacer, 10 ps | Codes against the paced record |
+|---|---|---|---|---|---|
+| held -40 ps, 17 reads | tt | 66,410 | 50,898 | 56,446 | equal at both limits |
+| held -100 ps | ss | 84,564 | 78,495 | | equal |
+| held -3 ps | ss | 62,965 | 48,102 | | equal |
+| held +100 ps | ss | 85,037 | 79,254 | | equal, flags too |
+| held -100 ps | ff | 76,013 | 65,151 | | equal |
+| held +3 ps | ff | 58,570 | 41,867 | 46,227 | 4 of 17 differ, the same at both limits; mean 9.875 against 9.812 |
+| saturating -864 ps, 5 reads | tt | 23,149 | | 22,188 | equal |
+| spectrum record 0, 65 reads | tt | 233,126 | stopped at 110.7 ns | 189,647 | equal |
+| spectrum record 1 | tt | 233,016 | | 189,462 | 16 differ, in +1/-1 pairs; mean equal |
+| spectrum record 0 | ss | 247,647 | | 207,888 | 15 differ; mean 15.359 against 15.375 |
+| spectrum record 0 | ff | 222,463 | | 174,807 | one +1/-1 pair; mean equal |
+
+The figures are Newton iterations. Without the coarse pacer, a 10 ps and a 20 ps limit stopped at 0.47 and 0.35 ns, in the first reset pulse ("timestep too small" at the REF driver's input and output nodes), and a 40 ps limit with the coarse pacer stopped at 58.9 ns, 0.8 ns after a REF rise where the rings stop (at the driver's middle node). With the coarse pacer a 20 ps limit stopped the tt spectrum record at 110.7 ns, 0.61 ns after a REF rise, at node trim0, a trim bit held through 1 kohm, and a record that stops costs its partial run as well as the paced run after it, so the bench takes 10 ps: 15% fewer iterations on the held -40 ps record and 16 to 21% on the spectrum records. The saturating record saves only 4%, because its rings run for most of each cycle.
+
+Where codes differ, a conversion near a decision went the other way and the residue carried the difference to the next one, so the codes move in +1/-1 pairs and a held mean moves by at most 0.06 LSB, as it does between step limits of 1 and 2 ps at ff (pending step_limit_check). The spectrum's slope is read from such codes; how far it moves is seen only in a whole run. Not run: the held records at +8 and +40 ps, the other saturating errors, spectrum records 2 and 3, and held records at ss other than the four above. A record that stops under the wide setting runs again paced, then at the fixed limits as before (benches/tdc.py, HELD_STEPS).
+
+The whole tdc bench at ff with the wide records (`signoff sim signoff/rasvel.toml tdc --corner ff`, schematic, trim word 4, beside a model bench run and after the copies above) ran every record through under the wide setting, with no fallback. Against the .ci/run of commit 210bf1b at ff, whose records ran paced:
+
+| Figure | 210bf1b, paced | Wide records |
+|---|---|---|
+| Newton iterations, trim and calibration included | 1,688,734 | 1,398,586 |
+| Iterations a reference cycle | 3,710 | 3,073 |
+| CPU | 6,046 s | 10,837 s, on a machine whose iterations cost about 2.2 times as much |
+| tdc_linearity | 1.192 LSB | 1.1919 LSB |
+| tdc_range | 8 ps | 3 ps |
+| tdc_conversion | 1.2356 ns | 1.2365 ns |
+| tdc_shaping | 14.25 dB/decade | 12.61 dB/decade |
+| Best line (step, offset, largest residual) | 2.933 ps, 3.086, 0.949 LSB | 2.934 ps, 3.078, 0.945 LSB |
+
+The range moved because the +8 ps mean now sits 0.501 LSB off its line (6.3125 against 5.8116), just past the 0.5 LSB the figure allows, after the +3 ps mean moved by 0.06 LSB as in the copies above. The shaping slope moved by 1.6 dB/decade, within the scatter of about 2 dB/decade that its estimator shows over four records of 64 codes on an ideal first-order sequence (pending tdc_spectrum_records). Both rows were already missed by far.
