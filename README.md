@@ -14,7 +14,7 @@ Rasvel is a per-tile clock generator for an ASAP7 many-core accelerator. It is a
 
 ## Results
 
-Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
+Every figure below comes from a `.ci/run` of commit e285519 on a clean clone on a machine with 8 cores, which runs the tests and `signoff run signoff/rasvel.toml`, except tdc_shaping, which comes from the `.ci/run` of commit 210bf1b, the last that ran the tdc bench's spectrum records. The block, loop, corrector and tdc figures come from the schematic, with ideal passives spread by corner. The model figures come from the behavioural loop of the model bench, whose parameters the same bench measured on the schematic at the same corner, and the jitter is an estimate from simulated sensitivities (see Model below). The logic rows come from the logic bench, which closes the loop around a behavioural plant and has no corner. Rows not met are on the pending list (signoff/pending) with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on 
 | divider_fmax (GHz) | at least 7.7 | 27.5 | 19.5 | 35.5 | divider | met |
 | retime_margin (ps), own row | at least 10 | 56.94 | 39.59 | 42.93 | divider | met |
 | tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | tdc | missed, pending |
-| tdc_range (ps) | at least 100 | 3 | 8 | 8 | tdc | missed, pending |
-| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | tdc, spectrum records | missed, pending; the records now run outside sign-off (make tdc-spectrum), so CI no longer judges the row |
+| tdc_range (ps) | at least 100 | 3 | 8 | 3 | tdc | missed, pending |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | tdc, spectrum records | missed in the .ci/run of commit 210bf1b, pending; the records now run outside sign-off (make tdc-spectrum), so CI does not judge the row |
 | tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | tdc | met |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | tdc | stretch, missed, gates nothing |
 | bandwidth (MHz) | 6 to 10 | 9.379 | 10.22 | 8.250 | model | missed at ss, pending |
@@ -49,7 +49,7 @@ Every figure below comes from a `.ci/run` of commit 210bf1b on a clean clone on 
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not built | | | pending |
 | flow_violations, flow_setup, flow_hold, flow_derate | | outside CI | | | flow (make flow) | pending |
 
-The tdc bench's held, saturating and spectrum records and the loop bench's settling run now run under a 4 ps limit, with a sine pacer that holds the step under 2 ps from 40 ps before each input edge until both rings stop (doc/notes/tdc-simulation-cost.md, doc/notes/loop-simulation-cost.md). That takes about 30% of their Newton iterations off, and it brought the tdc bench's spectrum records back into the sign-off run, so shaping was judged at every corner for the first time. It missed at 14.28, 4.49 and 14.25 dB/decade (pending, tdc_shaping). On the slower machine of the later .ci/runs, CI did not end within its 120 minutes with them, so they run outside sign-off again (`make tdc-spectrum`), and no CI run judges shaping until a cheaper TDC cycle makes room for them. At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole there. Conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). The settling run locks at every corner (cycles 43, 41 and 66) and agreement reads 10.9, 10.43 and 12.83%. At ff it locks at cycle 66 against 56 in the 2 ps run of commit 73db282, since any change to the settling deck moves single codes and the loop then follows a slightly different path (doc/notes/loop-simulation-cost.md). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31 (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
+The tdc bench's held, saturating and spectrum records and the loop bench's settling run now run under a 4 ps limit, with a sine pacer that holds the step under 2 ps from 40 ps before each input edge until both rings stop (doc/notes/tdc-simulation-cost.md, doc/notes/loop-simulation-cost.md). That takes about 30% of their Newton iterations off, and it brought the tdc bench's spectrum records back into the sign-off run, so shaping was judged at every corner for the first time. It missed at 14.28, 4.49 and 14.25 dB/decade (pending, tdc_shaping). On the slower machine of the later .ci/runs, CI did not end within its 120 minutes with them, so they run outside sign-off again (`make tdc-spectrum`), and no CI run judges shaping until a cheaper TDC cycle makes room for them. At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole there. Conversion is met, and linearity and range miss because the mean code's gain is about 4% off the step read from the free-running rings at tt (best line 2.83 against 2.946 ps) and +100 ps reads saturated at ss (pending, tdc_linearity). At ff the held records now run under the wide setting (Step limits below), which moved the +3 ps mean by 0.06 LSB and left the +8 ps mean 0.501 LSB off its line, so range reads 3 ps there against 8 before. The settling run locks at every corner (cycles 43, 41 and 66) and agreement reads 10.9, 10.43 and 12.83%. At ff it locks at cycle 66 against 56 in the 2 ps run of commit 73db282, since any change to the settling deck moves single codes and the loop then follows a slightly different path (doc/notes/loop-simulation-cost.md). The bandwidth at ss and ratio 14 reads 10.22 MHz, where the sampled-loop equations with the logic's own gains give 10.31 (pending, bandwidth). The planted fault that guards the bandwidth row can therefore catch nothing at present (pending, frac_leg_three_units).
 
 Other figures of the same run.
 
@@ -61,8 +61,8 @@ Other figures of the same run.
 | held lead, lead mode (LSB) | 7.375 | 10.0 | 5.375 | tdc |
 | zero-input code less the lead (LSB) | 3.375 | 4.0 | 3.125 | tdc |
 | step from ring-period mode, 4 windows (ps) | 2.950 | 3.167 | 3.014 | tdc |
-| held errors' best line: step (ps), offset (LSB), largest residual (LSB) | 2.833, 3.398, 0.967 | 3.154, 2.938, 4.146 | 2.933, 3.086, 0.949 | tdc |
-| tdc bench: Newton iterations, a reference cycle | 1,763,937; 3,875 | 1,840,379; 4,043 | 1,688,734; 3,710 | tdc |
+| held errors' best line: step (ps), offset (LSB), largest residual (LSB) | 2.833, 3.398, 0.967 | 3.156, 2.945, 4.135 | 2.934, 3.078, 0.945 | tdc |
+| tdc bench without the spectrum records: Newton iterations, a reference cycle | 744,095; 3,820 | 778,024; 3,994 | 699,761; 3,593 | tdc |
 | DCO and clkbuf power at 6.0 GHz (mW) | 0.8737 | 0.5349 | 1.495 | dco |
 | loop power, cycles run (mW) | 1.017 | 0.635 | 1.703 | loop |
 | corrector and 100 fF spine, 6.0 GHz from outbuf (mW) | 0.564 | 0.5378 | 0.600 | loop |
@@ -90,21 +90,23 @@ The tuning plot is drawn from the dco table at tt of the CI run of commit 59e9b3
 
 ### Cost
 
-CPU time of each bench in the .ci/run of commit 210bf1b (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
+CPU time of each bench in the .ci/run of commit e285519 (ngspice and Icarus runs included, as each bench prints it), on a machine with 8 cores and 8 simulator slots:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 129 s | 189 s | 148 s |
-| divider | 97 s | 101 s | 110 s |
-| tdc | 6113 s | 6387 s | 6046 s |
-| loop | 3573 s | 3719 s | 3676 s |
-| model | 643 s | 543 s | 515 s |
-| dcc (ss only) | | 312 s | |
-| logic (no corner) | 9 s | | |
+| dco | 172 s | 226 s | 183 s |
+| divider | 111 s | 119 s | 118 s |
+| tdc | 3285 s | 3371 s | 3234 s |
+| loop | 3541 s | 3594 s | 3598 s |
+| model | 413 s | 219 s | 267 s |
+| dcc (ss only) | | 359 s | |
+| logic (no corner) | 12 s | | |
 
-That .ci/run took 4622 s (about 77 minutes) of wall time, the sign-off's benches 4086 s of it and the planted faults 502 s, and .ci/run's total of the bench CPU times it read is 32,310 s. Its figures and Newton iterations are those of an earlier run of the same decks (86 minutes, 35,921 s of CPU), whose commit did not land. CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in. The tdc bench runs about 450 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes, six saturating errors of 4 and four spectrum records of 64) at 3,710 to 4,043 iterations a cycle, 1.69 to 1.84 million iterations a corner. The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took 1,760 to 1,848 s of CPU each, against about 2,600 s at the plain 2 ps limit. The tdc bench's records are served last in the pool and end the sign-off, the last at ss 68 minutes after it started. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores, and they stand on the pending list (tdc_cost, loop_cost, model_cost, ci_time). From the same CPU times, CI would take at least 2.2 hours on 4 cores for the benches alone (32,310 s over 4), about 2.5 with the planted faults, and about 4.5 and 5 hours on 2, past CI's hard limit of 120 minutes.
+That .ci/run took 3,620 s (60 minutes) of wall time, the sign-off's benches 2,931 s of it and the planted faults 651 s, and .ci/run's total of the bench CPU times it read is 22,822 s. A bench's CPU time counts only the runs it made itself, so each block measurement shared between benches counts where it was first asked for: in this run the DCO and divider runs fell to the dco and divider benches and the TDC's trim and calibration to the tdc bench, and the loop bench's and the model bench's own block times read 0 s (38 s for the model bench at ff). CPU times move by up to 20% between runs of the same decks and grow with the machine's load; the Newton iterations, which do not, are the costs the plan counts in.
 
-The last two .ci/runs before this README's, of commits f0920d1 and 20ce9cc (clean clones, 8 cores, empty HOME), ran on a machine whose Newton iterations cost about twice the CPU of that run's (5.9 ms an iteration for a held TDC record run alone, 7.8 ms beside seven others), and neither ended: the tdc bench stopped at its 110 minutes at every corner, so no TDC row had a value, and CI took 7,710 and 7,444 s, past its 7,200. In the second, with the block measurements shared and the tdc bench's wide records, the other benches took 22,658 s of CPU against 26,159 in the first (dco 241, 347 and 260 s at tt, ss and ff, divider 182, 201 and 229 s, loop 6,795, 6,652 and 5,978 s, model 576, 299 and 354 s, dcc 522 s, logic 22 s), with the same figures, the planted faults 792 s against 1,050, and the tdc bench had 33 of its 54 held, saturating and spectrum records done when it stopped (pending ci_time).
+The tdc bench runs about 195 reference cycles a corner (trim, calibration, ring-period mode, eight held errors of 16 codes and six saturating errors of 4) at 3,593 to 3,994 iterations a cycle, 0.70 to 0.78 million iterations a corner. Its four spectrum records of 64 codes, about 0.76 million iterations more a corner, run outside sign-off (`make tdc-spectrum`, pending tdc_shaping). The loop bench's settling runs, 109 reference cycles each at 4,263 to 4,462 iterations a cycle, took 2,113 to 2,247 s of CPU each. The loop bench ended 43 to 45 minutes after the sign-off started, and the tdc bench, whose records are served last, 46 to 49 minutes after. The plan's budgets are 45 CPU-minutes a corner for the tdc and loop benches, 10 for the model bench and 50 minutes of wall time for CI on 8 cores. The model bench now keeps its budget (219 to 413 s a corner), since it reads its block measurements from the other benches; the others stand on the pending list (tdc_cost, loop_cost, ci_time). From the same CPU times, CI would take at least 95 minutes on 4 cores for the benches alone (22,822 s over 4), nearer two hours with the planted faults, and at least 3.2 hours on 2, past CI's hard limit of 120 minutes.
+
+The .ci/run of commit 210bf1b, the last with the spectrum records in the sign-off run, took 4,622 s on a machine whose iterations cost about a fifth less CPU than this run's (tdc bench 1.69 to 1.84 million iterations and 6,046 to 6,387 s of CPU a corner, loop bench 3,573 to 3,719 s, 32,310 s for all benches). The .ci/runs of commits f0920d1 and 20ce9cc (clean clones, 8 cores, empty HOME), with the spectrum records still in, ran on a machine whose Newton iterations cost about twice the CPU of that run's (5.9 ms an iteration for a held TDC record run alone, 7.8 ms beside seven others), and neither ended: the tdc bench stopped at its 110 minutes at every corner, so no TDC row had a value, and CI took 7,710 and 7,444 s, past its 7,200. In the second, with the block measurements shared and the tdc bench's wide records, the other benches took 22,658 s of CPU against 26,159 in the first (dco 241, 347 and 260 s at tt, ss and ff, divider 182, 201 and 229 s, loop 6,795, 6,652 and 5,978 s, model 576, 299 and 354 s, dcc 522 s, logic 22 s), with the same figures, the planted faults 792 s against 1,050, and the tdc bench had 33 of its 54 held, saturating and spectrum records done when it stopped (pending ci_time).
 
 ### Simulator slots
 

@@ -143,7 +143,8 @@ Every figure below names its run. The rows are the specification's, with the pro
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` of commit 210bf1b on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| CI | `.ci/run` of commit e285519 on a clean clone, judged by signoff (schematic, or the model where the Source column says so) |
+| CI of commit 210bf1b | the earlier `.ci/run` of commit 210bf1b, the last that ran the tdc bench's spectrum records |
 | jitter | stand-alone run of benches/jitter.py at tt, schematic DCO with its loads, outside sign-off (plot only) |
 | flow | the flow script stopped after global routing, estimated parasitics, outside CI |
 
@@ -172,8 +173,8 @@ The loop figures come from two runs that together stand in for one transistor ru
 | jitter_stretch (ps rms), at tt | at most 4 | 0.7462 | | | 3.25 ps | estimate, as above | CI |
 | agreement (%) | at most 20 | 10.9 | 10.43 | 12.83 | 7.17 points (ff) | model against settling run, loop bench | CI |
 | tdc_linearity (LSB) | at most 0.1 | 1.484 | 7.627 | 1.192 | missed by 7.53 LSB (ss) | schematic, tdc bench | CI |
-| tdc_range (ps) | at least 100 | 3 | 8 | 8 | missed by 97 ps (tt) | schematic, tdc bench | CI |
-| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | missed by 12.5 dB/decade (ss) | schematic, tdc bench spectrum records | CI of commit 210bf1b; since then outside CI (make tdc-spectrum) |
+| tdc_range (ps) | at least 100 | 3 | 8 | 3 | missed by 97 ps (tt and ff) | schematic, tdc bench | CI |
+| tdc_shaping (dB/decade) | 17 to 23 | 14.28 | 4.494 | 14.25 | missed by 12.5 dB/decade (ss) | schematic, tdc bench spectrum records, now outside CI (make tdc-spectrum) | CI of commit 210bf1b |
 | tdc_conversion (ns) | at most 2.0 | 1.589 | 1.875 | 1.236 | 0.125 ns (ss) | schematic, tdc bench | CI |
 | tdc_mismatch (LSB), at ss | at most 0.1 | | not measured | | | bench not built | |
 | tdc_step (ps), stretch at ss | at most 2 | | 2.930 | | missed by 0.93 ps | schematic, tdc bench | CI |
@@ -190,7 +191,7 @@ Rows judged at one corner hold the other corners' figures for reference only. Wi
 ### Notes on the rows
 
 - bandwidth. Missed at ss, where ratio 14 reads 10.22 MHz and the sampled-loop equations with the logic's own gains give 10.31 MHz, so the loop's gains are too high there. The logic's trim found word 13 at ss with the TDC as landed, against 12 before, when that ratio read 9.42 MHz. Every other ratio and corner reads 8.0 to 9.4 MHz. Before the modulator took the fine fraction with the integer, the model read 11.45 MHz at tt (doc/notes/logic-fraction-lag.md).
-- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench holds eight errors from -100 to +100 ps for 16 codes each. The mean codes follow a line whose step is 2.83 ps at tt against 2.946 ps from the free-running rings (3.15 against 2.930 at ss, 2.93 against 2.978 at ff), and leave it by up to 0.97 LSB at tt, so linearity and range miss. At ss a +100 ps error catches after the stop timer and reads saturated, which sets the 7.63 LSB there. Four dithered records of 64 codes read 14.28, 4.49 and 14.25 dB/decade. At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole from one conversion to the next there. The longest conversion is 1.88 ns at ss.
+- tdc_linearity, tdc_range, tdc_shaping, tdc_conversion. The tdc bench holds eight errors from -100 to +100 ps for 16 codes each. The mean codes follow a line whose step is 2.83 ps at tt against 2.946 ps from the free-running rings (3.15 against 2.930 at ss, 2.93 against 2.978 at ff), and leave it by up to 0.97 LSB at tt, so linearity and range miss. At ss a +100 ps error catches after the stop timer and reads saturated, which sets the 7.63 LSB there. Four dithered records of 64 codes read 14.28, 4.49 and 14.25 dB/decade in the CI run of commit 210bf1b; they now run outside CI on its time (make tdc-spectrum). At ss the quantization error jumps by more than one LSB at times, which a first-order shaped error cannot do, so the residue is not carried whole from one conversion to the next there. The longest conversion is 1.88 ns at ss.
 - tdc_mismatch. The five-seed bench at ss is not built yet.
 - tdc_step (stretch). The step trimmed from the free-running rings is 2.930 ps at ss, close to the design's 3.0 ps target and above the 2 ps stretch.
 - jitter. Met at 0.746 ps, from the model bench's noise budget at tt with the logic's own gains at ratio 24. It is an estimate from the DCO's simulated impulse sensitivity and BSIM-CMG's default device noise, since the kit's model cards carry no noise parameters, and not a measured random jitter (Jitter estimate).

@@ -63,4 +63,4 @@ Every ratio's bandwidth lies within 4% of the sampled-loop equations with the sa
 
 The gain scaling holds the loop gain kp G within 10% of its value at ratio 24 at every ratio and corner, as it should, since G grows with the ratio.
 
-The bench costs 19 to 24 CPU-minutes a corner in CI against the plan's 10. The block benches take about half of it, and the noise budget about 350 s at tt. In a sign-off run the block benches are now shared with the dco, divider and tdc benches (rasvel/shared.py), so the model bench mostly waits for their results, and they run side by side, so the planted fault's run of this bench is shorter too.
+In a sign-off run the block benches are shared with the dco, divider and tdc benches (rasvel/shared.py), so the model bench mostly waits for their results, and they run side by side, so the planted fault's run of this bench is shorter too. In the .ci/run of commit e285519 the bench took 413, 219 and 267 s of CPU at tt, ss and ff against the plan's 10 CPU-minutes, the noise budget 181 s of it at tt. Before the sharing it took 19 to 24 CPU-minutes a corner, the block benches about half of it.
