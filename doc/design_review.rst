@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A sampler flop sees the slow ring lead only within half a ring period. With nine stages and a 20 ps step at ff that is 91 ps, so +100 ps at the pins (120 ps inside) reads 26 LSB low.
      - serious
      - 15-stage rings, so half a period at ff exceeds 1.2 x 120 ps. A period weighs S steps in the code.
-     - tdc bench, held errors of +100 and -100 ps at every corner (tdc_range 3, 8 and 3 ps at tt, ss and ff in the .ci/run of commit e285519). The row is pending (R23).
+     - tdc bench, held errors of +100 and -100 ps at every corner (tdc_range 3, 8 and 3 ps at tt, ss and ff in the .ci/run of commit e285519, schematic). The row is pending (R23).
    * - R2
      - After catch-up both rings run on for the stop delay, so the fast ring gains about 12 ps each conversion at ss, and codes of the wrong sign appear from -33 to -7 ps.
      - serious
      - The fast ring is disabled earlier than the slow one, from the same detect signal, so both advance the same number of steps. A catch-up on the first fast edge is flagged and the rings realign.
-     - tdc bench, eight held errors from -100 to +100 ps at every corner (flagged codes inside the range 0, 16 and 0 at tt, ss and ff, all 16 at +100 ps at ss; tdc_linearity 1.48, 7.63 and 1.19 LSB, pending; the .ci/run of commit e285519)
+     - tdc bench, eight held errors from -100 to +100 ps at every corner (flagged codes inside the range 0, 16 and 0 at tt, ss and ff, all 16 at +100 ps at ss; tdc_linearity 1.48, 7.63 and 1.19 LSB, pending; the .ci/run of commit e285519, schematic)
    * - R3
      - The step trim counted only slow-ring periods while the trim loads sit on the fast ring, so the search could not see its own effect.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - No conversion ended beyond the range: +150 ps at ss converts after the code is taken, and past +440 ps the catch-up runs into the next REF edge.
      - serious
      - A stop timed from REF ends any conversion, flags saturation with the sign and realigns the rings. The TDC model does the same.
-     - tdc bench, held errors of +300 and -300 ps and whole ring periods at every corner (misread saturations 0 at every corner in the .ci/run of commit e285519). The model's TDC saturates and realigns the same way, and the model bench's relocks start out of range after every ratio write: the longest of eight phases was 0.79 to 1.11 us at the three corners (signoff sim runs of the model bench outside CI, doc/model.md).
+     - tdc bench, held errors of +300 and -300 ps and whole ring periods at every corner (misread saturations 0 at every corner in the .ci/run of commit e285519, schematic). The model's TDC saturates and realigns the same way, and the model bench's relocks start out of range after every ratio write: the longest of eight phases was 0.79 to 1.11 us at the three corners (signoff sim runs of the model bench outside CI, doc/model.md).
    * - R6
      - Counting CKV resolves 1/M in M cycles, so a band decision needs about 220 cycles, and a wrong one ends at a fine rail and restarts the search.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The TDC bench was never costed and came to about two hours a corner.
      - serious
      - Benches are costed in device-cycles, the TDC bench runs its held errors in parallel workers and takes its spectrum at a small error, and planted faults aim at short benches.
-     - bench CPU times recorded in the README. The tdc bench ends within CI without its spectrum records, at 3,234 to 3,371 s of CPU a corner in the .ci/run of commit e285519, against 40 CPU-minutes (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The circuit fault frac_leg_three_units (the DCO's modulator leg drawn with three fine units) moves the model's bandwidth out of its row at every corner (12.84, 24.41 and 12.13 MHz at tt, ss and ff in signoff sim runs of the model bench on a patched copy, outside CI), and the layout fault is not built: nothing analog is drawn, so it is a slip in the logic's layout flow, caught by a flow row, and comes with the flow in CI (pending layout_flow_fault).
+     - bench CPU times recorded in the README. The tdc bench ends within CI without its spectrum records, at 3,234 to 3,371 s of CPU a corner in the .ci/run of commit e285519, schematic, against 40 CPU-minutes (tdc_cost, pending). Two planted faults are caught in CI, in the logic (logic bench) and in the corrector (dcc bench at ss). The circuit fault frac_leg_three_units (the DCO's modulator leg drawn with three fine units) moves the model's bandwidth out of its row at every corner (12.84, 24.41 and 12.13 MHz at tt, ss and ff in signoff sim runs of the model bench on a patched copy, outside CI), and the layout fault is not built: nothing analog is drawn, so it is a slip in the logic's layout flow, caught by a flow row, and comes with the flow in CI (pending layout_flow_fault).
    * - R13
      - Every logic output through a kit buffer is about 550 devices, more than the loop budget holds.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The code weight read 9 per period while a nine-stage ring passes 18 inverter delays a period.
      - moderate
      - A step is two inverter delays, a ring of S stages holds S steps a period, and the code is S x count + phase.
-     - tdc bench, held errors of one, two and three ring periods at every corner, which now must read saturated (R25; misread saturations 0 at every corner in the .ci/run of commit e285519)
+     - tdc bench, held errors of one, two and three ring periods at every corner, which now must read saturated (R25; misread saturations 0 at every corner in the .ci/run of commit e285519, schematic)
 
 Second review of the plan
 -------------------------
@@ -121,7 +121,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
      - In lock REF leads by about 20 ps inside the TDC. If CKV comes 18 ps early at the pins, REF leads by only 2 ps inside, the fast ring catches up on its first edge, and the plan flags saturation with the arbiter's sign, the wrong way for the loop, and discards the residue.
      - serious
      - Replaced by the held lead of R16: the slow ring leads by a constant number of steps after every conversion, a catch on the first fast edge is flagged and realigns the rings, and the decode subtracts the lead.
-     - tdc bench, eight held errors from -100 to +100 ps at every corner (flagged codes inside the range 0, 16 and 0 at tt, ss and ff in the .ci/run of commit e285519, all 16 at +100 ps at ss)
+     - tdc bench, eight held errors from -100 to +100 ps at every corner (flagged codes inside the range 0, 16 and 0 at tt, ss and ff in the .ci/run of commit e285519, schematic, all 16 at +100 ps at ss)
 
 Second round: the first loop as built
 -------------------------------------
@@ -146,7 +146,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - The slow ring's head start was a delay rather than whole steps, so codes fell 4 to 7 LSB every 10 to 30 cycles and lock never rose at tt or ss.
      - serious
      - After every conversion the slow ring leads by a constant lead plus the residue. The lead is read in lead mode and preset in the decode, the first conversion after a realignment is dropped, and the first-edge and wrap flags realign the rings.
-     - tdc bench (lead_lsb 7.375, 10.0 and 5.375 at tt, ss and ff, catch_spread_lsb 0.64, 1.48 and 1.16, in the .ci/run of commit e285519) and loop bench, settle run (lock_tt, lock: locked at every corner, cycles 43, 41 and 66)
+     - tdc bench (lead_lsb 7.375, 10.0 and 5.375 at tt, ss and ff, catch_spread_lsb 0.64, 1.48 and 1.16, in the .ci/run of commit e285519, schematic) and loop bench, settle run (lock_tt, lock: locked at every corner, cycles 43, 41 and 66)
    * - R17
      - A constant held error in a noiseless run gives a periodic code with no slope to fit.
      - serious
@@ -156,7 +156,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - The mean code's gain was about 25% off the trimmed step.
      - serious
      - R15 and R16 remove the causes the notes name, and the step is read from free-running rings (R24).
-     - tdc bench (tdc_linearity 1.48, 7.63 and 1.19 LSB, tdc_range 3, 8 and 3 ps at tt, ss and ff in the .ci/run of commit e285519). The held means' best line has a step of 2.83 ps at tt against 2.946 ps from the free-running rings, so both rows are pending.
+     - tdc bench (tdc_linearity 1.48, 7.63 and 1.19 LSB, tdc_range 3, 8 and 3 ps at tt, ss and ff in the .ci/run of commit e285519, schematic). The held means' best line has a step of 2.83 ps at tt against 2.946 ps from the free-running rings, so both rows are pending.
    * - R19
      - The dco bench loaded clkbuf with two small inverters while the loop loads it with both div2, the retime flop and outbuf, so the cycles run drifted 10.6 ps at ss.
      - serious
@@ -181,7 +181,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - The fast ring must win the lead back in every conversion, so a large lead costs conversion time at ss.
      - serious
      - The lead is about seven steps, and a stop timer that tracks the rings ends any conversion at about 1.46, 1.58 and 1.40 ns at tt, ss and ff.
-     - tdc bench (tdc_conversion 1.589, 1.875 and 1.236 ns at tt, ss and ff in the .ci/run of commit e285519). At ss +100 ps does not convert before the stop (doc/notes/tdc-stop-at-ss.md), so tdc_range is pending.
+     - tdc bench (tdc_conversion 1.589, 1.875 and 1.236 ns at tt, ss and ff in the .ci/run of commit e285519, schematic). At ss +100 ps does not convert before the stop (doc/notes/tdc-stop-at-ss.md), so tdc_range is pending.
    * - R24
      - Counting whole ring periods over REF-high windows reads the step up to 1.5% off at ss.
      - serious
@@ -191,7 +191,7 @@ The first loop was reviewed again once it had run. The findings below come from 
      - A sampler sees the lead only modulo the ring, so a whole slow period can read as an in-range code.
      - serious
      - A leading ring that runs more than half a ring before the lagging edge arrives sets the wrap flag, and the code reads saturated with the arbiter's sign.
-     - tdc bench, one and two slow periods of each sign, three periods and plus and minus 300 ps (misread_saturations 0 at every corner in the .ci/run of commit e285519). The logic bench's wrap_one_ring case reads a one-period jump as saturated codes, realigns after each and relocks to the same phase, against the behavioural plant.
+     - tdc bench, one and two slow periods of each sign, three periods and plus and minus 300 ps (misread_saturations 0 at every corner in the .ci/run of commit e285519, schematic). The logic bench's wrap_one_ring case reads a one-period jump as saturated codes, realigns after each and relocks to the same phase, against the behavioural plant.
    * - R26
      - A Hann periodogram over 128 codes scatters by 4 dB/decade.
      - serious

@@ -29,7 +29,7 @@ The three .ci/runs after commit 210bf1b (commits 5f88a7d, f0920d1 and 20ce9cc) r
 
 Without them the bench at ss (`signoff sim signoff/rasvel.toml tdc --corner ss`, schematic, run alone on 8 slots) took 778,024 iterations (3,994 a reference cycle), 3,959 s of CPU and about 14 minutes, and read the same figures as the .ci/run of commit 210bf1b there: linearity 7.6266 LSB, range 8 ps, conversion 1.8747 ns, trim word 13 and step 2.9303 ps, with no record falling back from the wide setting.
 
-In the .ci/run of commit e285519 (clean clone, 8 cores, empty HOME), the first without them, the bench took 744,095, 778,024 and 699,761 iterations at tt, ss and ff (3,820, 3,994 and 3,593 a reference cycle) and 3,285, 3,371 and 3,234 s of CPU, ended 46 to 49 minutes after the sign-off started, and read the same figures as above at ss. CI took 60 minutes.
+In the .ci/run of commit e285519 (clean clone, 8 cores, empty HOME, schematic), the first without them, the bench took 744,095, 778,024 and 699,761 iterations at tt, ss and ff (3,820, 3,994 and 3,593 a reference cycle) and 3,285, 3,371 and 3,234 s of CPU, ended 46 to 49 minutes after the sign-off started, and read the same figures as above at ss. CI took 60 minutes.
 
 ## Slot priority
 
